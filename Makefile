@@ -1,0 +1,28 @@
+PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+export PDK = ihp-sg13g2
+export OMP_NUM_THREADS = 1
+
+magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all views netlist layout signoff test clean
+
+all: signoff
+
+views: netlist layout
+
+netlist:
+	tclsh bin/luzag netlist cells/vga.sizes.tcl cells/vga.spice
+
+layout: netlist
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(magicrc) layout/vga.tcl </dev/null
+	test -s build/gds/vga.gds
+
+signoff: views
+	signoff run signoff/vga.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
