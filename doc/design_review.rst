@@ -91,3 +91,45 @@ yet says so, and its item stands in signoff/pending.
      - degrades figures
      - Own stretch rows with no limit.
      - Not built yet. The cmrr, psrr and offset benches stand in signoff/pending.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three cases without simulation. Each was run on the
+first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 12 30
+
+   * - case
+     - claim
+     - what the first cut does
+     - state
+     - test or run
+   * - 1
+     - At minimum gain the core clips at a few tens of mV, and nothing sees it
+     - Holds. At ictrl = 0 the 50 uA input tail is fully steered at about 37 mV of differential output, so the
+       output saturates at 73 mVpp at tt and 82 mVpp at ss_hot. The 103 mVpp input that gives 0.5 Vpp at
+       maximum gain gives 44 mVpp and -30 dBc of HD3 at minimum gain. At ictrl = 100 uA HD3 reaches -40 dBc
+       only at 1.09 Vpp of output.
+     - still open
+     - The hd bench is not built yet. Its rule, a run at every control point with the input that gives
+       0.5 Vpp at maximum gain scaled by the gain ratio, stands in the vga:spec:hd3 row of signoff/pending.
+   * - 2
+     - The common-mode loop can oscillate while every row passes
+     - Does not hold for the first cut, whose loop gain is at most 2. A loop broken at the sense gates crosses
+       unity at 6.7 MHz with 130 degrees of margin at tt and ictrl = 100 uA, and does not reach unity at
+       ictrl = 0. The output common mode moves 0.21 V at tt over the control range, the price of the low gain.
+     - fixed
+     - benches/cmfb.sp steps 20 uA into each output, ramps vdd down by 0.3 V and reads the common-mode
+       transimpedance, at both ends of the control range. The own rows cm_overshoot (at most 20 %) and
+       cm_peaking (at most 3 dB) hold it at every corner on the extracted netlist.
+   * - 3
+     - At ss, 85 C and 3.0 V the PMOS sources leave saturation
+     - Does not hold for the first cut, but the margin is thin. At ictrl = 0 MP1 keeps 0.068 V and the load
+       tail MTL 0.087 V over VDSAT, and both gain rows hold (13.72 and -8.06 dB). Nothing ran at 3.6 V before.
+     - fixed
+     - The own rows max_gain_supply, min_gain_supply, supply_current_supply and load_tail_headroom hold the
+       gain, the supply current and the load-tail margin at 3.0 and 3.6 V at every corner in sign-off. The
+       crossings of slow and cold and fast and hot at 3.0 V stay in the luzag:crossings row.

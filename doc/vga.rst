@@ -122,3 +122,51 @@ common-mode loop. The sense pair MC3 and MC4 compares the output common mode wit
 stacked diodes against MC1 and MC2, whose drain current flows through the PMOS diode MPD that sets the trim
 devices. A rise of the output common mode takes tail current from MC1 and MC2, so the trim current falls. The
 sense devices run at a large overdrive, which keeps the loop gain low and its crossover below the pole at pcm.
+
+Hand calculation
+----------------
+
+The differential half circuit loads each output with the load device's gm and the output conductances of the
+input device, the load device and the PMOS sources, so
+
+    gain = gm_in / (gm_load + gds_in + gds_load + gds_p)
+
+The load pair's sources sit on a common-mode node, so its body transconductance drops out of the differential
+gain. With the operating point of the schematic at tt (``luzag opcheck`` and the ngspice operating-point values
+of each device):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ictrl = 100 uA
+     - ictrl = 0
+   * - I_D of MI1
+     - 568 uA
+     - 25 uA
+   * - gm_in
+     - 6.95 mS
+     - 0.677 mS
+   * - gm_load
+     - 1.19 mS
+     - 1.34 mS
+   * - gds_in
+     - 0.181 mS
+     - 0.017 mS
+   * - gds_load
+     - 0.046 mS
+     - 0.057 mS
+   * - gds_p (MP1 and MPT1)
+     - 0.014 mS
+     - 0.022 mS
+   * - gain, hand
+     - 4.86, 13.73 dB
+     - 0.471, -6.53 dB
+   * - gain, benches/gain.sp
+     - 13.74 dB
+     - -6.54 dB
+
+The output conductances take 1.6 dB off gm_in / gm_load at maximum gain, and gds_in alone, at L = 0.45 um,
+is 15% of gm_load. At maximum gain the pole of each output is G_out / (2 pi C_out) with G_out = 1.43 mS. The
+schematic bandwidth of 448 MHz at tt then puts C_out at 0.51 pF, the 0.3 pF load and 0.21 pF of device
+capacitance.
