@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the block was reviewed before any design work. The review found eleven faults, listed in the
+The review of the plan before any design work found eleven faults, listed in the
 project's shared design review with the figures the reviewers measured on an ideal-tail first cut. This table
 keeps each finding with the test or run of this repository that covers it. A finding whose test is not built
 yet says so, and its item stands in signoff/pending.
@@ -83,8 +83,9 @@ yet says so, and its item stands in signoff/pending.
      - A first cut with 2 um fingers had 585 devices, and one extracted hd run took 251 s.
      - blocks CI
      - Fingers of 5 to 10 um on tails, mirrors and sources, and a budget from a timed extracted run.
-     - Every tail, mirror and source of the first cut has 10 um fingers. doc/vga.rst gives the time of
-       one extracted bench run and the budget drawn from it.
+     - Every tail, mirror and source of the first cut has 10 um fingers, and the extracted cell has 200
+       transistors. doc/vga.rst gives the time of each extracted bench run (cmfb, the longest, 120 s) and
+       of a two-core CI run (9 minutes), and the hd budget drawn from them.
    * - 11
      - Benches without a row never run
      - signoff runs only benches that some row uses, so cmrr, psrr and offset would never run.

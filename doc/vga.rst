@@ -170,3 +170,202 @@ The output conductances take 1.6 dB off gm_in / gm_load at maximum gain, and gds
 is 15% of gm_load. At maximum gain the pole of each output is G_out / (2 pi C_out) with G_out = 1.43 mS. The
 schematic bandwidth of 448 MHz at tt then puts C_out at 0.51 pF, the 0.3 pF load and 0.21 pF of device
 capacitance.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vga.toml BENCH --schematic`` for the gain, bw and op benches on the sources of commit
+1dcff90 gives, at the five corners of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - max_gain_db
+     - at least 12
+     - 13.74
+     - 13.89
+     - 13.53
+     - 13.93
+     - 13.60
+   * - min_gain_db
+     - at most -3
+     - -6.54
+     - -6.91
+     - -5.96
+     - -6.24
+     - -6.79
+   * - bw_mhz
+     - at least 250
+     - 448
+     - 386
+     - 524
+     - 434
+     - 460
+   * - idd_max_ma
+     - at most 5
+     - 3.10
+     - 3.06
+     - 3.16
+     - 3.10
+     - 3.11
+   * - tail_load_margin_low_v
+     - own, at least 0
+     - 0.212
+     - 0.141
+     - 0.285
+     - 0.211
+     - 0.208
+
+Layout
+------
+
+layout/vga.tcl draws the cell in Magic from the kit's PCells, reading every size, finger count and net from
+cells/vga.sizes.tcl, and writes build/gds/vga.gds. The cell is 74.2 um by 136.3 um, 10122 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arrangement
+   * - MI1, MI2 and MP1, MP2
+     - two rows of ABBA in two-finger units, the second row mirrored, a dummy at each end
+   * - ML1, ML2 and MPT1, MPT2
+     - ABBA in single fingers, a dummy at each end
+   * - MC1 to MC4
+     - MC1 MC3 MC4 MC2, so both pairs share one centroid, a dummy at each end
+   * - mirrors and tails
+     - one block a device, MTL split over two rows
+
+Every device row has its own tie strip, substrate ties to vss under the NMOS rows and NWell ties to vdd under
+the PMOS rows, and a closed P+ guard ring with Metal1 round the whole cell is tied to vss. Gates and the
+source and drain nets of each row run on Metal3 tracks over the row and join Metal2 columns in a channel on the
+right. outp and outn never run side by side, and no input gate track lies beside the output it drives. Ports
+are labelled on Metal2 at the top edge (outp, outn, inp, inn, vdd) and the bottom edge (ictrl, iref, vss).
+The vdd and vss columns are 4 um wide, the load tail 2.4 um and the input tail 2 um.
+
+Results
+-------
+
+Figures after R+C extraction come from ``signoff run signoff/vga.toml`` on the sources of commit cdc2563
+(build/signoff/vga/spec/values.csv). The verdict was SIGNOFF OPEN with DRC, LVS, PEX and the control-width
+fault passing, and the hd3 and noise rows open because their benches are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - max_gain_db
+     - at least 12
+     - 13.70
+     - 13.84
+     - 13.49
+     - 13.89
+     - 13.56
+   * - min_gain_db
+     - at most -3
+     - -6.55
+     - -6.97
+     - -5.95
+     - -6.26
+     - -6.79
+   * - bw_mhz
+     - at least 250
+     - 403
+     - 345
+     - 475
+     - 390
+     - 414
+   * - idd_max_ma
+     - at most 5
+     - 3.10
+     - 3.06
+     - 3.15
+     - 3.09
+     - 3.10
+   * - db_linear_error_db (stretch)
+     - at most 1
+     - 6.44
+     - 6.60
+     - 6.21
+     - 6.43
+     - 6.46
+   * - tail_load_margin_low_v
+     - own, at least 0
+     - 0.208
+     - 0.136
+     - 0.281
+     - 0.206
+     - 0.205
+   * - tail_load_margin_high_v
+     -
+     - 0.429
+     - 0.368
+     - 0.488
+     - 0.445
+     - 0.409
+   * - tail_in_margin_high_v
+     -
+     - 0.505
+     - 0.430
+     - 0.580
+     - 0.474
+     - 0.536
+   * - vocm_low_v
+     -
+     - 2.43
+     - 2.61
+     - 2.25
+     - 2.49
+     - 2.36
+   * - vocm_high_v
+     -
+     - 2.23
+     - 2.36
+     - 2.09
+     - 2.30
+     - 2.15
+
+The own rows at 3.0 and 3.6 V all hold. The least margin of the load tail is 0.076 V at ss_hot and 3.0 V, the
+lowest maximum gain 13.46 dB and the highest minimum gain -5.95 dB, both at ff_cold and 3.6 V. The
+common-mode step settles without overshoot and the common-mode transimpedance has no peaking at any corner.
+
+The schematic gives the gains within 0.06 dB at every corner, and a bandwidth 41 to 49 MHz higher (448 MHz
+at tt, 386 MHz at ss_hot). The extracted wiring adds about 110 fF on each output, 0.95 pF over the whole cell.
+
+The tail margins of benches/op.sp come from one-finger copies of each tail outside the block, driven to the
+tail's own gate and drain voltages, because an extracted netlist renumbers the block's devices. On the
+schematic at tt and ictrl = 0 the copy of MTL reads 0.2118 V and ``luzag opcheck`` reads 0.2118 V on MTL itself.
+
+Known misses
+------------
+
+The noise row is expected to miss at minimum gain. The schematic's input noise at 10 MHz is 3.6 nV/rtHz at
+maximum gain and 28 nV/rtHz at ictrl = 0 at tt, 33 nV/rtHz at ss_hot, because only 50 uA flows in the input
+tail there. At the same point the output clips at 73 mVpp. Both follow from the small x(0) that the minimum-gain
+row needs with a single stage, and they are the main work of the sizing step. The dB-linear stretch row misses
+by 5.6 dB with the affine control map.
+
+Sign-off budget
+---------------
+
+Single extracted runs at ss_hot, timed on one core each, took 10.5 s for gain, 2.9 s for op, 4.1 s for bw and
+120.5 s for cmfb, whose two transients of 5000 steps each dominate. The extracted netlist holds 200 transistors,
+one a finger with the dummies, and 2283 resistors.
+
+``bash .ci/run`` on a clean clone, held to two cores with taskset, took 9 minutes in all. Of that, the spec
+check took 473 s and the control-width fault 64 s. The hd bench of the next issue runs 11 cycles of 256 steps,
+about 2800 steps, so one extracted hd run should take near 35 s. Its 35 runs (five corners and 30 Monte Carlo
+samples at tt) add about 10 minutes on two cores, which keeps CI near 20 minutes against the limit of 60.
