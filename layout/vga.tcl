@@ -1,10 +1,12 @@
 # Sizes, finger counts and nets come from the sizing file, the same one that the
 # schematic is generated from. This script only says which devices share a row.
 
-proc read_sizes {path} {
-    global device unplaced vga_ports vga_devices
-    uplevel #0 [list source $path]
-    foreach {name kind drain gate source bulk width length fingers} $vga_devices {
+proc read_sizes {root path} {
+    global device unplaced vga_ports
+    source [file join $root lib luzag netlist.tcl]
+    set sizes [luzag::netlist::read_sizes $path]
+    set vga_ports [dict get $sizes ports]
+    foreach {name kind drain gate source bulk width length fingers} [dict get $sizes devices] {
         set supply [dict get {nmos vss pmos vdd} $kind]
         if {$bulk ne $supply} {
             error "$name has bulk $bulk, but a $kind here always sits on $supply"
@@ -555,7 +557,7 @@ proc draw_channel {well_top} {
 proc build {root} {
     drc off
     units microns
-    read_sizes [file join $root cells vga.sizes.tcl]
+    read_sizes $root [file join $root cells vga.sizes.tcl]
     set plan [floor_plan]
     set well_top [draw_rows $plan]
     draw_channel $well_top

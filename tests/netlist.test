@@ -60,4 +60,16 @@ test netlist-sizes-5 {a zero width fails} -body {
     luzag::netlist::check_devices {MA nmos d g s b 0 1 1}
 } -returnCodes error -result "device MA has a bad size '0'"
 
+test netlist-sizes-6 {a sizing file that sets no device list fails} -body {
+    luzag::netlist::read_sizes [file join $cases sizes_no_devices.tcl]
+} -returnCodes error -match glob -result "sizing file * sets no vga_devices"
+
+test netlist-sizes-7 {a global of the same name does not take the sizes} -body {
+    set ::vga_devices stale
+    set devices [dict get [luzag::netlist::read_sizes [file join $root cells vga.sizes.tcl]] devices]
+    list $::vga_devices [lindex $devices 0]
+} -cleanup {
+    unset ::vga_devices
+} -result {stale MI1}
+
 cleanupTests

@@ -1,14 +1,7 @@
 namespace eval luzag::controlmap {}
 
 proc luzag::controlmap::read_sizes {sizes} {
-    set channel [open $sizes]
-    set text [read $channel]
-    close $channel
-    namespace eval ::luzag::controlmap::sizes {}
-    namespace eval ::luzag::controlmap::sizes $text
-    set devices $::luzag::controlmap::sizes::vga_devices
-    namespace delete ::luzag::controlmap::sizes
-
+    set devices [dict get [luzag::netlist::read_sizes $sizes] devices]
     set widths {}
     foreach {name kind d g s b fw l ng} $devices {
         dict set widths $name [expr {double($fw) * $ng}]

@@ -1,0 +1,1 @@
+set vga_ports {inp inn outp outn ictrl iref vdd vss}
