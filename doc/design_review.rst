@@ -29,8 +29,10 @@ yet says so, and its item stands in signoff/pending.
      - blocks min_gain
      - An offset into each tail and a span. The first cut has I_in = 50 uA + 11 ictrl and
        I_load = 11 (200 uA - ictrl), so x(0) = 0.022 and x(100 uA) = 0.51, whose sum is 0.53.
-     - benches/gain.sp prints min_gain_db at ictrl = 0 at all five corners in sign-off. The control map
-       itself has no unit test yet.
+     - tests/controlmap.test takes x at both ends from the mirror ratios of the sizing file, checks that
+       x(0) + x(100 uA) is far from 1 and that the tails are equal at the top, and compares x at the top with
+       the simulated tail currents. benches/gain.sp prints min_gain_db at ictrl = 0 at all five corners in
+       sign-off.
    * - 3
      - Output conductance and body effect take the gain margin
      - At L = 0.45 um the gds sum is a fifth of gm_load, so the square law overstates the gain by
