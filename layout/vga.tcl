@@ -1,5 +1,4 @@
-# Sizes, finger counts and nets come from the sizing file, the same one that the
-# schematic is generated from. This script only says which devices share a row.
+# devices from the sizing file
 
 proc read_sizes {root path} {
     global device unplaced vga_ports
