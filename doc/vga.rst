@@ -349,6 +349,35 @@ The tail margins of benches/op.sp come from one-finger copies of each tail outsi
 tail's own gate and drain voltages, because an extracted netlist renumbers the block's devices. On the
 schematic at tt and ictrl = 0 the copy of MTL reads 0.2118 V and ``luzag opcheck`` reads 0.2118 V on MTL itself.
 
+Benches against known answers
+-----------------------------
+
+tests/benches.test runs each bench with a stand-in cell in place of the schematic, whose answer is known in
+closed form, and compares what the bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stand-in
+     - expected
+   * - gain
+     - gain in dB of -6 + 20 u plus a cubic term, rising at one end or the other
+     - end gains exactly, and the worst distance from the straight line as a separate least-squares fit in Tcl
+       computes it
+   * - bw
+     - one pole at 300 MHz from 1768.4 ohm and the bench's 0.3 pF
+     - 300 MHz within 1 %, and an error where the response never falls by 3 dB
+   * - op
+     - a supply draw that falls or rises with ictrl
+     - the greater end, 1.1 mA or 1.2 mA
+   * - cmfb
+     - a second-order low-pass of damping 0.5 at one end of the range and 0.818 at the other, either way round
+     - 16.30 % overshoot and 1.249 dB of peaking
+
+The same file compares the load-tail copy of benches/op.sp on the schematic with ``luzag opcheck`` on MTL
+itself, within 5 mV.
+
 Known misses
 ------------
 
