@@ -10,9 +10,7 @@ set scratch [file join $root build tests benches]
 
 # a bench as signoff would run it, with the kit at tt and a stand-in cell in place of the schematic
 proc bench {name cell expected} {
-    set channel [open [file join $::root benches $name.sp]]
-    set text [read $channel]
-    close $channel
+    set text [fileutil::cat [file join $::root benches $name.sp]]
     set lines {}
     foreach line [split $text \n] {
         if {[string match ".lib cornerMOShv.lib *" $line]} {

@@ -8,12 +8,6 @@ set cases [file join $root tests cases]
 set scratch [file join $root build tests netlist]
 file mkdir $scratch
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # the generator names its sizes file in the header, so it runs from the top with the committed relative path
 proc generate {sizes output} {
@@ -28,7 +22,7 @@ test netlist-generate-1 {the committed cells/vga.spice is what the generator wri
     set output [file join $scratch vga.spice]
     file delete $output
     generate cells/vga.sizes.tcl $output
-    expr {[slurp $output] eq [slurp [file join $root cells vga.spice]]}
+    expr {[fileutil::cat $output] eq [fileutil::cat [file join $root cells vga.spice]]}
 } -result 1
 
 test netlist-sizes-1 {a row missing one of its nine fields fails and writes nothing} -body {

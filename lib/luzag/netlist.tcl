@@ -1,3 +1,5 @@
+package require fileutil
+
 namespace eval luzag::netlist {}
 
 proc luzag::netlist::model {kind} {
@@ -48,9 +50,7 @@ proc luzag::netlist::subckt {cell ports devices} {
 
 # the sizing file is Tcl that sets vga_ports and vga_devices, read in a namespace of its own
 proc luzag::netlist::read_sizes {sizes} {
-    set channel [open $sizes]
-    set text [read $channel]
-    close $channel
+    set text [fileutil::cat $sizes]
     # declared first, or a global of the same name in the caller's interpreter takes the values
     namespace eval ::luzag::netlist::sizes {
         variable vga_ports

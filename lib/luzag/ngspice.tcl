@@ -1,3 +1,5 @@
+package require fileutil
+
 namespace eval luzag::ngspice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -143,9 +145,7 @@ proc luzag::ngspice::first_error {log} {
     if {![file isfile $log]} {
         return ""
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [fileutil::cat $log]
     foreach line [split $text \n] {
         if {[error_line $line]} {
             return [string trim $line]
@@ -163,9 +163,7 @@ proc luzag::ngspice::read_output {folder expected} {
     if {![file isfile $log]} {
         error "run in $folder left no output ($log is missing)"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [fileutil::cat $log]
     if {[string trim $text] eq ""} {
         error "run in $folder left an empty output ($log)"
     }

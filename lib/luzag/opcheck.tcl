@@ -1,3 +1,5 @@
+package require fileutil
+
 namespace eval luzag::opcheck {
     variable ports {inp inn outp outn ictrl iref vdd vss}
     variable models {sg13_hv_nmos sg13_hv_pmos}
@@ -14,9 +16,7 @@ proc luzag::opcheck::read_lines {netlist} {
     if {![file isfile $netlist]} {
         error "netlist $netlist is missing"
     }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [fileutil::cat $netlist]
 
     # join continuation lines
     set lines {}
