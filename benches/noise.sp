@@ -26,8 +26,15 @@ let k = 0
 foreach ic 0 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6
   alterparam ictl = $ic
   reset
+
+  * referred to the input through the gain of a separate ac run
+  * ngspice's own inoise_spectrum stays finite when the gain is zero, whereas this division
+  * then fails and voids the run.
+  ac lin 1 10e6 10e6
+  let gain = mag(v(outp) - v(outn))
+  set gain = "$&gain"
   noise v(outp,outn) Vin lin 1 10e6 10e6
-  let const.density[const.k] = inoise_spectrum * 1e9
+  let const.density[const.k] = 1e9 * onoise_spectrum / $gain
   let const.k = const.k + 1
 end
 

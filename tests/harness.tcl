@@ -1,0 +1,20 @@
+# a bench as signoff would run it, with the kit at tt unless another corner is named and cell in place of
+# the schematic
+proc bench {name cell expected {corner tt}} {
+    set text [fileutil::cat [file join $::root benches $name.sp]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match ".lib cornerMOShv.lib *" $line]} {
+            lappend lines ".option seed=1" {*}[luzag::ngspice::corner_lines ihp-sg13g2 $corner]
+        } elseif {$line eq ".include ../cells/vga.spice"} {
+            lappend lines ".include $cell"
+        } else {
+            lappend lines $line
+        }
+    }
+    set folder [file join $::scratch $name-[file rootname [file tail $cell]]]
+    if {$corner ne "tt"} {
+        append folder -$corner
+    }
+    return [luzag::ngspice::run ihp-sg13g2 $folder [join $lines \n] $expected]
+}
