@@ -22,7 +22,9 @@ yet says so, and its item stands in signoff/pending.
        about -39 dBc at tt and -35 dBc at ff_cold against the -40 dBc row.
      - blocks hd3
      - Tails equal at maximum gain. The first cut puts x = 0.51 at ictrl = 100 uA.
-     - Not built yet. The hd bench comes with the next issue, so vga:spec:hd3 stays pending.
+     - benches/hd.sp drives each corner for 0.5 Vpp of differential output at maximum gain and prints
+       hd3_dbc, which sign-off holds at all five corners on the extracted netlist (worst -50.98 dBc at
+       ff_cold). tests/hd.test compares it at tt with the HD3 of a polynomial fitted to the DC transfer.
    * - 2
      - A symmetric control map fixes the minimum gain at 0 dB
      - x(0) = 1 - x(100 uA) gives unity gain at ictrl = 0 when k_in / k_load is matched to the top.
@@ -54,7 +56,11 @@ yet says so, and its item stands in signoff/pending.
      - The hv NMOS NEF at 10 MHz is about 2.1, and the one-stage core misses the noise row at minimum gain.
      - blocks noise
      - Candidates ranked by worst-corner noise at minimum gain with the tables' NEF.
-     - Not built yet. The noise bench comes with the next issue.
+     - benches/noise.sp prints vn_max_nv over the eleven control points, held by the noise row at all five
+       corners on the extracted netlist, where it misses at minimum gain (31.86 nV/rtHz at ss_hot).
+       tests/noise.test compares the bench at ictrl = 0 and ss_hot with the budget formula, each device
+       taken at the NEF of its own .noise run, and at maximum gain and tt with the formula at one NEF. The
+       NEF tables and the ranking of candidates are not built yet (luzag characterise and luzag size).
    * - 6
      - The kernel pick would choose a kernel with no core
      - Constant VSigma wins on NDR/ISS, but no candidate core is built from it.
@@ -79,7 +85,9 @@ yet says so, and its item stands in signoff/pending.
      - HD2 follows the offset, and its dB values spread about 9.6 dB whatever the design.
      - degrades a stretch row
      - The locked row is on the linear figure hd.hd2_pct.
-     - Not built yet (Monte Carlo hd bench).
+     - benches/hd.sp prints hd2_pct, and sign-off takes the locked hd2_mismatch row over 30 fixed-seed samples
+       at tt on the extracted netlist (0.065 %, met). The comparison with HD2 from the 3-sigma offset is not
+       built yet.
    * - 10
      - CI cannot finish with per-finger extraction
      - A first cut with 2 um fingers had 585 devices, and one extracted hd run took 251 s.
@@ -93,7 +101,8 @@ yet says so, and its item stands in signoff/pending.
      - signoff runs only benches that some row uses, so cmrr, psrr and offset would never run.
      - degrades figures
      - Own stretch rows with no limit.
-     - Not built yet. The cmrr, psrr and offset benches stand in signoff/pending.
+     - The own stretch row noise_max_gain makes sign-off print vn_maxgain_nv at every corner. The cmrr,
+       psrr and offset benches are not built yet and stand in signoff/pending.
 
 Second review of the plan
 -------------------------
@@ -116,9 +125,10 @@ first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come 
        output saturates at 73 mVpp at tt and 82 mVpp at ss_hot. The 103 mVpp input that gives 0.5 Vpp at
        maximum gain gives 44 mVpp and -30 dBc of HD3 at minimum gain. At ictrl = 100 uA HD3 reaches -40 dBc
        only at 1.09 Vpp of output.
-     - still open
-     - The hd bench is not built yet. Its rule, a run at every control point with the input that gives
-       0.5 Vpp at maximum gain scaled by the gain ratio, stands in the vga:spec:hd3 row of signoff/pending.
+     - measured, no row
+     - benches/hdrange.sp drives each of the eleven control points for 0.5 Vpp at its own gain and prints
+       HD3 and the swing reached at each. The own stretch row hd3_range prints the worst point at tt
+       (-10.20 dBc at ictrl = 0, where the output reaches 76 mVpp). No binding row holds HD3 below maximum gain.
    * - 2
      - The common-mode loop can oscillate while every row passes
      - Does not hold for the first cut, whose loop gain is at most 2. A loop broken at the sense gates crosses

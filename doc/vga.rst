@@ -253,9 +253,10 @@ The vdd and vss columns are 4 um wide, the load tail 2.4 um and the input tail 2
 Results
 -------
 
-Figures after R+C extraction come from ``signoff run signoff/vga.toml`` on the sources of commit cdc2563
-(build/signoff/vga/spec/values.csv). The verdict was SIGNOFF OPEN with DRC, LVS, PEX and the control-width
-fault passing, and the hd3 and noise rows open because their benches are not built yet.
+Figures after R+C extraction come from ``bash .ci/run`` on a clean clone of commit abd33ef, whose
+``signoff run signoff/vga.toml`` ended SIGNOFF OPEN (build/signoff/vga/spec/values.csv, and the run logs
+beside it for figures without a row). DRC, LVS, PEX and all four faults pass. The noise row misses at minimum
+gain, and every other binding row is met at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +296,34 @@ fault passing, and the hd3 and noise rows open because their benches are not bui
      - 3.15
      - 3.09
      - 3.10
+   * - hd3_dbc
+     - at most -40
+     - -54.15
+     - -56.25
+     - -50.98
+     - -54.45
+     - -53.88
+   * - vn_max_nv
+     - at most 8
+     - 26.76
+     - 31.86
+     - 20.88
+     - 26.76
+     - 26.68
+   * - vn_maxgain_nv (own, no limit)
+     -
+     - 3.21
+     - 3.71
+     - 2.68
+     - 3.24
+     - 3.18
+   * - hd2_dbc
+     -
+     - -81.3
+     - -76.6
+     - -84.3
+     - -80.6
+     - -81.7
    * - db_linear_error_db (stretch)
      - at most 1
      - 6.44
@@ -349,6 +378,115 @@ The tail margins of benches/op.sp come from one-finger copies of each tail outsi
 tail's own gate and drain voltages, because an extracted netlist renumbers the block's devices. On the
 schematic at tt and ictrl = 0 the copy of MTL reads 0.2118 V and ``luzag opcheck`` reads 0.2118 V on MTL itself.
 
+Distortion
+~~~~~~~~~~
+
+The first cut takes the cancellation route of design-review finding 1. At ictrl = 100 uA the input tail
+carries 1.15 mA and the load tail 1.1 mA, so x = 0.51 and the load pair sees nearly the normalised swing of
+the input pair, as in the linear gain cell of Transconductance Based CMOS Circuits, section 8.3. The load
+overdrive is not raised for it. benches/hd.sp sets the input from the small-signal gain at 10 MHz for
+0.5 Vpp of differential output, about 103 mVpp of input, and reads the harmonics from one DFT bin each over
+8 cycles after 3 cycles of settling. HD3 at maximum gain is -50.98 dBc at ff_cold, the worst corner, and
+-56.25 dBc at ss_hot, so the row holds with 9 dB to spare. The compression leaves 0.494 to 0.497 Vpp of
+output.
+
+HD2 of the nominal layout is -76.6 to -84.3 dBc, set by the asymmetry of the wiring. Under mismatch, 30
+fixed-seed samples at tt give a mean of 0.022 % and a 3-sigma figure of 0.065 %, which meets the
+hd2_mismatch stretch row of 0.3162 %. The same 30 samples on the schematic give 0.236 %
+(``signoff sim signoff/vga.toml hd --schematic``). The schematic figure is pessimistic. The kit's
+mismatch models (sg13g2_moshv_mod_mismatch.lib) scale the threshold and mobility terms with the gate area
+but draw the length and width errors of 3 nm once for each instance, whatever its ng. A 20-finger instance
+therefore moves all its gates together, while the extracted netlist has one instance a finger and averages
+twenty draws. Schematic Monte Carlo is only a bound until the schematic has one instance a finger.
+
+Below maximum gain the input tail is smaller than the load tail and the cancellation is lost. benches/hdrange.sp
+drives each control point for 0.5 Vpp at its own gain. At tt on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ictrl / uA
+     - 0
+     - 10
+     - 20
+     - 30
+     - 40
+     - 50
+     - 60
+     - 70
+     - 80
+     - 90
+     - 100
+   * - hd3_dbc
+     - -10.2
+     - -14.7
+     - -21.2
+     - -27.4
+     - -32.6
+     - -36.9
+     - -40.6
+     - -43.9
+     - -47.2
+     - -50.5
+     - -54.2
+   * - out_vpp / V
+     - 0.076
+     - 0.233
+     - 0.356
+     - 0.424
+     - 0.456
+     - 0.472
+     - 0.482
+     - 0.487
+     - 0.491
+     - 0.494
+     - 0.496
+
+Below 60 uA the output does not reach 0.5 Vpp, and at ictrl = 0 it clips at 76 mVpp. No binding row holds HD3
+there, and the own stretch row hd3_range prints the worst point at tt.
+
+Noise
+~~~~~
+
+benches/noise.sp runs .noise at 10 MHz at each of the eleven control points and refers the differential
+output noise to the input through the gain of an ac run at the same point. The 25 ohm source resistors are
+noiseless in the bench, so the figure is the block's own, and they would add 0.91 nV/rtHz in power. The worst
+point is ictrl = 0 at every corner, 31.86 nV/rtHz at ss_hot, about four times the row. At maximum gain the
+noise is 2.68 to 3.71 nV/rtHz.
+
+At ictrl = 0 and ss_hot each device on an output adds 4kT NEF gm of drain current noise, and the NEF of each
+device from a .noise run of that device alone at its own bias gives the following shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - gm
+     - NEF
+     - share of the output noise power
+   * - ML1, ML2
+     - 1.148 mS
+     - 3.94
+     - 49 %
+   * - MP1, MP2
+     - 2.942 mS
+     - 1.36
+     - 44 %
+   * - MI1, MI2
+     - 0.573 mS
+     - 0.67
+     - 4 %
+   * - MPT1, MPT2
+     - 0.277 mS
+     - 1.09
+     - 3 %
+
+The sum, 2 4kT (NEF_in gm_in + NEF_load gm_load + NEF_p gm_p + NEF_pt gm_pt) / gm_in^2, gives 33.30 nV/rtHz
+against 33.30 nV/rtHz from the bench on the schematic. The input pair in weak inversion is a small part. The
+row needs more gm in the input pair at minimum gain, or less noise current on the output node, which is the
+work of the sizing step (Noise at minimum gain in the plan). The extracted netlist gives 4.6 % less noise at
+ictrl = 0 and tt than the schematic (26.76 against 28.04 nV/rtHz), which was not traced further.
+
 Benches against known answers
 -----------------------------
 
@@ -374,27 +512,78 @@ closed form, and compares what the bench prints:
    * - cmfb
      - a second-order low-pass of damping 0.5 at one end of the range and 0.818 at the other, either way round
      - 16.30 % overshoot and 1.249 dB of peaking
+   * - hd
+     - a differential output of a1 v + a2 v^2 + a3 v^3, once with HD2 and once with HD3 the larger
+     - HD2 and HD3 within 0.02 dB of the closed form at the bench's own input, -40.08 and -50.18 dBc in
+       one case, and an error where the cell has no gain to set the tone by
+   * - hdrange
+     - x - k x^3 with k rising or falling with ictrl
+     - the worse end, -37.73 dBc and 0.475 Vpp, either way round
+   * - noise
+     - a gain of 2 g R into two noisy 1 kohm loads, g rising or falling with ictrl
+     - 2.879 nV/rtHz at g = 1 mS and 1.439 at 2 mS within 1 %, the worse end as vn_max_nv either way round,
+       and an error for a cell without gain or without its vss port
 
 The same file compares the load-tail copy of benches/op.sp on the schematic with ``luzag opcheck`` on MTL
 itself, within 5 mV.
 
+Two figures are also compared with a second method on the schematic at tt. tests/hd.test fits a polynomial
+of degree 7 to the DC transfer at ictrl = 100 uA over twice the hd bench's input and takes its harmonics at
+that input, -54.36 dBc against -54.26 dBc from the bench (within 2 dB). Half or twice the input moves the
+polynomial's HD3 by 12 dB, and the bench's HD2 lies far below it, so a factor of 2 in amplitude or a swapped
+harmonic would show. tests/noise.test takes the plan's formula 2 4kT NEF (1 + gm_load / gm_in + gm_p / gm_in)
+/ gm_in at ictrl = 100 uA, with the gm of the operating point and NEF = 1.24 of MI1 from a .noise run of that
+device alone, 3.19 nV/rtHz against 3.44 from the bench (within 20 %). The single NEF reads low because the
+load's own NEF is near 3. The same file holds the per-device sum at ictrl = 0 and ss_hot given under Noise.
+
 Known misses
 ------------
 
-The noise row is expected to miss at minimum gain. The schematic's input noise at 10 MHz is 3.6 nV/rtHz at
-maximum gain and 28 nV/rtHz at ictrl = 0 at tt, 33 nV/rtHz at ss_hot, because only 50 uA flows in the input
-tail there. At the same point the output clips at 73 mVpp. Both follow from the small x(0) that the minimum-gain
-row needs with a single stage, and they are the main work of the sizing step. The dB-linear stretch row misses
-by 5.6 dB with the affine control map.
+The noise row misses at minimum gain after extraction, 31.86 nV/rtHz at ss_hot against 8, and stands in
+signoff/pending with that figure. Only 50 uA flows in the input tail at ictrl = 0, where the output also clips
+at 76 mVpp. Both follow from the small x(0) that the minimum-gain row needs with a single stage, and they are
+the main work of the sizing step. The dB-linear stretch row misses by 5.6 dB with the affine control map.
 
 Sign-off budget
 ---------------
 
-Single extracted runs at ss_hot, timed on one core each, took 10.5 s for gain, 2.9 s for op, 4.1 s for bw and
-120.5 s for cmfb, whose two transients of 5000 steps each dominate. The extracted netlist holds 200 transistors,
-one a finger with the dummies, and 2283 resistors.
+``bash .ci/run`` on a clean clone of commit abd33ef, held to two cores with taskset, took 1738 s in all. The
+tests took 7 s and the build of the schematic and layout 10 s. Of sign-off, the spec check took 1640 s and
+the four faults 87 s. The run times of the extracted benches in that run were:
 
-``bash .ci/run`` on a clean clone, held to two cores with taskset, took 9 minutes in all. Of that, the spec
-check took 473 s and the control-width fault 64 s. The hd bench of the next issue runs 11 cycles of 256 steps,
-about 2800 steps, so one extracted hd run should take near 35 s. Its 35 runs (five corners and 30 Monte Carlo
-samples at tt) add about 10 minutes on two cores, which keeps CI near 20 minutes against the limit of 60.
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - each
+     - in all
+   * - hd
+     - 35 (five corners and 30 Monte Carlo samples at tt)
+     - 42 s on average, 106 s at the longest
+     - 1461 s
+   * - cmfb
+     - 5
+     - 114 s
+     - 568 s
+   * - hdrange
+     - 1 (tt)
+     - 446 s
+     - 446 s
+   * - gain
+     - 15
+     - 12 s
+     - 183 s
+   * - noise
+     - 5
+     - 20 s
+     - 101 s
+   * - op and bw
+     - 25
+     - 3 s
+     - 64 s
+
+The hd bench runs 11 cycles of 256 steps on a netlist of 200 transistors, one a finger with the dummies, and
+2283 resistors. The 30 Monte Carlo samples of the hd2_mismatch row are already part of this run, so CI ends
+in 29 minutes on two cores against the limit of 60. hdrange is the longest single run, and it runs at tt only
+because eleven transients at each of five corners would add about 30 minutes of core time.

@@ -143,7 +143,7 @@ test benches-noise-portless {a cell that lacks the vss port is an error, not a f
 
 test benches-noise-open {a cell with no device from input to output is an error, not a figure} -body {
     bench noise [file join $cases standin_noise_open.spice] {vn_max_nv vn_maxgain_nv vn_mingain_nv}
-} -returnCodes error -match glob -result "*"
+} -returnCodes error -match glob -result "ngspice reported an error in *divide*"
 
 # the tail copies outside the block against the tail inside it
 test benches-op-replica {the load-tail copy reads the margin that the op check reads on MTL} -body {
