@@ -4,9 +4,12 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all views netlist layout signoff test clean
+.PHONY: all characterise views netlist layout signoff test clean
 
-all: signoff
+all: characterise signoff
+
+characterise:
+	tclsh bin/luzag characterise
 
 views: netlist layout
 

@@ -42,7 +42,8 @@ yet says so, and its item stands in signoff/pending.
      - blocks max_gain
      - Gain from gm and every gds at each device's own bias.
      - doc/vga.rst compares the hand calculation from the operating point with benches/gain.sp at tt.
-       luzag predict and the tables to VSB = 1.2 V are not built yet.
+       luzag characterise writes gds at every bias point with VSB up to 1.2 V (doc/characterise.rst).
+       luzag predict is not built yet.
    * - 4
      - The minimum-gain end runs out of load gm and tail headroom
      - With the load tail at most of the sum the load gm compresses and the load VGS leaves the load tail
@@ -58,6 +59,8 @@ yet says so, and its item stands in signoff/pending.
      - Candidates ranked by worst-corner noise at minimum gain with the tables' NEF.
      - benches/noise.sp prints vn_max_nv over the eleven control points, held by the noise row at all five
        corners on the extracted netlist, where it misses at minimum gain (31.86 nV/rtHz at ss_hot).
+       luzag characterise keeps the NEF at 10 MHz at every bias point, 1.97 at tt and 2.56 at ff_cold for
+       sg13_hv_nmos at L 0.45 um, VGS 1 V, VDS 1 V, VSB 0 in build/characterise from make characterise.
        tests/noise.test compares the bench at ictrl = 0 and ss_hot with the budget formula, each device
        taken at the NEF of its own .noise run, and at maximum gain and tt with the formula at one NEF. The
        NEF tables and the ranking of candidates are not built yet (luzag characterise and luzag size).

@@ -81,7 +81,7 @@ proc luzag::ngspice::folder {name} {
 }
 
 # a run folder is made fresh, so no output of an earlier run can be read as this one's
-proc luzag::ngspice::run {kit folder deck expected} {
+proc luzag::ngspice::prepare {kit folder deck} {
     variable root
     set folder [file normalize $folder]
     if {[string first [file join $root build]/ $folder] != 0} {
@@ -105,7 +105,11 @@ proc luzag::ngspice::run {kit folder deck expected} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel
+    return $folder
+}
 
+# runs script in the caller with the kit and one thread in the environment, then restores it
+proc luzag::ngspice::with_environment {kit script} {
     set saved {}
     foreach {name value} [list PDK $kit OMP_NUM_THREADS 1] {
         if {[info exists ::env($name)]} {
@@ -113,10 +117,7 @@ proc luzag::ngspice::run {kit folder deck expected} {
         }
         set ::env($name) $value
     }
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp >& output.log} message options]
-    cd $here
+    set code [catch {uplevel 1 $script} result options]
     foreach name {PDK OMP_NUM_THREADS} {
         if {[dict exists $saved $name]} {
             set ::env($name) [dict get $saved $name]
@@ -124,19 +125,31 @@ proc luzag::ngspice::run {kit folder deck expected} {
             unset ::env($name)
         }
     }
+    return -options $options $result
+}
 
+proc luzag::ngspice::failure {folder message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        set reason "ngspice exited with status [lindex $code 2]"
+    } else {
+        set reason "ngspice did not run: $message"
+    }
+    set first [first_error [file join $folder output.log]]
+    if {$first ne ""} {
+        append reason " ($first)"
+    }
+    return "$reason, see [file join $folder output.log]"
+}
+
+proc luzag::ngspice::run {kit folder deck expected} {
+    set folder [prepare $kit $folder $deck]
+    set here [pwd]
+    cd $folder
+    set failed [with_environment $kit {catch {exec ngspice -b deck.sp >& output.log} message options}]
+    cd $here
     if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set reason "ngspice exited with status [lindex $code 2]"
-        } else {
-            set reason "ngspice did not run: $message"
-        }
-        set first [first_error [file join $folder output.log]]
-        if {$first ne ""} {
-            append reason " ($first)"
-        }
-        error "$reason, see [file join $folder output.log]"
+        error [failure $folder $message $options]
     }
     return [read_output $folder $expected]
 }

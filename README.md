@@ -3,13 +3,13 @@
 luzag sizes transconductance-ratio variable-gain amplifiers on the IHP SG13G2 process with the 3.3 V devices
 sg13_hv_nmos and sg13_hv_pmos. Its first block is `vga`, a differential VGA that drives the input of a PA driver.
 The method follows the thesis Transconductance Based CMOS Circuits (Klumperink, 1997). The design of the block is
-in doc/vga.rst, and the review findings with the test or run that covers each are in doc/design_review.rst.
+in doc/vga.rst, the device tables it sizes from are described in doc/characterise.rst, and the review findings with the test or run that covers each are in doc/design_review.rst.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -23,6 +23,7 @@ Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
 | KLayout, Netgen | DRC and LVS inside sign-off |
 | signoff | the project's sign-off |
 | tclsh with tcllib | the tool bin/luzag and the tests |
+| gnuplot | the characterisation plots |
 
 `signoff` is a tool the project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has every failing item on the list signoff/pending, which names each unmet row,
