@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib luzag ngspice.tcl]
+source [file join $root lib luzag options.tcl]
 source [file join $root lib luzag opcheck.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests benches]

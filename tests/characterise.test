@@ -3,33 +3,14 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice pool characterise plot} {
+foreach step {ngspice options pool characterise plot} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
 set scratch [file join $root build tests characterise]
+source [file join $root tests harness.tcl]
 set failed {}
 set ordered {}
-
-# run script with one environment variable set, then restore it
-proc with_env {name value script} {
-    set had [info exists ::env($name)]
-    if {$had} {
-        set old $::env($name)
-    }
-    set ::env($name) $value
-    set code [catch {uplevel 1 $script} result options]
-    if {$had} {
-        set ::env($name) $old
-    } else {
-        unset -nocomplain ::env($name)
-    }
-    return -options $options $result
-}
-
-proc stand_in {name} {
-    return [file join $::cases $name]:$::env(PATH)
-}
 
 proc read_bytes {path} {
     set channel [open $path rb]
@@ -177,7 +158,7 @@ test characterise-option-8 {an option without its value is refused} -body {
 
 test characterise-option-9 {an unknown option is refused} -body {
     reduced unknown_option -corner tt
-} -returnCodes error -match glob -result "unknown option -corner (options are *)"
+} -returnCodes error -match glob -result "unknown option '-corner' (options are *)"
 
 test characterise-option-10 {a device named twice is refused} -body {
     reduced twice_device -devices {sg13_hv_nmos sg13_hv_nmos}

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice pool characterise} {
+foreach step {ngspice options pool characterise} {
     source [file join $root lib luzag $step.tcl]
 }
 set scratch [file join $root build tests characterise_second]

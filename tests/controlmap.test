@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib luzag ngspice.tcl]
+source [file join $root lib luzag options.tcl]
 source [file join $root lib luzag opcheck.tcl]
 source [file join $root lib luzag netlist.tcl]
 source [file join $root lib luzag controlmap.tcl]

@@ -18,3 +18,28 @@ proc bench {name cell expected {corner tt}} {
     }
     return [luzag::ngspice::run ihp-sg13g2 $folder [join $lines \n] $expected]
 }
+
+# run script with one environment variable set, or unset for an empty value, then restore it
+proc with_env {name value script} {
+    set had [info exists ::env($name)]
+    if {$had} {
+        set old $::env($name)
+    }
+    if {$value eq ""} {
+        unset -nocomplain ::env($name)
+    } else {
+        set ::env($name) $value
+    }
+    set code [catch {uplevel 1 $script} result options]
+    if {$had} {
+        set ::env($name) $old
+    } else {
+        unset -nocomplain ::env($name)
+    }
+    return -options $options $result
+}
+
+# a stand-in ngspice from tests/cases put first on PATH
+proc stand_in {name} {
+    return [file join $::cases $name]:$::env(PATH)
+}

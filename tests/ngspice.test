@@ -6,30 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib luzag ngspice.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests ngspice]
-
-# run script with one environment variable set, or unset for an empty value, then restore it
-proc with_env {name value script} {
-    set had [info exists ::env($name)]
-    if {$had} {
-        set old $::env($name)
-    }
-    if {$value eq ""} {
-        unset -nocomplain ::env($name)
-    } else {
-        set ::env($name) $value
-    }
-    set code [catch {uplevel 1 $script} result options]
-    if {$had} {
-        set ::env($name) $old
-    } else {
-        unset -nocomplain ::env($name)
-    }
-    return -options $options $result
-}
-
-proc stand_in {name} {
-    return [file join $::cases $name]:$::env(PATH)
-}
+source [file join $root tests harness.tcl]
 
 proc small_deck {netlist control} {
     return [luzag::ngspice::deck ihp-sg13g2 tt "luzag test deck" $netlist $control]

@@ -7,26 +7,7 @@ source [file join $root lib luzag ngspice.tcl]
 source [file join $root lib luzag pool.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests pool]
-
-# run script with one environment variable set, then restore it
-proc with_env {name value script} {
-    set had [info exists ::env($name)]
-    if {$had} {
-        set old $::env($name)
-    }
-    set ::env($name) $value
-    set code [catch {uplevel 1 $script} result options]
-    if {$had} {
-        set ::env($name) $old
-    } else {
-        unset -nocomplain ::env($name)
-    }
-    return -options $options $result
-}
-
-proc stand_in {name} {
-    return [file join $::cases $name]:$::env(PATH)
-}
+source [file join $root tests harness.tcl]
 
 # the stand-in reads a line "* wait" or "* fail" in the netlist as its order
 proc job_deck {order} {

@@ -476,15 +476,7 @@ proc luzag::characterise::main {arguments} {
     foreach name [dict keys $grid] {
         dict set options -$name [dict get $grid $name]
     }
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs: $arguments"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "unknown option $name (options are [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [luzag::options $options $arguments]
 
     set kit [dict get $options -kit]
     luzag::ngspice::kit_root $kit

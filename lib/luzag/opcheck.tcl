@@ -227,15 +227,7 @@ proc luzag::opcheck::run {kit corner ictrl netlist {folder ""}} {
 proc luzag::opcheck::main {arguments} {
     set options [dict create -kit ihp-sg13g2 -corner tt -ictrl 0 -limit 0 \
         -netlist [file join $luzag::ngspice::root cells vga.spice]]
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs: [join [dict keys $options] {, }]"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "unknown option '$name' (options are [join [dict keys $options] {, }])"
-        }
-        dict set options $name $value
-    }
+    set options [luzag::options $options $arguments]
     set limit [dict get $options -limit]
     if {![string is double -strict $limit] || [regexp -nocase {nan|inf} $limit]} {
         error "limit '$limit' is not a number of volts"

@@ -3,7 +3,8 @@
 luzag sizes transconductance-ratio variable-gain amplifiers on the IHP SG13G2 process with the 3.3 V devices
 sg13_hv_nmos and sg13_hv_pmos. Its first block is `vga`, a differential VGA that drives the input of a PA driver.
 The method follows the thesis Transconductance Based CMOS Circuits (Klumperink, 1997). The design of the block is
-in doc/vga.rst, the device tables it sizes from are described in doc/characterise.rst, and the review findings with the test or run that covers each are in doc/design_review.rst.
+in doc/vga.rst, the device tables it is sized from in doc/characterise.rst, and the review findings with the test
+or run that covers each in doc/design_review.rst.
 
 ## Commands
 
@@ -28,6 +29,12 @@ Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
 `signoff` is a tool the project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has every failing item on the list signoff/pending, which names each unmet row,
 view, study and fault with its reason and figure.
+
+## Budget
+
+The full characterisation (`make characterise`, 40 ngspice runs) must end within 5 minutes on 2 cores. It took
+35.1 s on a clean clone of commit 1b9f188 pinned to 2 cores (`taskset -c 2,3 make characterise`, a pool of one
+worker). The whole CI run must end within 60 minutes on 2 cores.
 
 ## Layout of the repository
 
