@@ -99,6 +99,11 @@ test characterise-limit-7 {a VDS and VSB 1 mV beyond 3.3 V together are refused}
 } -returnCodes error -match glob -result "VDS of 3.0 V at VSB of 0.301 V puts the drain 3.30* V from the bulk,\
     beyond the 3.3 V rating"
 
+# a NaN compares false both ways, so it would slip past every limit
+test characterise-limit-14 {an L of NaN is refused} -body {
+    one_deck sg13_hv_nmos NaN 10 5 1.0 0
+} -returnCodes error -result "L 'NaN' is not a number"
+
 test characterise-limit-8 {an NMOS gate of 0.45 um builds} -body {
     device_line [one_deck sg13_hv_nmos 0.45 10 5 1.0 0]
 } -result "x1 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=5"

@@ -39,7 +39,7 @@ proc luzag::characterise::device {name} {
 }
 
 proc luzag::characterise::number {what value} {
-    if {![string is double -strict $value]} {
+    if {![luzag::finite $value]} {
         error "$what '$value' is not a number"
     }
     return [expr {double($value)}]
@@ -188,7 +188,7 @@ proc luzag::characterise::read_numbers {path columns count} {
             error "$path has a row of [llength $row] numbers: '$line'"
         }
         foreach value $row {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![luzag::finite $value]} {
                 error "$path has '$value', which is not a finite number"
             }
         }
@@ -206,7 +206,7 @@ proc luzag::characterise::read_noise {path} {
         if {![regexp {^sid_(\d+)_(\d+) = (\S*)$} $line -> bias row value]} {
             error "$path has a line that is not a noise value: '$line'"
         }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![luzag::finite $value]} {
             error "$path gives '$value' for sid_${bias}_$row, which is not a finite number"
         }
         if {[dict exists $values $bias $row]} {
@@ -298,7 +298,7 @@ proc luzag::characterise::read_table {path} {
             error "table $path has a row of [llength $values] fields: '$line'"
         }
         foreach value $values {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![luzag::finite $value]} {
                 error "table $path has '$value', which is not a finite number"
             }
         }
@@ -344,7 +344,7 @@ proc luzag::characterise::worst {values sense} {
             continue
         }
         set value [dict get $values $corner]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![luzag::finite $value]} {
             error "value '$value' at $corner is not a number"
         }
         if {$pick eq ""

@@ -229,7 +229,7 @@ proc luzag::opcheck::main {arguments} {
         -netlist [file join $luzag::ngspice::root cells vga.spice]]
     set options [luzag::options $options $arguments]
     set limit [dict get $options -limit]
-    if {![string is double -strict $limit] || [regexp -nocase {nan|inf} $limit]} {
+    if {![luzag::finite $limit]} {
         error "limit '$limit' is not a number of volts"
     }
 

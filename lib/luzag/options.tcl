@@ -13,3 +13,8 @@ proc luzag::options {defaults arguments} {
     }
     return $defaults
 }
+
+# Tcl reads NaN and Inf as doubles, and a NaN passes every comparison test by failing it
+proc luzag::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
