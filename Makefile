@@ -4,12 +4,18 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise views netlist layout signoff test clean
+.PHONY: all characterise graphs prove views netlist layout signoff test clean
 
-all: characterise signoff
+all: characterise prove signoff
 
 characterise:
 	tclsh bin/luzag characterise
+
+graphs:
+	tclsh bin/luzag graphs
+
+prove: graphs
+	tclsh bin/luzag prove
 
 views: netlist layout
 
