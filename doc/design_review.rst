@@ -81,8 +81,12 @@ yet says so, and its item stands in signoff/pending.
      - The graph proof is singular or undefined on zero parameters
      - Most appendix rows have a zero parameter, and an open-output run fails.
      - blocks the flow
-     - Relative tolerance with an absolute floor, and a drive that keeps each run solvable.
-     - Not built yet (luzag prove).
+     - Relative tolerance of 1e-6 with a floor of 1e-9 in the parameter's unit, each row driven by the first of
+       four drives whose parameter is non-zero, a 1e12 ohm shunt on a floating sref, the output current
+       direction fixed and never searched, and numbering ties reported.
+     - ``make prove`` in CI proves all 134 parsed appendix rows (doc/graphs.rst). tests/graphs.test proves
+       (s)(i//i//l) [v1, v1], s+(i//i)+l [v2-v1, v2-v1] and (s//i)(i//l) [v2, v1], and fails them with the
+       graphs_b_sign patch, and the last of them with graphs_swap.
    * - 9
      - Mean plus three sigma of HD2 in dB is meaningless
      - HD2 follows the offset, and its dB values spread about 9.6 dB whatever the design.

@@ -138,6 +138,13 @@ test graphs-mission-3 {(s//i)(i//l) with va = v2, vb = v1 has B = -1/gb and C = 
     tool (s//i)(i//l) v2 v1 0
 } -result [list 0 [luzag::graphs::number [expr {-1 / $gb}]] [luzag::graphs::number $ga] 0]
 
+test graphs-scale-1 {conductances of microsiemens give the same row as millisiemens} -body {
+    set numbering [dict get $kept (s//i)(i//l) numbering]
+    set circuit [luzag::graphs::circuit (s//i)(i//l) $numbering [row (s//i)(i//l) nonfloating v2 v1 0]]
+    set values [luzag::graphs::transmission $circuit 1.3e-6 0.7e-6]
+    list [format %.6g [dict get $values B]] [format %.6g [dict get $values C]]
+} -result [list [format %.6g [expr {-1 / 0.7e-6}]] 1.3e-06]
+
 # at the open output KCL at node 2 gives ga v1 + gb v2 = 0, and at the short Iout = -ga v1
 test graphs-hand-1 {(s)(i//i//l) with va = v1, vb = v2 against its node equations} -body {
     lrange [tool (s)(i//i//l) v1 v2 0] 0 1
@@ -156,6 +163,26 @@ test graphs-appendix-1 {every parsed row of the appendix reproduces under its gr
         if {[dict get $row status] eq "reproduced"} continue
         dict get $row case
     }
+} -result {}
+
+test graphs-ties-1 {numberings tied with the kept one give the same A, B, C and D on every row of their graph} -body {
+    set rows [luzag::graphs::read_fixture [file join $fixtures appendix_a.tsv]]
+    set differ {}
+    dict for {name entry} $kept {
+        foreach numbering [dict get $entry tied] {
+            foreach row $rows {
+                if {[luzag::graphs::canonical [dict get $row graph]] ne $name} continue
+                set first [luzag::graphs::transmission [luzag::graphs::circuit $name [dict get $entry numbering] $row] $ga $gb]
+                set other [luzag::graphs::transmission [luzag::graphs::circuit $name $numbering $row] $ga $gb]
+                foreach parameter {A B C D} {
+                    if {![luzag::graphs::agrees [dict get $other $parameter] [dict get $first $parameter]]} {
+                        lappend differ [list $name [dict get $row case] $parameter]
+                    }
+                }
+            }
+        }
+    }
+    set differ
 } -result {}
 
 test graphs-order-1 {the numbering with most rows is kept where it comes first} -body {
@@ -275,7 +302,7 @@ test prove-input-2 {a table of luzag graphs short of a field is an error} -setup
     fileutil::writeFile $path [join $lines \n]
 } -body {
     luzag::prove::main [list -in [file join $scratch short]]
-} -returnCodes error -match glob -result {table of luzag graphs *abcd.tsv line 4 has 19 fields where 20 are due}
+} -returnCodes error -match glob -result {table of luzag graphs *abcd.tsv line 4: 19 fields where 20 are due}
 
 test prove-input-3 {a case that the table does not hold is an error} -body {
     luzag::prove::main [list -in [file join $scratch kit] -cases 999]

@@ -110,71 +110,42 @@ proc luzag::prove::deck {title circuit drive ga gb} {
 
 # A, B, C and D from the two runs of a drive, by Vin = A Vout + B Iout and Iin = C Vout + D Iout
 proc luzag::prove::parameters {drive measured} {
-    set value {{name} {
-        upvar measured measured
-        return [dict get $measured $name]
-    }}
-    switch -- $drive {
-        y {
-            set iout_1 [apply $value iout_1]
-            set iout_2 [apply $value iout_2]
-            set b [expr {1.0 / $iout_1}]
-            set d [expr {[apply $value iin_1] / $iout_1}]
-            set a [expr {-$b * $iout_2}]
-            set c [expr {[apply $value iin_2] - $d * $iout_2}]
-        }
-        z {
-            set vout_1 [apply $value vout_1]
-            set vout_2 [apply $value vout_2]
-            set c [expr {1.0 / $vout_1}]
-            set a [expr {[apply $value vin_1] / $vout_1}]
-            set b [expr {[apply $value vin_2] - $a * $vout_2}]
-            set d [expr {-$c * $vout_2}]
-        }
-        g {
-            set vout_1 [apply $value vout_1]
-            set vout_2 [apply $value vout_2]
-            set a [expr {1.0 / $vout_1}]
-            set c [expr {[apply $value iin_1] / $vout_1}]
-            set b [expr {-$a * $vout_2}]
-            set d [expr {[apply $value iin_2] - $c * $vout_2}]
-        }
-        h {
-            set iout_1 [apply $value iout_1]
-            set iout_2 [apply $value iout_2]
-            set d [expr {1.0 / $iout_1}]
-            set b [expr {[apply $value vin_1] / $iout_1}]
-            set c [expr {-$d * $iout_2}]
-            set a [expr {[apply $value vin_2] - $b * $iout_2}]
-        }
-        default {
-            error "unknown drive '$drive'"
+    dict with measured {
+        switch -- $drive {
+            y {
+                set b [expr {1.0 / $iout_1}]
+                set d [expr {$iin_1 / $iout_1}]
+                set a [expr {-$b * $iout_2}]
+                set c [expr {$iin_2 - $d * $iout_2}]
+            }
+            z {
+                set c [expr {1.0 / $vout_1}]
+                set a [expr {$vin_1 / $vout_1}]
+                set b [expr {$vin_2 - $a * $vout_2}]
+                set d [expr {-$c * $vout_2}]
+            }
+            g {
+                set a [expr {1.0 / $vout_1}]
+                set c [expr {$iin_1 / $vout_1}]
+                set b [expr {-$a * $vout_2}]
+                set d [expr {$iin_2 - $c * $vout_2}]
+            }
+            h {
+                set d [expr {1.0 / $iout_1}]
+                set b [expr {$vin_1 / $iout_1}]
+                set c [expr {-$d * $iout_2}]
+                set a [expr {$vin_2 - $b * $iout_2}]
+            }
+            default {
+                error "unknown drive '$drive'"
+            }
         }
     }
     return [dict create A $a B $b C $c D $d]
 }
 
 proc luzag::prove::read_abcd {path} {
-    set lines [luzag::graphs::read_lines $path "table of luzag graphs"]
-    set columns $luzag::graphs::abcd_columns
-    if {[lindex $lines 1] ne [join $columns \t]} {
-        error "table of luzag graphs $path lacks its header; run luzag graphs again"
-    }
-    set rows {}
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "table of luzag graphs $path line $number has [llength $fields] fields where [llength $columns] are due"
-        }
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [luzag::graphs::read_records $path "table of luzag graphs" $luzag::graphs::abcd_columns 0]
 }
 
 # the comparison of one row's simulated parameters with the tool's and with the appendix's
