@@ -145,7 +145,9 @@ Appendix fixture
 
 ``tests/fixtures/appendix_a.tcl`` reads the text copy of the thesis and writes
 ``tests/fixtures/appendix_a.tsv`` with one row per parsed case and ``tests/fixtures/appendix_a.misses.tsv``
-with each case it could not parse and the line it came from. It is run by hand and never by CI.
+with each case it could not parse and the line it came from. ``make test`` runs it only on the appendix-style
+inputs in tests/cases, and nothing in CI runs it on the thesis, so the committed fixture changes only when the
+script is run again on the copy.
 
 .. code-block:: sh
 
