@@ -4,12 +4,15 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise graphs prove views netlist layout signoff test clean
+.PHONY: all characterise cancel graphs prove views netlist layout signoff test clean
 
-all: characterise prove signoff
+all: characterise cancel prove signoff
 
 characterise:
 	tclsh bin/luzag characterise
+
+cancel: characterise
+	tclsh bin/luzag cancel
 
 graphs:
 	tclsh bin/luzag graphs
