@@ -226,4 +226,18 @@ test cancel-instance-1 {one wide instance carries more drain noise at 10 MHz tha
     expr {$ratio > 1.3}
 } -result 1
 
+# the input pair of the vga at its operating point at maximum gain and tt, once in its own 10 um fingers
+# and once in the table's 2 um fingers
+test cancel-finger-1 {200 um in 10 um fingers carries less current than in 2 um fingers near threshold} -body {
+    set netlist [list "vg g 0 dc 1.65" "vs s 0 dc 0.7688" \
+        "vd d 0 dc 2.1942" "x1 d g s 0 sg13_hv_nmos w=200u l=0.45u ng=20" \
+        "vd2 d2 0 dc 2.1942" "x2 d2 g s 0 sg13_hv_nmos w=200u l=0.45u ng=100"]
+    set control [list op "let wide = -i(vd)" "let narrow = -i(vd2)" "print wide narrow"]
+    set deck [luzag::ngspice::deck ihp-sg13g2 tt "drain current of one width in two finger widths" $netlist $control]
+    set values [luzag::ngspice::run ihp-sg13g2 [file join $scratch finger] $deck {wide narrow}]
+    puts "drain current of 200 um at VGS 0.8812 V, VDS 1.4254 V, VSB 0.7688 V: 10 um fingers\
+        [format %.4g [dict get $values wide]] A, 2 um fingers [format %.4g [dict get $values narrow]] A"
+    expr {[dict get $values narrow] / [dict get $values wide] > 1.3}
+} -result 1
+
 cleanupTests

@@ -413,10 +413,9 @@ proc luzag::cancel::cell_devices {kit corner netlist sizes folder} {
     return $devices
 }
 
-# A device placed in the table by its drain current rather than its VGS. The kit's devices carry less
-# current per um in wide fingers near threshold (a 200 um device in 10 um fingers carries 0.568 mA where
-# the same width in 2 um fingers carries 0.858 mA at one bias), so a device whose fingers differ from the
-# table's is read at the VGS where the table device, scaled to its width, carries its current.
+# A device placed in the table by its drain current rather than its VGS. Near threshold the kit's devices
+# carry less current per um in wide fingers than in the table's (case cancel-finger-1), so a device is read
+# at the VGS where the table device, scaled to its width, carries its current.
 proc luzag::cancel::vccs_at_current {index length width current vds vsb} {
     set scale [expr {$width / [table_width]}]
     lassign [vgs_range $index $length $vds $vsb] low high

@@ -1,0 +1,219 @@
+luzag
+=====
+
+luzag is the sizing tool of the project, a Tcl program ``bin/luzag`` with one file a step in ``lib/luzag``.
+Each step reads the files of the step before it and writes its own results under ``build/``.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - command
+     - reads
+     - writes
+     - document
+   * - ``luzag characterise``
+     - kit models
+     - build/characterise/DEVICE/CORNER.tsv
+     - doc/characterise.rst
+   * - ``luzag graphs``
+     - tests/fixtures/appendix_a.tsv
+     - build/graphs/abcd.tsv, numbering.tsv
+     - doc/graphs.rst
+   * - ``luzag prove``
+     - build/graphs/abcd.tsv, the fixture
+     - build/graphs/proof.tsv
+     - doc/graphs.rst
+   * - ``luzag cancel``
+     - the characterisation tables, cells/vga.spice
+     - build/cancel/report.tsv
+     - this document
+   * - ``luzag netlist``
+     - cells/vga.sizes.tcl
+     - cells/vga.spice
+     - doc/vga.rst
+   * - ``luzag opcheck``
+     - cells/vga.spice
+     - build/opcheck/
+     - doc/vga.rst
+
+Distortion and noise of two-VCCS circuits
+-----------------------------------------
+
+``luzag cancel`` predicts HD2, HD3 and the input noise density at 10 MHz of two circuits from the
+characterisation tables, following chapters 5 to 7 of Transconductance Based CMOS Circuits, and compares them
+with ngspice. The circuits are an NMOS differential pair with a current-source tail, the {VDelta, ISigma}
+class of section 6.6.1, and the gain cell of the vga, an input pair into a diode-connected load pair with
+separate tails.
+
+Each VCCS is one device read from the tables at its own VGS, VDS and VSB, never from the square law. Along VGS
+the tool joins the table rows by straight lines. Between VDS and VSB grid points it reads the four nearest at
+the same overdrive above their own threshold, taken as the VGS where ID reaches 100 nA times W/L, and weighs
+them bilinearly. Near threshold the body effect moves the current at fixed VGS by far more than a straight line
+between VSB grid points gives. Currents, g1, g2, g3 and Sid scale with the device's width over the table's
+10 um. A bias past the grid is refused. A device of the vga is placed at the VGS where the table device,
+scaled to its width, carries the device's own current. Its fingers of 10 um carry less current near threshold
+than the table's fingers of 2 um at the same VGS, 0.568 against 0.858 mA for the input pair's 200 um at its
+operating point (case cancel-finger-1 of tests/cancel.test).
+
+The pair's series follows from ia(va) + ib(va - vDelta) = 0, solved order by order for va with each VCCS at its
+own g1, g2 and g3. With VCCSb m copies of VCCSa it reduces to table 6-13, and at m = 1 to equation 6.47 with no
+second-order term. HD2 and HD3 of the differential current follow from equations 6.38 and 6.39. The gain cell's
+output is the load pair's inverse series (equation 6.37) applied to minus the input pair's differential
+current. The noise of each pair is equation 7.4, the differential noise current of the pair with a shorted
+input, and both pairs' currents meet at the output, so the gain cell's input noise is their sum over the
+square of the input pair's transconductance.
+
+A peak input that swings any device past the table rows is refused with the device and the VGS it would reach.
+
+Second simulation
+^^^^^^^^^^^^^^^^^
+
+The comparison pair is sg13_hv_nmos at L = 0.45 um. VCCSa is 10 um in 5 fingers, the table's device, and
+VCCSb is m copies of it in one instance of 10 m um and 5 m fingers. Each bulk is tied to the common source and
+each drain is held 1.0 V above it by a VCVS, so each device stays at VDS = 1.0 V and VSB = 0 whatever the signal
+and is the single-voltage VCCS of chapter 6. Body effect and output conductance, which the class formulas leave
+out, are kept out of the comparison this way. VGS is 1.0 V, the ideal tail carries (1 + m) times the table's ID
+there, and the input is 0.1 V peak differential at 10 MHz.
+
+The transient runs at 256 points a period for 3 settling and 8 measured cycles, and HD2 and HD3 are single bins
+of the discrete Fourier transform of the differential drain current over the measured cycles. The .noise run of
+the same deck at tt and m = 2 refers the differential drain current noise to the input.
+
+For the gain cell ``luzag opcheck`` gives each device's bias in the vga schematic at tt and ictrl = 100 uA.
+The prediction at the input of ``benches/hd.sp`` is set beside that bench's figures on the schematic at tt. Its
+noise is compared with a .noise run of the four devices alone at the same currents, with ideal tails and
+noiseless resistors that hold the outputs, once in their own fingers and once in the table's 2 um fingers.
+
+.. list-table:: Tolerances
+   :header-rows: 1
+
+   * - comparison
+     - tolerance
+   * - HD2 of the pair at m = 2, predicted against the FFT
+     - 2 dB
+   * - HD3 of the pair at m = 1 and m = 2, predicted against the FFT
+     - 2 dB
+   * - HD2 of the FFT at m = 1 below HD2 at m = 2
+     - at least 30 dB
+   * - input noise, predicted against .noise
+     - 10 %
+   * - gain cell HD2 and HD3 against the hd bench
+     - none, the difference is written down
+
+Results
+^^^^^^^
+
+Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make characterise``.
+
+.. list-table:: The pair at 0.1 V peak differential input, HD in dBc
+   :header-rows: 1
+
+   * - corner
+     - m
+     - HD2 predicted
+     - HD2 FFT
+     - HD3 predicted
+     - HD3 FFT
+   * - tt
+     - 1
+     - none, cancelled
+     - -208.99
+     - -55.89
+     - -55.77
+   * - tt
+     - 2
+     - -35.72
+     - -35.62
+     - -55.89
+     - -55.80
+   * - ss_hot
+     - 1
+     - none, cancelled
+     - -210.43
+     - -53.22
+     - -53.10
+   * - ss_hot
+     - 2
+     - -33.80
+     - -33.71
+     - -53.65
+     - -53.56
+   * - ff_cold
+     - 1
+     - none, cancelled
+     - -208.80
+     - -60.53
+     - -60.41
+   * - ff_cold
+     - 2
+     - -39.29
+     - -39.17
+     - -59.83
+     - -59.72
+
+HD2 of the FFT falls by 173.4 dB from m = 2 to m = 1 at tt, 176.7 dB at ss_hot and 169.6 dB at ff_cold. At m = 1
+what is left is the numerical floor of the transient. Every predicted HD2 and HD3 lies within 0.12 dB of the FFT.
+The worst predicted HD3 at m = 1 is -53.22 dBc at ss_hot.
+
+.. list-table:: Input noise at 10 MHz and tt
+   :header-rows: 1
+
+   * - circuit
+     - predicted (nV/rtHz)
+     - .noise (nV/rtHz)
+     - difference
+   * - pair at m = 2
+     - 6.418
+     - 6.498
+     - -1.2 %
+   * - gain cell, own fingers
+     - 2.515
+     - 2.899
+     - -13.3 %, a listed miss
+   * - gain cell, 2 um fingers
+     - 2.515
+     - 2.994
+     - -16.0 %, a listed miss
+
+The gain cell's noise misses by more than 10 % in both drawings. The tables hold one device of 10 um and scale
+its Sid with the width, but the input pair is one instance of 200 um, and one instance of 200 um in 100 fingers
+of 2 um carries 1.63 times the drain noise at 10 MHz of twenty table instances at the same bias (case
+cancel-instance-1). No table of one width can give that, and the sizing step needs the tables at the fingers
+and instance sizes it draws. Both misses stand in tests/misses.txt.
+
+.. list-table:: The gain cell at maximum gain and tt against benches/hd.sp on the schematic
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - hd bench
+   * - HD2 (dBc)
+     - none, cancelled
+     - -170.81
+   * - HD3 (dBc)
+     - -49.12
+     - -54.26
+   * - output (Vpp)
+     - 0.6780
+     - 0.4961
+
+The prediction leaves out the output conductances of every device on the outputs, the PMOS sources and the
+common-mode loop. It puts the gain 37 % high and HD3 5.1 dB high, and how much of each difference comes from
+which omission was not traced. The difference is written down here and is not a failure of the step.
+
+Faults
+^^^^^^
+
+Two patches in tests/faults are applied to copies of the tool by tests/cancel.test and by the faults check of
+sign-off, where ``luzag cancel -cell 0 -strict 1`` must fail and print a miss of HD2 at m = 2 at tt.
+cancel_g2_sign gives the g2 terms of the second-order step of the class formula the opposite sign, which puts
+the predicted HD2 at m = 2 high. cancel_hd_swap takes HD2 from the third-order coefficient and HD3 from
+the second-order one. Each patch, applied to the tool of commit e0525b7 and run on the tables of ``make characterise``,
+missed HD2 at m = 2 at all three corners, by 9.5 dB at tt under cancel_g2_sign.
+
+Budget
+^^^^^^
+
+``luzag cancel`` must end within 2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7
+pinned to 2 cores (``taskset -c 4,5 tclsh bin/luzag cancel``, a pool of one worker, after
+``make characterise``), for 6 transients, 3 .noise runs, the operating point and the hd bench.

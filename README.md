@@ -4,14 +4,15 @@ luzag sizes transconductance-ratio variable-gain amplifiers on the IHP SG13G2 pr
 sg13_hv_nmos and sg13_hv_pmos. Its first block is `vga`, a differential VGA that drives the input of a PA driver.
 The method follows the thesis Transconductance Based CMOS Circuits (Klumperink, 1997). The design of the block is
 in doc/vga.rst, the device tables it is sized from in doc/characterise.rst, the transmission parameters of the
-two-VCCS graphs and their proof in doc/graphs.rst, and the review findings with the test or run that covers each
+two-VCCS graphs and their proof in doc/graphs.rst, the tool's commands and its distortion and noise predictions in
+doc/luzag.rst, and the review findings with the test or run that covers each
 in doc/design_review.rst.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | writes the device tables with `luzag characterise`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -37,7 +38,10 @@ The full characterisation (`make characterise`, 40 ngspice runs) must end within
 35.1 s on a clean clone of commit 1b9f188 pinned to 2 cores (`taskset -c 2,3 make characterise`, a pool of one
 worker). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on 2 cores.
 It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c 4,5 make prove`, a pool of one
-worker). The whole CI run must end within 60 minutes on 2 cores.
+worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within
+2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5
+tclsh bin/luzag cancel` after `make characterise`, a pool of one worker). The whole CI run must end within
+60 minutes on 2 cores.
 
 ## Layout of the repository
 
