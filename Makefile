@@ -4,15 +4,18 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise cancel graphs prove views netlist layout signoff test clean
+.PHONY: all characterise cancel kernels graphs prove views netlist layout signoff test clean
 
-all: characterise cancel prove signoff
+all: characterise cancel kernels prove signoff
 
 characterise:
 	tclsh bin/luzag characterise
 
 cancel: characterise
 	tclsh bin/luzag cancel
+
+kernels: characterise
+	tclsh bin/luzag kernels
 
 graphs:
 	tclsh bin/luzag graphs
