@@ -69,7 +69,10 @@ yet says so, and its item stands in signoff/pending.
      - Constant VSigma wins on NDR/ISS, but no candidate core is built from it.
      - blocks the flow
      - Explicit pick rule, and luzag size refuses a kernel it has no core for.
-     - Not built yet (luzag kernels).
+     - ``luzag kernels`` in CI at five corners picks constant ISigma and prints the 11.7 times NDR/ISS it gives
+       up (doc/luzag.rst). tests/kernels.test covers the pick (kernels-pick-1 to 3), a kernel that fails the
+       headroom with the best NDR/ISS (kernels-headroom-1) and both orders (kernels-order-1 to 3). The refusal in
+       luzag size is not built yet.
    * - 7
      - Halving the named control device raises the gain
      - Halving the diode-connected input device of the ictrl mirror doubles x.

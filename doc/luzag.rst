@@ -27,6 +27,10 @@ Each step reads the files of the step before it and writes its own results under
      - the characterisation tables, cells/vga.spice
      - build/cancel/report.tsv
      - this document
+   * - ``luzag kernels``
+     - the characterisation tables
+     - build/kernels/ndr.tsv, choice.tsv, second.tsv
+     - this document
    * - ``luzag netlist``
      - cells/vga.sizes.tcl
      - cells/vga.spice
@@ -217,3 +221,153 @@ Budget
 ``luzag cancel`` must end within 2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7
 pinned to 2 cores (``taskset -c 4,5 tclsh bin/luzag cancel``, a pool of one worker, after
 ``make characterise``), for 6 transients, 3 .noise runs, the operating point and the hd bench.
+
+Kernel comparison
+-----------------
+
+``luzag kernels`` builds the four V-I kernels of section 8.4 of Transconductance Based CMOS Circuits from two
+matched sg13_hv_nmos of the tables, 10 um in 5 fingers at L = 0.45 um, compares them at all five corners and
+picks one for the sizing step by the plan's rule.
+
+.. list-table:: Kernels
+   :header-rows: 1
+
+   * - kernel
+     - class
+     - input, output
+     - devices
+   * - constant_vsigma
+     - {VP, VSigma}
+     - VP, IDelta
+     - gates driven with +v and -v, sources at ground, each at half the total current
+   * - constant_vdelta
+     - {VP, VDelta}
+     - VP, IDelta
+     - both gates on VP, VCCSb's source offset so that VCCSa carries 3/4 of the total current
+   * - constant_isigma
+     - {VDelta, ISigma}
+     - VDelta, IDelta / 2
+     - the pair on a tail of the total current
+   * - constant_idelta
+     - {VSigma, IDelta}
+     - VSigma, the one current
+     - VCCSa stacked on a diode-connected VCCSb, both at the total current
+
+Every kernel draws 200 uA from the supply and takes 0.1 V peak at its input. Each device has its bulk tied to
+its source and, except the diode, its drain 1.0 V above it. A device is placed in the table at the VGS where it
+carries its current. The output series follows table 8-2: the sum and difference of the two devices'
+coefficients for the first two kernels, the class formula of ``luzag cancel`` for constant ISigma, and for the
+stack the inverse of the sum of both devices' inverse series, with the diode's g1 raised by its gds. The output
+noise current is the sum of both devices' Sid for the first two, a quarter of the pair's differential noise for
+constant ISigma, and (gb^2 Sa + ga^2 Sb) / (ga + gb)^2 for the stack.
+
+NDR/ISS is equation 8.6 written with the output noise current density S in place of 4 k T NEF Gm,
+NDR/ISS = (Gm VIP3)^2 / (2 S ISS), with VIP3 = 2 (|c1 / c3|)^(1/2) from equation 8.4. It is per ampere of supply
+current in a bandwidth of 1 Hz.
+
+The headroom of a kernel is the voltage it needs as V-I converter with its output at a load, and as I-V
+converter with its devices diode-connected as a load, each with 0.3 V for every current source or load and
+0.25 V for the peak output swing of one side. The saturation voltage of a device is taken as 2 ID / g1.
+
+Pick
+^^^^
+
+The rule of the plan is applied in this order.
+
+#. Its Gm is set by a bias current, so a control current can move it.
+#. It rejects the input common mode.
+#. It fits the 3.3 V supply both as V-I and as I-V converter at every corner.
+#. Among those, the best worst-corner NDR/ISS wins.
+
+The first two are facts of the kernel's topology, held by the tool with their reasons. The headroom and the
+NDR/ISS are worked out from the tables. Kernels are visited in the order of table 8-3 and corners in the
+order of the specification table, so the order of the records and of their corners moves no pick. The pick and
+a reason for every other kernel go to ``build/kernels/choice.tsv``, and ``luzag size`` refuses a kernel for which
+it has no core (design-review finding 6).
+
+Results
+^^^^^^^
+
+Figures from ``luzag kernels`` on a clean clone of commit 12e7fb4, after ``make characterise``.
+
+.. csv-table:: The four kernels at 200 uA and 0.1 V peak input
+   :header: corner, kernel, Gm (mS), HD3 (dBc), noise (nV/rtHz), VIP3 (V), NDR/ISS (1/A), headroom V-I / I-V (V)
+
+   tt, constant_vsigma, 1.5129, -56.37, 4.015, 2.566, 1.021e+21, 0.814 / 1.389
+   tt, constant_vdelta, 0.4112, -46.88, 14.59, 1.486, 2.594e+19, 0.873 / 1.449
+   tt, constant_isigma, 0.3782, -45.64, 8.029, 1.383, 7.42e+19, 1.954 / 1.689
+   tt, constant_idelta, 0.5384, -67.21, 7.42, 4.788, 1.041e+21, 2.826 / 2.449
+   ss_hot, constant_vsigma, 1.2702, -60.25, 4.724, 3.209, 1.154e+21, 0.865 / 1.469
+   ss_hot, constant_vdelta, 0.3471, -49.51, 17.06, 1.728, 2.565e+19, 0.935 / 1.540
+   ss_hot, constant_isigma, 0.3176, -48.57, 9.448, 1.638, 7.515e+19, 2.084 / 1.769
+   ss_hot, constant_idelta, 0.4545, -70.40, 8.669, 5.756, 1.102e+21, 3.095 / 2.648
+   ff_cold, constant_vsigma, 1.9065, -49.37, 3.243, 1.715, 6.992e+20, 0.760 / 1.301
+   ff_cold, constant_vdelta, 0.5024, -43.44, 12.14, 1.219, 2.522e+19, 0.809 / 1.348
+   ff_cold, constant_isigma, 0.4766, -41.93, 6.485, 1.118, 7.425e+19, 1.811 / 1.601
+   ff_cold, constant_idelta, 0.6663, -62.17, 6.09, 3.582, 8.649e+20, 2.535 / 2.231
+   sf, constant_vsigma, 1.4951, -55.32, 4.061, 2.415, 8.84e+20, 0.818 / 1.427
+   sf, constant_vdelta, 0.4003, -47.13, 14.97, 1.508, 2.537e+19, 0.879 / 1.487
+   sf, constant_isigma, 0.3738, -45.94, 8.122, 1.408, 7.513e+19, 1.995 / 1.727
+   sf, constant_idelta, 0.5289, -67.00, 7.539, 4.73, 9.841e+20, 2.910 / 2.527
+   fs, constant_vsigma, 1.5324, -57.17, 3.966, 2.686, 1.147e+21, 0.811 / 1.352
+   fs, constant_vdelta, 0.4173, -46.83, 14.38, 1.482, 2.654e+19, 0.869 / 1.410
+   fs, constant_isigma, 0.3831, -45.38, 7.932, 1.363, 7.38e+19, 1.913 / 1.652
+   fs, constant_idelta, 0.5462, -67.37, 7.317, 4.834, 1.091e+21, 2.743 / 2.372
+
+The pick is constant_isigma, with a worst-corner NDR/ISS of 7.38e19 /A at fs. It gives up 11.7 times the
+worst-corner NDR/ISS of the best kernel overall, constant_idelta with 8.65e20 /A at ff_cold. Constant VSigma
+reaches 6.99e20 /A at ff_cold, 9.5 times the pick, which is within the 2.6 to 18.6 times that the review of
+the first plan found. All four kernels fit the headroom, the stack needing 3.095 V as V-I converter at ss_hot.
+
+.. list-table:: Kernels passed over
+   :header-rows: 1
+
+   * - kernel
+     - reason
+   * - constant_vsigma
+     - its Gm is not set by a bias current, since the input common mode on both gates sets the current
+   * - constant_vdelta
+     - its Gm is not set by a bias current, since the gate voltage and the offset VDelta set both currents
+   * - constant_idelta
+     - its Gm is not set by a bias current, since the DC level of the input across the stack sets its one
+       current
+
+Each kernel was also run in ngspice at tt from the same devices, with a coherent transient at 10 MHz (256
+points a period, 3 settling and 8 measured cycles) and a .noise run of the output current referred to the
+input.
+
+.. list-table:: Tables against ngspice at tt
+   :header-rows: 1
+
+   * - kernel
+     - HD3 tables (dBc)
+     - HD3 FFT (dBc)
+     - noise tables (nV/rtHz)
+     - noise .noise (nV/rtHz)
+   * - constant_vsigma
+     - -56.37
+     - -56.85
+     - 4.015
+     - 4.011
+   * - constant_vdelta
+     - -46.88
+     - -46.38
+     - 14.59
+     - 14.58
+   * - constant_isigma
+     - -45.64
+     - -45.41
+     - 8.029
+     - 8.021
+   * - constant_idelta
+     - -67.21
+     - -67.57
+     - 7.42
+     - 7.42
+
+Every HD3 lies within 0.5 dB and every noise figure within 0.1 % of ngspice, against tolerances of 2 dB and
+10 %. tests/kernels.test runs the same comparison on its own tables, and case kernels-headroom-1 gives the pick
+a kernel that fails the headroom with the best NDR/ISS (tests/cases/kernels_headroom.tsv), which is passed over.
+
+``luzag kernels`` must end within 3 minutes on 2 cores. It took 2.08 s on a clean clone of commit 12e7fb4 pinned
+to 2 cores (``taskset -c 4,5 tclsh bin/luzag kernels``, a pool of one worker, after ``make characterise``).
