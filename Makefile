@@ -4,9 +4,9 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise cancel kernels graphs prove views netlist layout signoff test clean
+.PHONY: all characterise cancel kernels size graphs prove views netlist layout signoff test clean
 
-all: characterise cancel kernels prove signoff
+all: characterise cancel kernels size prove signoff
 
 characterise:
 	tclsh bin/luzag characterise
@@ -16,6 +16,9 @@ cancel: characterise
 
 kernels: characterise
 	tclsh bin/luzag kernels
+
+size: kernels
+	tclsh bin/luzag size
 
 graphs:
 	tclsh bin/luzag graphs

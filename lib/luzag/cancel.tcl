@@ -32,8 +32,9 @@ namespace eval luzag::cancel {
 
     variable report_columns {circuit corner m quantity predicted simulated difference tolerance status}
 
-    # tables read once per path
+    # tables read once per path, and thresholds found once per group of rows
     variable cache {}
+    variable thresholds {}
 }
 
 # the width the tables were written for
@@ -82,7 +83,7 @@ proc luzag::cancel::bracket {values value what} {
 }
 
 proc luzag::cancel::quantities {} {
-    return {id_a g1_s g2_a_v2 g3_a_v3 gds_s sid_a2_hz nef}
+    return {id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f sid_a2_hz nef}
 }
 
 # one group's quantities at a VGS between two of its rows
@@ -92,16 +93,21 @@ proc luzag::cancel::along_vgs {rows vgs where} {
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
         error "VGS of [format %.4g $vgs] V lies outside the swept VGS range $first to $last V $where"
     }
-    set below [lindex $rows 0]
-    set above [lindex $rows end]
-    foreach pair $rows {
-        if {[lindex $pair 0] <= $vgs} {
-            set below $pair
+    # halving search for the last row at or below vgs
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $vgs} {
+            set low $middle
+        } else {
+            set high $middle
         }
-        if {[lindex $pair 0] >= $vgs} {
-            set above $pair
-            break
-        }
+    }
+    set below [lindex $rows $low]
+    set above [lindex $rows $high]
+    if {[lindex $above 0] <= $vgs} {
+        set below $above
     }
     set low [lindex $below 0]
     set high [lindex $above 0]
@@ -117,6 +123,19 @@ proc luzag::cancel::along_vgs {rows vgs where} {
 
 # The constant-current threshold of one group of rows: the VGS where ID reaches 100 nA times W/L.
 proc luzag::cancel::threshold {rows length where} {
+    variable threshold_current
+    variable thresholds
+    # the currents of the first and last rows tell one group of one table from every other
+    set key [list $length [dict get [lindex $rows 0 1] id_a] [dict get [lindex $rows end 1] id_a] $where]
+    if {[dict exists $thresholds $key]} {
+        return [dict get $thresholds $key]
+    }
+    set value [find_threshold $rows $length $where]
+    dict set thresholds $key $value
+    return $value
+}
+
+proc luzag::cancel::find_threshold {rows length where} {
     variable threshold_current
     set level [expr {$threshold_current * [table_width] / $length}]
     set previous {}
@@ -189,6 +208,16 @@ proc luzag::cancel::neighbours {index length vds vsb} {
     }]
 }
 
+# the threshold at a VDS and VSB, weighed from the four grid points around it
+proc luzag::cancel::threshold_at {index length vds vsb} {
+    set value 0.0
+    foreach neighbour [neighbours $index $length $vds $vsb] {
+        lassign $neighbour key weight shift where
+        set value [expr {$value + $weight * [threshold [dict get $index $key] $length $where]}]
+    }
+    return $value
+}
+
 # the VGS range over which every neighbour of a VDS and VSB has rows
 proc luzag::cancel::vgs_range {index length vds vsb} {
     set low -inf
@@ -202,13 +231,13 @@ proc luzag::cancel::vgs_range {index length vds vsb} {
     return [list $low $high]
 }
 
-# A VCCS of the class formulas: one device of a total width at its own bias. Currents, g1, g2, g3, gds
-# and Sid scale with the width; the NEF does not.
+# A VCCS of the class formulas: one device of a total width at its own bias. Currents, g1, g2, g3, gds,
+# cgg and Sid scale with the width; the NEF does not.
 proc luzag::cancel::vccs {index length width vgs vds vsb} {
     set point [at $index $length $vgs $vds $vsb]
     set scale [expr {$width / [table_width]}]
     set answer [dict create vgs $vgs vds $vds vsb $vsb length $length nef [dict get $point nef]]
-    foreach {name column} {id id_a g1 g1_s g2 g2_a_v2 g3 g3_a_v3 gds gds_s sid sid_a2_hz} {
+    foreach {name column} {id id_a g1 g1_s g2 g2_a_v2 g3 g3_a_v3 gds gds_s cgg cgg_f sid sid_a2_hz} {
         dict set answer $name [expr {$scale * [dict get $point $column]}]
     }
     return $answer
@@ -428,16 +457,28 @@ proc luzag::cancel::vccs_at_current {index length width current vds vsb} {
             [format %.4g $low_current] to [format %.4g $high_current] A at L $length um, VDS $vds V, VSB $vsb V"
     }
 
-    # bisection on the monotonic current, 60 halvings
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {$scale * [dict get [at $index $length $middle $vds $vsb] id_a] < $current} {
-            set low $middle
-        } else {
-            set high $middle
+    # Newton steps on the monotonic current with g1 as its slope, kept inside a shrinking bracket and
+    # halving it where a step would leave it; 40 steps at most
+    set vgs [expr {($low + $high) / 2}]
+    for {set step 0} {$step < 40} {incr step} {
+        set point [at $index $length $vgs $vds $vsb]
+        set error [expr {$scale * [dict get $point id_a] - $current}]
+        if {abs($error) <= 1e-7 * $current || $high - $low < 1e-9} {
+            break
         }
+        if {$error < 0} {
+            set low $vgs
+        } else {
+            set high $vgs
+        }
+        set slope [expr {$scale * [dict get $point g1_s]}]
+        set next [expr {$slope > 0 ? $vgs - $error / $slope : $low - 1}]
+        if {$next <= $low || $next >= $high} {
+            set next [expr {($low + $high) / 2}]
+        }
+        set vgs $next
     }
-    return [vccs $index $length $width [expr {($low + $high) / 2}] $vds $vsb]
+    return [vccs $index $length $width $vgs $vds $vsb]
 }
 
 proc luzag::cancel::grid {index length column} {

@@ -1,0 +1,918 @@
+package require fileutil
+
+namespace eval luzag::size {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # binding rows of signoff/vga.limits.toml that the sizing step predicts
+    variable rows {
+        max_gain_db {min 12}
+        min_gain_db {max -3}
+        bw_mhz {min 250}
+        hd3_dbc {max -40}
+        vn_max_nv {max 8}
+        idd_max_ma {max 5}
+    }
+
+    # the gain targets that the control map is solved for at the worst corner, inside the rows
+    variable max_gain_target 12.6
+    variable min_gain_target -3.4
+
+    variable input_common_mode 1.65
+    variable load_capacitance 0.3e-12
+    variable output_peak 0.25
+    variable frequency 10e6
+    variable control_points {0 10 20 30 40 50 60 70 80 90 100}
+
+    # Tails and plain sources run at the first cut's 5 uA per um at L = 1 um. A degenerated source drops
+    # 0.5 V across its rppd at its full current and runs at half the density, so that it keeps some VDS
+    # above its overdrive at ss, 85 C and 3.0 V with the output common mode at 2.0 V.
+    variable tail_density 5e-6
+    variable tail_length 1.0
+    variable source_density 5e-6
+    variable degenerated_density 2.5e-6
+    variable source_length 1.0
+    variable degeneration_drop 0.5
+
+    # Supply current besides the tails: the first cut draws 0.85 mA over its 2.25 mA of tails (iref,
+    # ictrl, the bias branches and the common-mode loop), and a fixed stage adds its own loop and bias.
+    variable variable_overhead 0.85e-3
+    variable fixed_overhead 0.3e-3
+
+    # Output node capacitance is the load's cgg plus this share of the input pair's and source's cgg,
+    # which brings the first cut's node to the 0.21 pF that its simulated bandwidth gives at tt.
+    variable drain_share 0.25
+
+    # the corner and supply of the headroom check
+    variable headroom_corner ss_hot
+    variable headroom_vdd 3.0
+
+    # counted search: grid points, then refinement steps of each variable
+    variable refine_steps 2
+    variable refine_factor 1.15
+
+    variable boltzmann 1.380649e-23
+    variable fixed_results {}
+}
+
+# one corner's tables and supply
+proc luzag::size::context {tables corner {vdd ""}} {
+    set settings [luzag::ngspice::corner $corner]
+    if {$vdd eq ""} {
+        set vdd [dict get $settings vdd]
+    }
+    return [dict create corner $corner vdd $vdd temp [dict get $settings temp] \
+        nmos [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_nmos $corner]] \
+        pmos [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_pmos $corner]]]
+}
+
+# A device of the pair or the load, placed by its current, with its VSB on its tail node; the node
+# depends on VGS, so the placement is repeated a counted number of times.
+proc luzag::size::tailed {index length width current gate drain diode} {
+    # A diode above the top of the VDS grid is read at the top: in saturation VDS moves its current
+    # through gds alone, and the grid stops at 2.0 V so that VDS + VSB keeps within 3.3 V. Other devices
+    # are read inside the grid only while the passes settle, and must end inside it.
+    set grid [luzag::cancel::grid $index $length vds]
+    set top [lindex $grid end]
+    set first [luzag::cancel::vccs_at_current $index $length $width $current [expr {min(1.0, $top)}] 0]
+    set source [expr {min(max($gate - [dict get $first vgs], 0.0), 1.2)}]
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set vds [expr {$diode ? $gate - $source : $drain - $source}]
+        set read [expr {min(max($vds, [lindex $grid 0]), $top)}]
+        set device [luzag::cancel::vccs_at_current $index $length $width $current $read $source]
+        set next [expr {$gate - [dict get $device vgs]}]
+        if {abs($next - $source) < 1e-4} {
+            break
+        }
+        set source $next
+    }
+    if {!$diode && $read != $vds} {
+        error "a VDS of [format %.3f $vds] V lies outside the table's range [lindex $grid 0] to $top V"
+    }
+    dict set device tail $source
+    return $device
+}
+
+# The saturation voltage as the overdrive above the constant-current threshold, and at least 0.1 V,
+# about four thermal voltages, near and below threshold. 2 ID / g1 would grow without bound as a device
+# nears triode and so hide how far in it is.
+proc luzag::size::vdsat {index device} {
+    set vt [luzag::cancel::threshold_at $index [dict get $device length] [dict get $device vds] [dict get $device vsb]]
+    return [expr {max([dict get $device vgs] - $vt, 0.1)}]
+}
+
+# the headroom of a tail: its VDS less its saturation voltage at its current in its own width
+proc luzag::size::tail_margin {index width current vds} {
+    variable tail_length
+    set device [luzag::cancel::vccs_at_current $index $tail_length $width $current [expr {max($vds, 0.3)}] 0]
+    return [expr {$vds - [vdsat $index $device]}]
+}
+
+# One stage at one corner and one x = I_in / (I_in + I_load): its gain, output conductance, node
+# capacitance, input-referred noise, third-order series and the headroom of each device.
+proc luzag::size::stage {stage context x {light 0}} {
+    variable tail_density
+    variable source_density
+    variable degenerated_density
+    variable source_length
+    variable degeneration_drop
+    variable drain_share
+    variable boltzmann
+    set nmos [dict get $context nmos]
+    set pmos [dict get $context pmos]
+    set vdd [dict get $context vdd]
+    if {[dict get $stage kind] eq "variable"} {
+        set sum [dict get $stage sum]
+        set input_current [expr {$x * $sum}]
+        set load_current [expr {(1 - $x) * $sum}]
+    } else {
+        set input_current [dict get $stage tail]
+        set load_current [dict get $stage tail]
+        set sum [expr {2 * $input_current}]
+    }
+    set output [dict get $stage vocm]
+
+    # pairs
+    set input [tailed $nmos [dict get $stage input_length] [dict get $stage input_width] \
+        [expr {$input_current / 2}] [dict get $stage vicm] $output 0]
+    set load [tailed $nmos [dict get $stage load_length] [dict get $stage load_width] \
+        [expr {$load_current / 2}] $output $output 1]
+
+    # sources, each carrying half the sum, degenerated or not
+    set side [expr {$sum / 2}]
+    if {[dict get $stage degenerated]} {
+        set resistance [expr {$degeneration_drop / $side}]
+        set source_width [expr {$side / $degenerated_density}]
+    } else {
+        set resistance 0.0
+        set source_width [expr {$side / $source_density}]
+    }
+    set vsd [expr {$vdd - $output - $side * $resistance}]
+    set source [luzag::cancel::vccs_at_current $pmos $source_length $source_width $side [expr {max($vsd, 0.3)}] 0]
+    set gm [dict get $source g1]
+    set gds [dict get $source gds]
+    set source_gds [expr {$gds / (1 + ($gm + $gds) * $resistance)}]
+    set four_kt [expr {4 * $boltzmann * (273.15 + [dict get $context temp])}]
+    set source_noise [expr {[dict get $source sid] / (1 + $gm * $resistance) ** 2}]
+    if {$resistance > 0} {
+        set source_noise [expr {$source_noise + $four_kt / $resistance * ($gm * $resistance / (1 + $gm * $resistance)) ** 2}]
+    }
+
+    set conductance [expr {[dict get $load g1] + [dict get $load gds] + [dict get $input gds] + $source_gds}]
+    set gain [expr {[dict get $input g1] / $conductance}]
+    set capacitance [expr {[dict get $load cgg] + $drain_share * ([dict get $input cgg] + [dict get $source cgg])}]
+    set noise [expr {2 * ([dict get $input sid] + [dict get $load sid] + $source_noise) / [dict get $input g1] ** 2}]
+    if {$light} {
+        return [dict create gain $gain conductance $conductance capacitance $capacitance noise $noise \
+            input $input load $load source $source]
+    }
+    set series [luzag::cancel::cell_series [list $input $input] [list $load $load]]
+
+    # headroom: tails, the input pair and the sources; the load is a diode and always saturated
+    set input_tail_max [expr {[dict exists $stage input_tail_max] ? [dict get $stage input_tail_max] : $sum}]
+    set load_tail_max [expr {[dict exists $stage load_tail_max] ? [dict get $stage load_tail_max] : $sum}]
+    set headroom [dict create \
+        input_tail [tail_margin $nmos [expr {$input_tail_max / $tail_density}] $input_current [dict get $input tail]] \
+        load_tail [tail_margin $nmos [expr {$load_tail_max / $tail_density}] $load_current [dict get $load tail]] \
+        input_pair [expr {$output - [dict get $input tail] - [vdsat $nmos $input]}] \
+        source [expr {$vsd - [vdsat $pmos $source]}]]
+    return [dict create gain $gain conductance $conductance capacitance $capacitance noise $noise \
+        series $series headroom $headroom input $input load $load source $source resistance $resistance \
+        input_current $input_current load_current $load_current]
+}
+
+# a fixed stage does not move with x, so each corner's result is kept
+proc luzag::size::fixed {stage context} {
+    variable fixed_results
+    set key [list [dict get $context corner] [dict get $context vdd] $stage]
+    if {![dict exists $fixed_results $key]} {
+        dict set fixed_results $key [stage $stage $context 0.5]
+    }
+    return [dict get $fixed_results $key]
+}
+
+proc luzag::size::db {value} {
+    return [expr {20.0 * log10(abs($value))}]
+}
+
+# The cascade at one corner and one x of its variable stage: gain, input noise in V^2/Hz, each stage's
+# output pole, the series of the output in the input, and the headroom of every device.
+proc luzag::size::cascade {candidate context x {light 0}} {
+    variable load_capacitance
+    set gain 1.0
+    set noise 0.0
+    set poles {}
+    set series {1.0 0.0 0.0}
+    set headroom {}
+    set stages [dict get $candidate stages]
+    set results [lmap stage $stages {
+        if {[dict get $stage kind] eq "fixed"} {
+            fixed $stage $context
+        } else {
+            stage $stage $context $x $light
+        }
+    }]
+    foreach stage $stages result $results number [lrange {1 2 3 4} 0 [llength $stages]-1] next [lrange $results 1 end] {
+        set noise [expr {$noise + [dict get $result noise] / $gain ** 2}]
+        set gain [expr {$gain * [dict get $result gain]}]
+        set node [dict get $result capacitance]
+        if {$next eq ""} {
+            set node [expr {$node + $load_capacitance}]
+        } else {
+            set node [expr {$node + [dict get $next input cgg]}]
+        }
+        lappend poles [expr {[dict get $result conductance] / (2 * acos(-1) * $node)}]
+        if {$light} continue
+        lassign $series a1 a2 a3
+        lassign [dict get $result series] b1 b2 b3
+        set series [list [expr {$b1 * $a1}] [expr {$b1 * $a2 + $b2 * $a1 ** 2}] \
+            [expr {$b1 * $a3 + 2 * $b2 * $a1 * $a2 + $b3 * $a1 ** 3}]]
+        dict for {name margin} [dict get $result headroom] {
+            dict set headroom stage$number:$name $margin
+        }
+    }
+    return [dict create gain $gain noise $noise poles $poles series $series headroom $headroom results $results]
+}
+
+# the -3 dB frequency of a chain of real poles, by halving between the lowest pole and zero, 60 times
+proc luzag::size::bandwidth {poles} {
+    set low 0.0
+    set high [tcl::mathfunc::min {*}$poles]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set magnitude 1.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude * (1 + ($middle / $pole) ** 2)}]
+        }
+        if {$magnitude < 2.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc luzag::size::x_at {candidate ictrl} {
+    set low [dict get $candidate x_min]
+    set high [dict get $candidate x_max]
+    return [expr {$low + ($high - $low) * $ictrl / 100.0}]
+}
+
+proc luzag::size::supply {candidate} {
+    variable variable_overhead
+    variable fixed_overhead
+    set total 0.0
+    foreach stage [dict get $candidate stages] {
+        if {[dict get $stage kind] eq "variable"} {
+            set total [expr {$total + [dict get $stage sum] + $variable_overhead}]
+        } else {
+            set total [expr {$total + 2 * [dict get $stage tail] + $fixed_overhead}]
+        }
+    }
+    return $total
+}
+
+# The binding rows of one candidate at one corner; noise over the given control points.
+proc luzag::size::predict {candidate context points} {
+    variable output_peak
+    set top [cascade $candidate $context [dict get $candidate x_max]]
+    set bottom [cascade $candidate $context [dict get $candidate x_min]]
+    lassign [dict get $top series] c1 c2 c3
+    set amplitude [expr {$output_peak / abs($c1)}]
+    set hd3 [lindex [luzag::cancel::harmonics [dict get $top series] $amplitude] 1]
+    set noise {}
+    foreach ictrl $points {
+        if {$ictrl == 0} {
+            set point $bottom
+        } elseif {$ictrl == 100} {
+            set point $top
+        } else {
+            set point [cascade $candidate $context [x_at $candidate $ictrl]]
+        }
+        lappend noise [expr {1e9 * sqrt([dict get $point noise])}]
+    }
+    return [dict create max_gain_db [db [dict get $top gain]] min_gain_db [db [dict get $bottom gain]] \
+        bw_mhz [expr {1e-6 * [bandwidth [dict get $top poles]]}] hd3_dbc [luzag::cancel::dbc $hd3] \
+        vn_max_nv [tcl::mathfunc::max {*}$noise] vn_points $noise idd_max_ma [expr {1e3 * [supply $candidate]}] \
+        bottom $bottom top $top]
+}
+
+# a row's margin as a fraction of its limit in linear terms, so that rows of different units compare
+proc luzag::size::margin {row value} {
+    switch -- $row {
+        max_gain_db { return [expr {10 ** (($value - 12) / 20.0) - 1}] }
+        min_gain_db { return [expr {10 ** ((-3 - $value) / 20.0) - 1}] }
+        bw_mhz { return [expr {$value / 250.0 - 1}] }
+        hd3_dbc { return [expr {10 ** ((-40 - $value) / 20.0) - 1}] }
+        vn_max_nv { return [expr {8.0 / $value - 1}] }
+        idd_max_ma { return [expr {5.0 / $value - 1}] }
+        default { error "unknown row '$row'" }
+    }
+}
+
+# The x at which the cascade's gain at one corner meets a target in dB, by halving over x, 20 times;
+# gain rises with x.
+proc luzag::size::solve_x {candidate context target} {
+    set low 0.002
+    set high 0.95
+    for {set step 0} {$step < 20} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[db [dict get [cascade $candidate $context $middle 1] gain]] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# The x at which the worst corner's gain meets a target: solved at tt, then the tt target moved by the
+# worst corner's distance from tt, twice. The worst is the least gain for the top of the range and the
+# greatest for the bottom.
+proc luzag::size::solve_worst {candidate contexts target sense} {
+    set tt [lindex $contexts 0]
+    set goal $target
+    set x [solve_x $candidate $tt $goal]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set gains [lmap context $contexts {db [dict get [cascade $candidate $context $x 1] gain]}]
+        set worst [expr {$sense eq "least" ? [tcl::mathfunc::min {*}$gains] : [tcl::mathfunc::max {*}$gains]}]
+        set goal [expr {$goal + $target - $worst}]
+        set x [solve_x $candidate $tt $goal]
+    }
+    return $x
+}
+
+# The worst corner of each row, the headroom at ss, 85 C and 3.0 V at both ends of the range, and the
+# score: the least margin over rows and corners. A candidate that breaks headroom or draws over 5 mA at
+# any corner is infeasible whatever its score.
+proc luzag::size::evaluate {candidate contexts headroom_context points} {
+    variable rows
+    set figures {}
+    foreach context $contexts {
+        set corner [dict get $context corner]
+        if {[catch {predict $candidate $context $points} prediction]} {
+            return [dict create feasible 0 score -inf reason "no prediction at $corner: $prediction" worst {} headroom {}]
+        }
+        dict set figures $corner $prediction
+    }
+    set worst {}
+    set score inf
+    dict for {row limit} $rows {
+        set values [dict map {corner prediction} $figures {dict get $prediction $row}]
+        set sense [expr {[dict exists $limit min] ? "least" : "greatest"}]
+        set pick [luzag::characterise::worst $values $sense]
+        dict set worst $row $pick
+        set score [expr {min($score, [margin $row [lindex $pick 1]])}]
+    }
+    set headroom {}
+    foreach end {x_min x_max} {
+        if {[catch {cascade $candidate $headroom_context [dict get $candidate $end]} result]} {
+            return [dict create feasible 0 score -inf reason "no operating point at ss, 85 C and 3.0 V: $result" \
+                worst $worst headroom {} figures $figures]
+        }
+        dict for {device value} [dict get $result headroom] {
+            dict set headroom $end:$device $value
+        }
+    }
+    set least [tcl::mathfunc::min {*}[dict values $headroom]]
+    set reason [judge $worst $headroom]
+    return [dict create feasible [expr {$reason eq ""}] score $score reason $reason worst $worst \
+        headroom $headroom least_headroom $least figures $figures]
+}
+
+# Why a candidate may not be picked, or nothing: a device out of saturation at ss, 85 C and 3.0 V, or a
+# supply current over the row at its worst corner, whatever its other figures.
+proc luzag::size::judge {worst headroom} {
+    variable rows
+    set devices [lsort -real -index 1 [lmap {device value} $headroom {list $device $value}]]
+    lassign [lindex $devices 0] device least
+    if {$least < 0} {
+        return "$device is [format %.3f $least] V out of saturation at ss, 85 C and 3.0 V"
+    }
+    lassign [dict get $worst idd_max_ma] corner current
+    if {$current > [dict get $rows idd_max_ma max]} {
+        return "it draws [format %.3f $current] mA at $corner"
+    }
+    return ""
+}
+
+# the better of two evaluated candidates: a feasible one over an infeasible one, then the larger score
+proc luzag::size::better {first second} {
+    set a [dict get $first evaluation]
+    set b [dict get $second evaluation]
+    if {[dict get $a feasible] != [dict get $b feasible]} {
+        return [expr {[dict get $a feasible] ? $first : $second}]
+    }
+    return [expr {[dict get $b score] > [dict get $a score] ? $second : $first}]
+}
+
+# the first cut with its offset raised so that the minimum gain sits near the target at tt
+# The first cut's bias gives an input tail of the offset plus 11 ictrl and a load tail of
+# 11 (200 uA - ictrl), so the offset alone moves the minimum gain. It is solved with the sum and the top
+# of the map following it, three times.
+proc luzag::size::reference {contexts} {
+    variable min_gain_target
+    variable input_common_mode
+    set offset 50e-6
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set sum [expr {2.2e-3 + $offset}]
+        set stage [dict create kind variable input_length 0.45 input_width 200 load_length 0.45 load_width 6 \
+            sum $sum vicm $input_common_mode vocm 2.35 degenerated 0]
+        set candidate [dict create name reference family "one stage, first cut" stages [list $stage] \
+            x_min [expr {$offset / $sum}] x_max [expr {($offset + 1.1e-3) / $sum}]]
+        set x [solve_worst $candidate $contexts $min_gain_target greatest]
+        set offset [expr {2.2e-3 * $x / (1 - $x)}]
+    }
+    dict set candidate offset $offset
+    return [with_tails $candidate]
+}
+
+proc luzag::size::device_rows {devices} {
+    set lines {}
+    foreach {name kind drain gate source bulk finger length fingers} $devices {
+        lappend lines [format "    %-5s %-4s %-5s %-5s %-5s %-4s %-6s %-5s %s" $name $kind $drain $gate $source $bulk \
+            $finger $length $fingers]
+    }
+    return $lines
+}
+
+# the first cut's sizing file with the offset device MTI0 widened to carry the reference's offset
+proc luzag::size::write_reference {candidate sizes path} {
+    set cell [luzag::netlist::read_sizes $sizes]
+    set devices {}
+    foreach {name kind drain gate source bulk finger length fingers} [dict get $cell devices] {
+        if {$name eq "MTI0"} {
+            set finger [format %.3g [expr {10.0 * [dict get $candidate offset] / 50e-6}]]
+            set fingers 1
+        }
+        lappend devices $name $kind $drain $gate $source $bulk $finger $length $fingers
+    }
+    set lines [list "# generated by luzag size from [file tail $sizes]: the first cut with the input-tail offset MTI0 at\
+        [format %.1f [expr {1e6 * [dict get $candidate offset]}]] uA; edit the generator, not this file" \
+        "# name kind drain gate source bulk finger_width length fingers" "" \
+        "set vga_ports {[join [dict get $cell ports]]}" "" "set vga_devices \{" {*}[device_rows $devices] "\}"]
+    fileutil::writeFile $path [join $lines \n]\n
+}
+
+# The signal path and tails of a two-stage candidate in the sizing file's format: inputs, loads, PMOS
+# sources and tails of both stages, fingers of 10 um on the inputs, sources and tails.
+proc luzag::size::write_cascade {candidate path} {
+    variable tail_density
+    variable tail_length
+    variable source_density
+    variable degenerated_density
+    variable source_length
+    lassign [dict get $candidate stages] first second
+    set devices {}
+    foreach stage [list $first $second] prefix {S1 S2} in {{inp inn} {m1p m1n}} out {{m1p m1n} {outp outn}} {
+        lassign $in positive negative
+        lassign $out plus minus
+        set node [string tolower $prefix]
+        set fingers [expr {max(1, int(round([dict get $stage input_width] / 10.0)))}]
+        lappend devices ${prefix}I1 nmos $minus $positive ${node}tin vss 10 [dict get $stage input_length] $fingers
+        lappend devices ${prefix}I2 nmos $plus $negative ${node}tin vss 10 [dict get $stage input_length] $fingers
+        set load [dict get $stage load_width]
+        set fingers [expr {max(1, int(ceil($load / 5.0)))}]
+        set finger [format %.3g [expr {$load / $fingers}]]
+        lappend devices ${prefix}L1 nmos $plus $plus ${node}tld vss $finger [dict get $stage load_length] $fingers
+        lappend devices ${prefix}L2 nmos $minus $minus ${node}tld vss $finger [dict get $stage load_length] $fingers
+        set side [expr {[dict get $stage kind] eq "variable" ? [dict get $stage sum] / 2 : [dict get $stage tail]}]
+        set density [expr {[dict get $stage degenerated] ? $degenerated_density : $source_density}]
+        set fingers [expr {max(1, int(round($side / $density / 10.0)))}]
+        lappend devices ${prefix}P1 pmos $plus ${node}pb vdd vdd 10 $source_length $fingers
+        lappend devices ${prefix}P2 pmos $minus ${node}pb vdd vdd 10 $source_length $fingers
+        foreach tail {tin tld} name {TI TL} current [list [dict get $stage input_tail_max] [dict get $stage load_tail_max]] {
+            set fingers [expr {max(1, int(round($current / $tail_density / 10.0)))}]
+            lappend devices ${prefix}$name nmos ${node}$tail ${node}b$tail vss vss 10 $tail_length $fingers
+        }
+    }
+    set lines [list "# generated by luzag size: the signal path and tails of candidate [dict get $candidate name];\
+        its bias, control and common-mode devices and the rppd of degenerated sources are not drawn yet" \
+        "# name kind drain gate source bulk finger_width length fingers" "" \
+        "set vga_ports {inp inn outp outn ictrl iref vdd vss}" "" "set vga_devices \{" {*}[device_rows $devices] "\}"]
+    fileutil::writeFile $path [join $lines \n]\n
+}
+
+# the tail widths follow the largest current each tail carries over the range
+proc luzag::size::with_tails {candidate} {
+    set stages {}
+    foreach stage [dict get $candidate stages] {
+        if {[dict get $stage kind] eq "variable"} {
+            dict set stage input_tail_max [expr {[dict get $stage sum] * [dict get $candidate x_max]}]
+            dict set stage load_tail_max [expr {[dict get $stage sum] * (1 - [dict get $candidate x_min])}]
+        } else {
+            dict set stage input_tail_max [dict get $stage tail]
+            dict set stage load_tail_max [dict get $stage tail]
+        }
+        lappend stages $stage
+    }
+    dict set candidate stages $stages
+    return $candidate
+}
+
+# A fixed first stage of gain G1 at tt ahead of one variable stage, its load width found by halving
+# over the log of the width, 12 times, and the control map solved for both gain targets at tt.
+proc luzag::size::two_stage {contexts g1 degenerated load_length parameters} {
+    variable max_gain_target
+    variable min_gain_target
+    variable input_common_mode
+    dict with parameters {}
+    set tt [lindex $contexts 0]
+    set first [dict create kind fixed input_length 0.45 input_width $input1 load_length 0.45 load_width $input1 \
+        tail $tail1 vicm $input_common_mode vocm 1.85 degenerated $degenerated]
+    set low [expr {log(0.5)}]
+    set high [expr {log($input1)}]
+    for {set step 0} {$step < 12} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        dict set first load_width [format %.4g [expr {exp($middle)}]]
+        if {[dict get [stage $first $tt 0.5 1] gain] < $g1} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    dict set first load_width [format %.4g [expr {exp(($low + $high) / 2)}]]
+    set second [dict create kind variable input_length 0.45 input_width $input2 load_length $load_length \
+        load_width $load2 sum $sum2 vicm 1.85 vocm $output2 degenerated $degenerated]
+    set name [format "g%d_%s_l%s_s%.2f_w%g" $g1 [expr {$degenerated ? "rppd" : "plain"}] $load_length \
+        [expr {1e3 * $sum2}] $load2]
+    set candidate [dict create name $name \
+        family "fixed first stage of gain $g1, [expr {$degenerated ? "rppd sources" : "plain sources"}], load L $load_length um" \
+        stages [list $first $second] x_min 0.05 x_max 0.5 parameters $parameters]
+    dict set candidate x_max [solve_worst $candidate $contexts $max_gain_target least]
+    dict set candidate x_min [solve_worst $candidate $contexts $min_gain_target greatest]
+    return [with_tails $candidate]
+}
+
+# The candidates of one family: the counted grid of its parameters, each built at tt and evaluated.
+proc luzag::size::grid_family {contexts headroom g1 degenerated load_length points} {
+    set output [expr {$degenerated ? 2.0 : 2.3}]
+    set best {}
+    foreach sum2 {1.6e-3 2.4e-3} {
+        foreach load2 [list [expr {9 * $load_length / 0.45}] [expr {18 * $load_length / 0.45}]] {
+            set parameters [dict create input1 40 tail1 0.4e-3 input2 40 sum2 $sum2 load2 [format %.3g $load2] output2 $output]
+            set candidate [evaluated [build $contexts $g1 $degenerated $load_length $parameters] $contexts $headroom $points]
+            set best [expr {$best eq {} ? $candidate : [better $best $candidate]}]
+        }
+    }
+    return $best
+}
+
+# a candidate that cannot be built at tt stays in the search as infeasible, with the reason
+proc luzag::size::build {contexts g1 degenerated load_length parameters} {
+    if {[catch {two_stage $contexts $g1 $degenerated $load_length $parameters} candidate]} {
+        set candidate [dict create name [format "g%d_%s_l%s_unbuilt" $g1 [expr {$degenerated ? "rppd" : "plain"}] $load_length] \
+            family "fixed first stage of gain $g1" stages {} x_min 0 x_max 0 parameters $parameters \
+            failed "not built at tt: $candidate"]
+    }
+    dict set candidate key [list $g1 $degenerated $load_length]
+    return $candidate
+}
+
+proc luzag::size::evaluated {candidate contexts headroom points} {
+    if {[dict exists $candidate failed]} {
+        dict set candidate evaluation [dict create feasible 0 score -inf reason [dict get $candidate failed] worst {} headroom {}]
+    } else {
+        dict set candidate evaluation [evaluate $candidate $contexts $headroom $points]
+    }
+    return $candidate
+}
+
+# Counted refinement of one candidate: each parameter in turn is raised and lowered by a factor, and a
+# change is kept where it gives the better candidate.
+proc luzag::size::refine {candidate contexts headroom points} {
+    variable refine_steps
+    variable refine_factor
+    lassign [dict get $candidate key] g1 degenerated load_length
+    for {set step 0} {$step < $refine_steps} {incr step} {
+        foreach name {sum2 load2 tail1 input2} {
+            foreach factor [list $refine_factor [expr {1.0 / $refine_factor}]] {
+                set parameters [dict get $candidate parameters]
+                dict set parameters $name [format %.4g [expr {[dict get $parameters $name] * $factor}]]
+                set trial [evaluated [build $contexts $g1 $degenerated $load_length $parameters] $contexts $headroom $points]
+                set candidate [better $candidate $trial]
+            }
+        }
+    }
+    return $candidate
+}
+
+# the kernel that luzag kernels picked; luzag size builds cores of constant ISigma only
+proc luzag::size::kernel {path} {
+    if {![file isfile $path]} {
+        error "the kernel choice $path is missing; run luzag kernels first"
+    }
+    set picked {}
+    foreach line [lrange [split [string trim [fileutil::cat $path]] \n] 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != 7} {
+            error "the kernel choice $path has a line of [llength $fields] fields: '$line'"
+        }
+        if {[lindex $fields 2] eq "picked"} {
+            lappend picked [lindex $fields 0]
+        }
+    }
+    if {[llength $picked] != 1} {
+        error "the kernel choice $path names [llength $picked] picked kernels, not one"
+    }
+    set picked [lindex $picked 0]
+    if {$picked ne "constant_isigma"} {
+        error "luzag size has no core for kernel $picked (it builds constant_isigma cores only)"
+    }
+    return $picked
+}
+
+proc luzag::size::families {} {
+    set answer {}
+    foreach g1 {2 3 4} {
+        foreach degenerated {0 1} {
+            foreach load_length {0.45 1.0} {
+                lappend answer [list $g1 $degenerated $load_length]
+            }
+        }
+    }
+    return $answer
+}
+
+# candidates in rank order: feasible before infeasible, then by score, the family order breaking ties
+proc luzag::size::rank {candidates} {
+    set indexed {}
+    set position 0
+    foreach candidate $candidates {
+        set evaluation [dict get $candidate evaluation]
+        lappend indexed [list [expr {[dict get $evaluation feasible] ? 0 : 1}] [dict get $evaluation score] $position $candidate]
+        incr position
+    }
+    set sorted [lsort -integer -index 2 $indexed]
+    set sorted [lsort -real -decreasing -index 1 $sorted]
+    set sorted [lsort -integer -index 0 $sorted]
+    return [lmap item $sorted {lindex $item 3}]
+}
+
+proc luzag::size::ranking_rows {ranked} {
+    variable rows
+    set answer {}
+    set place 0
+    foreach candidate $ranked {
+        incr place
+        set evaluation [dict get $candidate evaluation]
+        set row [dict create rank $place name [dict get $candidate name] family [dict get $candidate family] \
+            feasible [dict get $evaluation feasible] score [format %.4f [dict get $evaluation score]] \
+            x_min [format %.4f [dict get $candidate x_min]] x_max [format %.4f [dict get $candidate x_max]] \
+            reason [expr {[dict get $evaluation reason] eq "" ? "-" : [dict get $evaluation reason]}]]
+        foreach name [dict keys $rows] {
+            if {[dict exists $evaluation worst $name]} {
+                lassign [dict get $evaluation worst $name] corner value
+                dict set row $name "[format %.2f $value] $corner"
+            } else {
+                dict set row $name -
+            }
+        }
+        dict set row least_headroom_v [expr {[dict exists $evaluation least_headroom] ? [format %.3f [dict get $evaluation least_headroom]] : "-"}]
+        lappend answer $row
+    }
+    return $answer
+}
+
+proc luzag::size::main {arguments} {
+    variable rows
+    variable control_points
+    variable headroom_corner
+    variable headroom_vdd
+    set options [luzag::options [dict create -tables [luzag::ngspice::folder characterise] -simulate 1 -workers "" \
+        -choice [luzag::ngspice::folder [file join kernels choice.tsv]] -families all -points $control_points \
+        -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] \
+        -kit ihp-sg13g2 -out [luzag::ngspice::folder size]] $arguments]
+    luzag::ngspice::kit_root [dict get $options -kit]
+    kernel [dict get $options -choice]
+    set tables [dict get $options -tables]
+    set contexts [lmap corner [luzag::ngspice::corner_names] {context $tables $corner}]
+    set tt [lindex $contexts 0]
+    set headroom [context $tables $headroom_corner $headroom_vdd]
+    set families [dict get $options -families]
+    if {$families eq "all"} {
+        set families [families]
+    }
+    set ends {0 100}
+
+    # grid, then refinement of the best
+    set candidates [list [evaluated [reference $contexts] $contexts $headroom $ends]]
+    foreach family $families {
+        lassign $family g1 degenerated load_length
+        lappend candidates [grid_family $contexts $headroom $g1 $degenerated $load_length $ends]
+    }
+    set best [lindex [rank [lrange $candidates 1 end]] 0]
+    if {$best ne {}} {
+        set refined [refine $best $contexts $headroom $ends]
+        set candidates [lmap candidate $candidates {
+            expr {[dict exists $candidate key] && [dict get $candidate key] eq [dict get $refined key] ? $refined : $candidate}
+        }]
+    }
+
+    # every control point for the ranking
+    set candidates [lmap candidate $candidates {evaluated $candidate $contexts $headroom [dict get $options -points]}]
+    set ranked [rank $candidates]
+    set table [ranking_rows $ranked]
+    set out [file normalize [dict get $options -out]]
+    file mkdir $out
+    set columns [list rank name family feasible score {*}[dict keys $rows] least_headroom_v x_min x_max reason]
+    set lines [list [join $columns \t]]
+    foreach row $table {
+        lappend lines [join [lmap column $columns {dict get $row $column}] \t]
+        puts [format "%2d %-26s feasible %s score %8s | %s | least headroom %s V | %s" [dict get $row rank] \
+            [dict get $row name] [dict get $row feasible] [dict get $row score] \
+            [join [lmap name [dict keys $rows] {format "%s %s" $name [dict get $row $name]}] ", "] \
+            [dict get $row least_headroom_v] [dict get $row reason]]
+    }
+    fileutil::writeFile [file join $out ranking.tsv] [join $lines \n]\n
+    foreach candidate $ranked {
+        if {[dict exists $candidate failed]} continue
+        set path [file join $out [dict get $candidate name].sizes.tcl]
+        if {[dict get $candidate name] eq "reference"} {
+            write_reference $candidate [dict get $options -sizes] $path
+        } else {
+            write_cascade $candidate $path
+        }
+    }
+
+    # the reference on its schematic; the candidates' sizing files do not draw whole blocks yet
+    set simulated {}
+    set comparisons {}
+    if {[dict get $options -simulate]} {
+        set workers [dict get $options -workers]
+        if {$workers eq ""} {
+            set workers [luzag::pool::workers [luzag::pool::cores]]
+        }
+        set reference [lsearch -inline -index 1 -exact [lmap candidate $ranked {list $candidate [dict get $candidate name]}] reference]
+        set reference [lindex $reference 0]
+        set simulated [simulate [dict get $options -kit] reference [file join $out reference.sizes.tcl] $out $workers]
+        set comparisons [compare $reference $simulated $contexts]
+        report $simulated $comparisons $out
+    }
+    return [dict create ranked $ranked table $table simulated $simulated comparisons $comparisons]
+}
+
+# A project bench on a candidate's schematic at one corner and supply, as sign-off runs it: the corner's
+# sections in place of the tt line, the candidate in place of the committed schematic.
+proc luzag::size::bench_deck {kit bench corner vdd netlist} {
+    set lines {}
+    set names {}
+    foreach line [split [fileutil::cat [file join $luzag::ngspice::root benches $bench.sp]] \n] {
+        if {[string match ".lib cornerMOShv.lib *" $line]} {
+            lappend lines ".option seed=1" {*}[luzag::ngspice::corner_lines $kit $corner]
+        } elseif {$line eq ".include ../cells/vga.spice"} {
+            lappend lines ".include [file normalize $netlist]"
+        } elseif {[regexp {^\.param vdd=3\.3(.*)$} $line -> rest]} {
+            lappend lines ".param vdd=$vdd$rest"
+        } else {
+            lappend lines $line
+        }
+        if {[regexp {^\s*echo "(\w+) = } $line -> name]} {
+            lappend names $name
+        }
+    }
+    return [list [join $lines \n]\n $names]
+}
+
+# the noise bench at ictrl = 0 with the output noise of each device of the core
+proc luzag::size::contribution_deck {kit corner netlist devices} {
+    lassign [bench_deck $kit noise $corner 3.3 $netlist] text
+    set head [string range $text 0 [string first .control $text]-1]
+    set vectors [lmap device $devices {
+        string tolower "onoise_n.xdut.x$device.n[expr {[string match MP* $device] ? "sg13_hv_pmos" : "sg13_hv_nmos"}]"
+    }]
+    set control [list .control "set num_threads=1" "noise v(outp,outn) Vin lin 1 10e6 10e6 1" "setplot noise1" \
+        "print [join $vectors]" .endc .end]
+    return [list $head[join $control \n]\n $vectors]
+}
+
+# The one-stage reference at its control bottom: each core device's noise current over the output node's
+# conductance, as the output noise that a .noise run gives the device; the sources carry the trim part.
+proc luzag::size::predicted_contributions {candidate context} {
+    set result [lindex [dict get [cascade $candidate $context [dict get $candidate x_min]] results] end]
+    set conductance [dict get $result conductance]
+    set answer {}
+    foreach {devices part} {{MI1 MI2} input {ML1 ML2} load {MP1 MP2} source} {
+        set noise [dict get $result $part sid]
+        if {$part eq "source"} {
+            set noise [expr {$noise / (1 + [dict get $result source g1] * [dict get $result resistance]) ** 2}]
+        }
+        foreach device $devices {
+            dict set answer $device [expr {sqrt($noise) / $conductance}]
+        }
+    }
+    return $answer
+}
+
+# The benches on one candidate's schematic at the five corners and at ss, 85 C and 3.0 V, with the
+# noise of each core device at ictrl = 0 and tt. The answer maps each run to its printed figures.
+proc luzag::size::simulate {kit name sizes out workers} {
+    variable headroom_corner
+    variable headroom_vdd
+    set folder [file join $out sim $name]
+    file mkdir $folder
+    set netlist [file join $folder vga.spice]
+    luzag::netlist::write_vga $sizes $netlist
+    set jobs {}
+    set expected {}
+    set runs [lmap corner [luzag::ngspice::corner_names] {list $corner 3.3}]
+    lappend runs [list $headroom_corner $headroom_vdd]
+    foreach run $runs {
+        lassign $run corner vdd
+        foreach bench {gain bw op cmfb noise hd} {
+            set run_folder [file join $folder $bench-$corner-[format %g $vdd]]
+            lassign [bench_deck $kit $bench $corner $vdd $netlist] deck names
+            lappend jobs $run_folder $deck
+            dict set expected $run_folder $names
+        }
+    }
+    set devices {MI1 MI2 ML1 ML2 MP1 MP2 MPT1 MPT2}
+    set run_folder [file join $folder contributions-tt]
+    lassign [contribution_deck $kit tt $netlist $devices] deck names
+    lappend jobs $run_folder $deck
+    dict set expected $run_folder $names
+    set status [luzag::pool::run $kit $jobs $workers]
+    set answer {}
+    dict for {run_folder names} $expected {
+        set run [file normalize $run_folder]
+        if {[dict get $status $run] ne ""} {
+            dict set answer [file tail $run_folder] [dict create failed [dict get $status $run]]
+            continue
+        }
+        if {[catch {luzag::ngspice::read_output $run $names} values]} {
+            dict set answer [file tail $run_folder] [dict create failed $values]
+        } else {
+            dict set answer [file tail $run_folder] $values
+        }
+    }
+    return $answer
+}
+
+# Predicted gain ends against the gain bench at each corner (1 dB), and each core device's output noise
+# at ictrl = 0 and tt against its .noise contribution (15 %); a source is compared with its fixed and
+# trim devices together.
+proc luzag::size::compare {candidate simulated contexts} {
+    set figures [dict get $candidate evaluation figures]
+    set rows {}
+    foreach corner [luzag::ngspice::corner_names] {
+        set run [dict get $simulated gain-$corner-3.3]
+        foreach quantity {max_gain_db min_gain_db} {
+            set predicted [dict get $figures $corner $quantity]
+            if {[dict exists $run failed]} {
+                lappend rows [dict create corner $corner quantity $quantity predicted [format %.2f $predicted] \
+                    simulated - difference - tolerance "1 dB" status miss]
+                continue
+            }
+            set value [dict get $run $quantity]
+            set difference [expr {$predicted - $value}]
+            lappend rows [dict create corner $corner quantity $quantity predicted [format %.2f $predicted] \
+                simulated [format %.2f $value] difference [format %+.2f $difference] tolerance "1 dB" \
+                status [expr {abs($difference) <= 1.0 ? "pass" : "miss"}]]
+        }
+    }
+    set run [dict get $simulated contributions-tt]
+    set predicted [predicted_contributions $candidate [lindex $contexts 0]]
+    foreach {device partner} {MI1 {} MI2 {} ML1 {} ML2 {} MP1 MPT1 MP2 MPT2} {
+        set vector [string tolower "onoise_n.xdut.x$device.n[expr {[string match MP* $device] ? "sg13_hv_pmos" : "sg13_hv_nmos"}]"]
+        if {[dict exists $run failed]} {
+            lappend rows [dict create corner tt quantity noise_$device predicted [format %.4g [dict get $predicted $device]] \
+                simulated - difference - tolerance "15 %" status miss]
+            continue
+        }
+        set value [expr {[dict get $run $vector] ** 2}]
+        if {$partner ne ""} {
+            set value [expr {$value + [dict get $run [string tolower "onoise_n.xdut.x$partner.nsg13_hv_pmos"]] ** 2}]
+        }
+        set value [expr {sqrt($value)}]
+        set guess [dict get $predicted $device]
+        set difference [expr {$guess / $value - 1}]
+        lappend rows [dict create corner tt quantity noise_$device predicted [format %.4g $guess] \
+            simulated [format %.4g $value] difference [format %+.1f%% [expr {100 * $difference}]] tolerance "15 %" \
+            status [expr {abs($difference) <= 0.15 ? "pass" : "miss"}]]
+    }
+    return $rows
+}
+
+proc luzag::size::report {simulated comparisons out} {
+    set lines [list [join {run figure value} \t]]
+    foreach run [lsort [dict keys $simulated]] {
+        dict for {name value} [dict get $simulated $run] {
+            lappend lines [join [list $run $name $value] \t]
+        }
+    }
+    fileutil::writeFile [file join $out reference_benches.tsv] [join $lines \n]\n
+    set columns {corner quantity predicted simulated difference tolerance status}
+    set lines [list [join $columns \t]]
+    foreach row $comparisons {
+        lappend lines [join [lmap column $columns {dict get $row $column}] \t]
+        puts [format "reference %-8s %-14s predicted %-10s simulated %-10s difference %-8s %s" [dict get $row corner] \
+            [dict get $row quantity] [dict get $row predicted] [dict get $row simulated] [dict get $row difference] \
+            [dict get $row status]]
+    }
+    fileutil::writeFile [file join $out reference_comparison.tsv] [join $lines \n]\n
+    foreach run [lsort [dict keys $simulated]] {
+        if {[dict exists $simulated $run failed]} {
+            puts "reference run $run failed: [dict get $simulated $run failed]"
+        }
+    }
+}
