@@ -156,3 +156,52 @@ first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come 
      - The own rows max_gain_supply, min_gain_supply, supply_current_supply and load_tail_headroom hold the
        gain, the supply current and the load-tail margin at 3.0 and 3.6 V at every corner in sign-off. The
        crossings of slow and cold and fast and hot at 3.0 V stay in the luzag:crossings row.
+
+Review of the noise revision
+----------------------------
+
+A review of the plan's section on noise at minimum gain, run on the first cut, raised five findings. The sizing
+step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 12 30
+
+   * - #
+     - finding
+     - what the sizing step does
+     - state
+     - test or run
+   * - 15
+     - The output-noise floor used one NEF, 27 C and -3 dB
+     - Each device's Sid comes from the tables at its own current, VDS and VSB at every corner, with the
+       corner's temperature, and the minimum gain is solved at the corner where it is highest.
+     - built
+     - tests/size.test compares each core device's predicted output noise of the reference with its .noise
+       contribution at ictrl = 0 and tt (size-reference-noise-MI1 to MP2), all within 6.7 %.
+   * - 16
+     - The PMOS sources were left out of the floor
+     - Every device on an output node counts, the sources with their degeneration and the resistor's noise, and
+       every tail, input device and source is held in saturation at ss, 85 C and 3.0 V at both ends of the range.
+     - built
+     - size-reference-noise-MP1 and MP2 (the fixed and trim sources together) and size-pick-1 and
+       size-judge-1 to 3, where a candidate out of saturation or over 5 mA is never picked.
+   * - 17
+     - Input-pair noise was named as a reason against one stage
+     - The ranking is from per-device figures, and the reference's input pair is 5.2 % of its core's output
+       noise power in .noise.
+     - built
+     - size-reference-noise-MI1 and MI2
+   * - 18
+     - Two variable stages cannot fit 5 mA
+     - No candidate of the sizing step has two variable stages.
+     - dropped
+     - luzag size lists its families, and none has two variable stages.
+   * - 19
+     - The fixed first stage was credited with dividing all noise
+     - The cascade refers the second stage's whole input noise, its load and sources included, through G1 only
+       on top of its own gain, so the last stage's output noise is divided by the total gain. The first
+       stage's pole sits at its output conductance over its load's cgg and the second input pair's cgg.
+     - built, not simulated
+     - size-bandwidth-1 checks the poles' combination against its closed form. The top candidate has not run on its schematic,
+       since its sizing file does not draw its bias and common-mode devices yet.

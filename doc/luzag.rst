@@ -31,6 +31,10 @@ Each step reads the files of the step before it and writes its own results under
      - the characterisation tables
      - build/kernels/ndr.tsv, choice.tsv, second.tsv
      - this document
+   * - ``luzag size``
+     - the characterisation tables, build/kernels/choice.tsv, cells/vga.sizes.tcl
+     - build/size/ranking.tsv, NAME.sizes.tcl, the reference's bench figures
+     - doc/vga.rst
    * - ``luzag netlist``
      - cells/vga.sizes.tcl
      - cells/vga.spice

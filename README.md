@@ -12,7 +12,7 @@ in doc/design_review.rst.
 
 | command | what it does |
 |---|---|
-| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, ranks the sizing candidates in `luzag size`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -41,8 +41,9 @@ It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c
 worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within
 2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5
 tclsh bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end
-within 3 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. The whole CI run
-must end within 60 minutes on 2 cores.
+within 3 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must
+end within 10 minutes on 2 cores, and took 241 s on a clean clone of commit ca3997b (`taskset -c 2,3 tclsh
+bin/luzag size` after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
 
 ## Layout of the repository
 
