@@ -20,7 +20,6 @@ namespace eval luzag::size {
     variable input_common_mode 1.65
     variable load_capacitance 0.3e-12
     variable output_peak 0.25
-    variable frequency 10e6
     variable control_points {0 10 20 30 40 50 60 70 80 90 100}
 
     # Tails and plain sources run at the first cut's 5 uA per um at L = 1 um. A degenerated source drops
@@ -34,12 +33,14 @@ namespace eval luzag::size {
     variable degeneration_drop 0.5
 
     # Supply current besides the tails: the first cut draws 0.85 mA over its 2.25 mA of tails (iref,
-    # ictrl, the bias branches and the common-mode loop), and a fixed stage adds its own loop and bias.
+    # ictrl, the bias branches and the common-mode loop), and a fixed stage's own loop and bias are
+    # allowed 0.3 mA, a figure not yet drawn or simulated.
     variable variable_overhead 0.85e-3
     variable fixed_overhead 0.3e-3
 
     # Output node capacitance is the load's cgg plus this share of the input pair's and source's cgg,
-    # which brings the first cut's node to the 0.21 pF that its simulated bandwidth gives at tt.
+    # standing in for drain junctions. It gives the first cut's node 0.235 pF of devices at tt, against
+    # the 0.21 pF that its simulated bandwidth gives (doc/vga.rst).
     variable drain_share 0.25
 
     # the corner and supply of the headroom check
@@ -687,7 +688,6 @@ proc luzag::size::main {arguments} {
     kernel [dict get $options -choice]
     set tables [dict get $options -tables]
     set contexts [lmap corner [luzag::ngspice::corner_names] {context $tables $corner}]
-    set tt [lindex $contexts 0]
     set headroom [context $tables $headroom_corner $headroom_vdd]
     set families [dict get $options -families]
     if {$families eq "all"} {
