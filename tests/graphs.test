@@ -52,7 +52,7 @@ proc read_proof {path} {
     return $rows
 }
 
-# the tool and the proof of a copy of the project with a test bug patched in; the mission's three rows only
+# the tool and the proof of a project copy with a test bug patched in, on the mission's three rows only
 proc patched_proof {name} {
     set copy [file join $::scratch $name]
     file delete -force $copy

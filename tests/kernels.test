@@ -21,7 +21,7 @@ luzag::characterise::characterise ihp-sg13g2 sg13_hv_nmos [luzag::ngspice::corne
 
 set run [luzag::kernels::main [list -tables $tables -out [file join $scratch run]]]
 
-# kernel records of a case file: name, the three rule flags and NDR/ISS at each corner
+# kernel records of a case file with name, the three rule flags and NDR/ISS at each corner
 proc records {path} {
     set lines [split [string trim [fileutil::cat $path]] \n]
     set header [split [lindex $lines 0] \t]

@@ -140,7 +140,7 @@ foreach device {MI1 MI2 ML1 ML2 MP1 MP2} {
     } -result pass
 }
 
-# the input pair at maximum gain and tt: its op gm against the table device at the same current, VDS and VSB
+# op gm of the input pair at maximum gain and tt against the table device at the same current, VDS and VSB
 test size-finger-1 {the table's 2 um fingers give more g1 than the input pair's 10 um fingers at the same current} -body {
     set op [luzag::opcheck::run ihp-sg13g2 tt 100 [file join $root cells vga.spice] [file join $scratch op]]
     set row [lsearch -inline -index 1 -exact [lmap row [dict get $op rows] {list $row [dict get $row name]}] XMI1]

@@ -19,7 +19,7 @@ namespace eval luzag::cancel {
     variable settling 3
     variable measured 8
 
-    # the gain cell of the vga: input pair and diode-connected load pair, from the sizing file
+    # the vga's gain cell of input pair and diode-connected load pair, from the sizing file
     variable cell {input {MI1 MI2} load {ML1 ML2}}
     variable cell_corner tt
 
@@ -121,7 +121,7 @@ proc luzag::cancel::along_vgs {rows vgs where} {
     return $answer
 }
 
-# The constant-current threshold of one group of rows: the VGS where ID reaches 100 nA times W/L.
+# The constant-current threshold of one group of rows is the VGS where ID reaches 100 nA times W/L.
 proc luzag::cancel::threshold {rows length where} {
     variable threshold_current
     variable thresholds
@@ -231,8 +231,8 @@ proc luzag::cancel::vgs_range {index length vds vsb} {
     return [list $low $high]
 }
 
-# A VCCS of the class formulas: one device of a total width at its own bias. Currents, g1, g2, g3, gds,
-# cgg and Sid scale with the width; the NEF does not.
+# A VCCS of the class formulas is one device of a total width at its own bias. Currents, g1, g2, g3, gds,
+# cgg and Sid scale with the width, but the NEF does not.
 proc luzag::cancel::vccs {index length width vgs vds vsb} {
     set point [at $index $length $vgs $vds $vsb]
     set scale [expr {$width / [table_width]}]
@@ -243,9 +243,9 @@ proc luzag::cancel::vccs {index length width vgs vds vsb} {
     return $answer
 }
 
-# The {VDelta, ISigma} class, equation 6.47 and table 6-13 with each VCCS at its own coefficients: the
+# The {VDelta, ISigma} class, equation 6.47 and table 6-13 with each VCCS at its own coefficients. The
 # input is va - vb, the currents add to zero, and va follows from ia(va) + ib(va - vDelta) = 0 order by
-# order. The answer holds va's series and ia's; the differential current ia - ib is twice ia.
+# order. The answer holds va's series and ia's, and the differential current ia - ib is twice ia.
 proc luzag::cancel::pair_series {a b} {
     foreach name {g1 g2 g3} {
         set ${name}a [dict get $a $name]
@@ -280,7 +280,7 @@ proc luzag::cancel::inverse {series} {
     return [list [expr {1.0 / $g1}] [expr {-$g2 / $g1 ** 3}] [expr {(2.0 * $g2 ** 2 - $g1 * $g3) / $g1 ** 5}]]
 }
 
-# The gain cell: the load pair takes the input pair's differential current with the opposite sign, so
+# In the gain cell the load pair takes the input pair's differential current with the opposite sign, so
 # the output is the load pair's inverse series applied to minus the input pair's series.
 proc luzag::cancel::cell_series {input load} {
     lassign [lmap value [dict get [pair_series {*}$input] differential] {expr {-$value}}] u1 u2 u3
@@ -317,15 +317,15 @@ proc luzag::cancel::pair_noise {a b} {
     return [dict create current $current input [expr {$current / $gain ** 2}]]
 }
 
-# the gain cell's noise: both pairs' differential noise currents meet at the output and are referred
-# to the input by the input pair's transconductance
+# noise of the gain cell. Both pairs' differential noise currents meet at the output and are referred
+# to the input by the input pair's transconductance.
 proc luzag::cancel::cell_noise {input load} {
     set gain [lindex [dict get [pair_series {*}$input] differential] 0]
     set current [expr {[dict get [pair_noise {*}$input] current] + [dict get [pair_noise {*}$load] current]}]
     return [expr {$current / $gain ** 2}]
 }
 
-# The peak VGS excursion of each device of a pair at a peak input, from va's and vb's series; a swing
+# The peak VGS excursion of each device of a pair at a peak input, from va's and vb's series. A swing
 # past the table rows is refused rather than read off an extrapolated curve.
 proc luzag::cancel::check_swing {index name device series amplitude} {
     lassign $series s1 s2 s3
@@ -352,8 +352,8 @@ proc luzag::cancel::pair_prediction {index m amplitude} {
         series [dict get $series differential]]
 }
 
-# The comparison pair's deck at one corner and one m: a coherent transient for HD2 and HD3 of the
-# differential drain current, or a .noise run referred to the differential input.
+# The comparison pair's deck at one corner and one m, either a coherent transient for HD2 and HD3 of the
+# differential drain current or a .noise run referred to the differential input.
 proc luzag::cancel::pair_deck {kit corner m amplitude tail analysis} {
     variable pair
     variable frequency
@@ -388,7 +388,7 @@ proc luzag::cancel::pair_deck {kit corner m amplitude tail analysis} {
         [fft_control v(out)]] {hd2 hd3}]
 }
 
-# Harmonics of a node over the measured cycles of a coherent transient: one bin of the discrete Fourier
+# Harmonics of a node over the measured cycles of a coherent transient, one bin of the discrete Fourier
 # transform for each, as benches/hd.sp takes them. ngspice steps at a quarter of the grid, so linearize
 # only interpolates between close points.
 proc luzag::cancel::fft_control {vector} {
@@ -414,7 +414,7 @@ proc luzag::cancel::fft_control {vector} {
         "print hd2 hd3"]
 }
 
-# Devices of the gain cell at the vga's operating point: each one's bias from luzag opcheck and its
+# Devices of the gain cell at the vga's operating point, each with its bias from luzag opcheck and its
 # width from the sizing file.
 proc luzag::cancel::cell_devices {kit corner netlist sizes folder} {
     variable cell
@@ -458,7 +458,7 @@ proc luzag::cancel::vccs_at_current {index length width current vds vsb} {
     }
 
     # Newton steps on the monotonic current with g1 as its slope, kept inside a shrinking bracket and
-    # halving it where a step would leave it; 40 steps at most
+    # halving it where a step would leave it, for at most 40 steps
     set vgs [expr {($low + $high) / 2}]
     for {set step 0} {$step < 40} {incr step} {
         set point [at $index $length $vgs $vds $vsb]
@@ -520,8 +520,8 @@ proc luzag::cancel::cell_prediction {index devices amplitude} {
         input_vgs [dict get [lindex $input 0] vgs]]
 }
 
-# The gain cell alone at the vga's operating point for its .noise run: ideal tails at the devices'
-# currents, and noiseless resistors from 3.3 V that hold each output at its operating voltage. The
+# The gain cell alone at the vga's operating point for its .noise run, with ideal tails at the devices'
+# currents and noiseless resistors from 3.3 V that hold each output at its operating voltage. The
 # devices are drawn with their own fingers, or with the table's finger width at the same total width and
 # the input pair's VGS from the table.
 proc luzag::cancel::cell_deck {kit corner devices fingers input_vgs} {

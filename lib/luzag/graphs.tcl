@@ -24,7 +24,7 @@ namespace eval luzag::graphs {
         (s//i//l)(i)  {source connected free {t}     i1 {top bottom} i2 {t any} load {top bottom}}
     }
 
-    # the proof's values; unequal, so that a swapped ga and gb shows
+    # the proof's values, unequal so that a swapped ga and gb shows
     variable ga 1.3e-3
     variable gb 0.7e-3
 
@@ -40,7 +40,7 @@ namespace eval luzag::graphs {
     variable abcd_columns {case line input graph va vb sref numbering ga_s gb_s A B C D A_expected B_expected C_expected D_expected status reason}
 }
 
-# both spellings of appendix A reach the same graph: outer brackets around a whole connected graph are dropped
+# both spellings of appendix A reach the same graph, with outer brackets around a whole connected graph dropped
 proc luzag::graphs::canonical {name} {
     variable templates
     set name [regsub -all {\s+} $name ""]
@@ -76,7 +76,7 @@ proc luzag::graphs::template {name} {
     return [dict get $templates [canonical $name]]
 }
 
-# node count of the KCL graph; a floating source's sref takes the next number
+# node count of the KCL graph, with the next number for a floating source's sref
 proc luzag::graphs::node_count {template} {
     set count [expr {1 + [llength [dict get $template free]]}]
     if {[dict get $template source] eq "connected"} {
@@ -112,7 +112,7 @@ proc luzag::graphs::permutations {items} {
     return $answer
 }
 
-# every numbering of a graph, lowest first: node numbers of the free positions, then which
+# every numbering of a graph, lowest first, each giving node numbers of the free positions, then which
 # i-branch is VCCSa, then the orientation of VCCSa and of VCCSb
 proc luzag::graphs::numberings {name} {
     set template [template $name]
@@ -183,7 +183,7 @@ proc luzag::graphs::voltage {text} {
     return $answer
 }
 
-# sref of a row: "-" where the appendix names none, otherwise the node it is joined to
+# sref of a row, which is "-" where the appendix names none and otherwise the node it is joined to
 proc luzag::graphs::sref_node {text} {
     if {$text eq "-"} {
         return -
@@ -197,8 +197,8 @@ proc luzag::graphs::sref_node {text} {
     error "sref '$text' is neither 0 nor a node voltage"
 }
 
-# The circuit of one row under one numbering: node numbers of the source, load and both VCCS branches,
-# with the control voltage of each VCCS and the node held by the source's lower end.
+# The circuit of one row under one numbering holds node numbers of the source, load and both VCCS
+# branches, the control voltage of each VCCS and the node held by the source's lower end.
 proc luzag::graphs::circuit {name numbering row} {
     set template [template $name]
     set count [node_count $template]
@@ -264,8 +264,8 @@ proc luzag::graphs::circuit {name numbering row} {
     return [dict create nodes $count source $source load $load a $a b $b va $va vb $vb floating $floating]
 }
 
-# Gaussian elimination with rows scaled to unit largest entry and partial pivoting; an empty answer
-# means no unique solution
+# Gaussian elimination with rows scaled to unit largest entry and partial pivoting. An empty answer
+# means no unique solution.
 proc luzag::graphs::solve {matrix vector} {
     variable pivot
     set size [llength $vector]
@@ -316,7 +316,7 @@ proc luzag::graphs::solve {matrix vector} {
     return $answer
 }
 
-# a term of a KCL row: a current leaving node that is value times the voltage of another node
+# a KCL row term for a current leaving node that is value times the voltage of another node
 proc luzag::graphs::stamp_voltage {system node voltage value} {
     upvar $system equations
     if {![dict exists $equations rows $node]} {
@@ -441,8 +441,8 @@ proc luzag::graphs::floats {circuit ga gb} {
     return [expr {abs($vin) <= $floor && abs($iin) <= $floor}]
 }
 
-# an appendix expression such as (-1/gb/ga*(ga+gb)) at given ga and gb; only numbers, ga, gb,
-# brackets and the four operations are read
+# an appendix expression such as (-1/gb/ga*(ga+gb)) at given ga and gb. Only numbers, ga, gb,
+# brackets and the four operations are read.
 proc luzag::graphs::expression {text ga gb} {
     set number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
     set tokens [regexp -all -inline "ga|gb|$number|\[-+*/()\]" $text]
@@ -477,8 +477,7 @@ proc luzag::graphs::read_lines {path what} {
     return [split [string trimright $text \n] \n]
 }
 
-# rows of the appendix fixture, each checked field by field; any fault names the file and its line
-# Records of a tab-separated file under a comment line and a header, each record passed to check; a
+# Records of a tab-separated file under a comment line and a header, each record passed to check. A
 # generated file must name its generator in the comment line. Any fault names the file and its line.
 proc luzag::graphs::read_records {path what columns generated {check {}}} {
     set lines [read_lines $path $what]
@@ -579,7 +578,7 @@ proc luzag::graphs::expected {row ga gb} {
 }
 
 # Tool values of one row under one numbering at ga and gb, with the parameters that disagree with the
-# appendix; a circuit that cannot be built or solved gives its reason and no values.
+# appendix. A circuit that cannot be built or solved gives its reason and no values.
 proc luzag::graphs::evaluate {row numbering ga gb} {
     variable parameters
     if {[catch {circuit [dict get $row graph] $numbering $row} circuit]} {
@@ -624,7 +623,7 @@ proc luzag::graphs::reproduces {row numbering ga gb} {
     return 1
 }
 
-# Numbering of each graph name: the one under which most of its rows reproduce, the lowest among
+# The numbering of each graph name is the one under which most of its rows reproduce, the lowest among
 # equals. The answer maps each graph to its numbering, its count, and the numberings tied with it.
 proc luzag::graphs::infer {rows ga gb} {
     variable templates

@@ -13,10 +13,10 @@ namespace eval luzag::kernels {
     variable amplitude 0.1
     variable vds 1.0
 
-    # constant VDelta: the share of the total current that VCCSa carries
+    # share of the total current that VCCSa carries under constant VDelta
     variable share 0.75
 
-    # headroom allowances: a current source or a load, and the peak output swing of one side
+    # headroom allowances for a current source or a load and for the peak output swing of one side
     variable source_allowance 0.3
     variable swing_allowance 0.25
 
@@ -167,7 +167,7 @@ proc luzag::kernels::figures {kernel} {
         ndr [expr {0.5 * ($c1 * $vip3) ** 2 / ($noise * $total)}]]
 }
 
-# The pick of the plan's rule: a Gm set by a bias current, rejection of the input common mode, the
+# The pick of the plan's rule asks for a Gm set by a bias current, rejection of the input common mode, the
 # headroom at every corner, then the best worst-corner NDR/ISS. Kernels are visited in one fixed order
 # and corners in the order of the specification table, so neither the order of the records nor of
 # their corners moves the pick. Each record holds name, settable, rejects, fits and ndr (a dict of
@@ -219,7 +219,7 @@ proc luzag::kernels::pick {records} {
         reasons $reasons worst $worst]
 }
 
-# One deck a kernel at one corner: a .noise run of the output current referred to the input, then a
+# One deck a kernel at one corner, with a .noise run of the output current referred to the input, then a
 # coherent transient for its harmonics, each device as placed by the tables.
 proc luzag::kernels::deck {kit corner name kernel} {
     variable model

@@ -1,11 +1,11 @@
 namespace eval luzag::prove {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # A floating sref is shunted to the datum; no current can return through the shunt, so it only
+    # A floating sref is shunted to the datum. No current can return through the shunt, so it only
     # gives the node a voltage.
     variable shunt 1e12
 
-    # The drive of each representation: the quantity forced at the input and at the output. Each needs
+    # The drive of each representation is the quantity forced at the input and at the output. Each needs
     # one parameter to be non-zero, and the two runs of a drive set the forced pair to (1, 0) and (0, 1).
     variable drives {
         y {input voltage output voltage needs B}
@@ -42,8 +42,8 @@ proc luzag::prove::node_voltage {copy number} {
     return "v([node $copy $number])"
 }
 
-# G elements of one VCCS: one with a differential control where the control is a node or a difference
-# of two, one a term otherwise
+# G elements of one VCCS, a single one with a differential control where the control is a node or a
+# difference of two, and one a term otherwise
 proc luzag::prove::vccs {copy name ends control conductance} {
     lassign $ends from to
     set plus [lsort -integer [dict keys [dict filter $control value 1]]]

@@ -32,7 +32,7 @@ namespace eval luzag::size {
     variable source_length 1.0
     variable degeneration_drop 0.5
 
-    # Supply current besides the tails: the first cut draws 0.85 mA over its 2.25 mA of tails (iref,
+    # Supply current besides the tails. The first cut draws 0.85 mA over its 2.25 mA of tails (iref,
     # ictrl, the bias branches and the common-mode loop), and a fixed stage's own loop and bias are
     # allowed 0.3 mA, a figure not yet drawn or simulated.
     variable variable_overhead 0.85e-3
@@ -47,7 +47,7 @@ namespace eval luzag::size {
     variable headroom_corner ss_hot
     variable headroom_vdd 3.0
 
-    # counted search: grid points, then refinement steps of each variable
+    # counted search of grid points, then refinement steps of each variable
     variable refine_steps 2
     variable refine_factor 1.15
 
@@ -66,10 +66,10 @@ proc luzag::size::context {tables corner {vdd ""}} {
         pmos [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_pmos $corner]]]
 }
 
-# A device of the pair or the load, placed by its current, with its VSB on its tail node; the node
+# A device of the pair or the load, placed by its current, with its VSB on its tail node. The node
 # depends on VGS, so the placement is repeated a counted number of times.
 proc luzag::size::tailed {index length width current gate drain diode} {
-    # A diode above the top of the VDS grid is read at the top: in saturation VDS moves its current
+    # A diode above the top of the VDS grid is read at the top, since in saturation VDS moves its current
     # through gds alone, and the grid stops at 2.0 V so that VDS + VSB keeps within 3.3 V. Other devices
     # are read inside the grid only while the passes settle, and must end inside it.
     set grid [luzag::cancel::grid $index $length vds]
@@ -101,14 +101,14 @@ proc luzag::size::vdsat {index device} {
     return [expr {max([dict get $device vgs] - $vt, 0.1)}]
 }
 
-# the headroom of a tail: its VDS less its saturation voltage at its current in its own width
+# a tail's headroom, which is its VDS less its saturation voltage at its current in its own width
 proc luzag::size::tail_margin {index width current vds} {
     variable tail_length
     set device [luzag::cancel::vccs_at_current $index $tail_length $width $current [expr {max($vds, 0.3)}] 0]
     return [expr {$vds - [vdsat $index $device]}]
 }
 
-# One stage at one corner and one x = I_in / (I_in + I_load): its gain, output conductance, node
+# One stage at one corner and one x = I_in / (I_in + I_load), giving its gain, output conductance, node
 # capacitance, input-referred noise, third-order series and the headroom of each device.
 proc luzag::size::stage {stage context x {light 0}} {
     variable tail_density
@@ -168,7 +168,7 @@ proc luzag::size::stage {stage context x {light 0}} {
     }
     set series [luzag::cancel::cell_series [list $input $input] [list $load $load]]
 
-    # headroom: tails, the input pair and the sources; the load is a diode and always saturated
+    # headroom of the tails, the input pair and the sources, the load being a diode and always saturated
     set input_tail_max [expr {[dict exists $stage input_tail_max] ? [dict get $stage input_tail_max] : $sum}]
     set load_tail_max [expr {[dict exists $stage load_tail_max] ? [dict get $stage load_tail_max] : $sum}]
     set headroom [dict create \
@@ -195,7 +195,7 @@ proc luzag::size::db {value} {
     return [expr {20.0 * log10(abs($value))}]
 }
 
-# The cascade at one corner and one x of its variable stage: gain, input noise in V^2/Hz, each stage's
+# The cascade at one corner and one x of its variable stage, giving gain, input noise in V^2/Hz, each stage's
 # output pole, the series of the output in the input, and the headroom of every device.
 proc luzag::size::cascade {candidate context x {light 0}} {
     variable load_capacitance
@@ -273,7 +273,7 @@ proc luzag::size::supply {candidate} {
     return $total
 }
 
-# The binding rows of one candidate at one corner; noise over the given control points.
+# The binding rows of one candidate at one corner, with noise over the given control points.
 proc luzag::size::predict {candidate context points} {
     variable output_peak
     set top [cascade $candidate $context [dict get $candidate x_max]]
@@ -311,8 +311,8 @@ proc luzag::size::margin {row value} {
     }
 }
 
-# The x at which the cascade's gain at one corner meets a target in dB, by halving over x, 20 times;
-# gain rises with x.
+# The x at which the cascade's gain at one corner meets a target in dB, by halving over x, 20 times.
+# Gain rises with x.
 proc luzag::size::solve_x {candidate context target} {
     set low 0.002
     set high 0.95
@@ -327,7 +327,7 @@ proc luzag::size::solve_x {candidate context target} {
     return [expr {($low + $high) / 2}]
 }
 
-# The x at which the worst corner's gain meets a target: solved at tt, then the tt target moved by the
+# The x at which the worst corner's gain meets a target. It is solved at tt, then the tt target moved by the
 # worst corner's distance from tt, twice. The worst is the least gain for the top of the range and the
 # greatest for the bottom.
 proc luzag::size::solve_worst {candidate contexts target sense} {
@@ -344,7 +344,7 @@ proc luzag::size::solve_worst {candidate contexts target sense} {
 }
 
 # The worst corner of each row, the headroom at ss, 85 C and 3.0 V at both ends of the range, and the
-# score: the least margin over rows and corners. A candidate that breaks headroom or draws over 5 mA at
+# score, the least margin over rows and corners. A candidate that breaks headroom or draws over 5 mA at
 # any corner is infeasible whatever its score.
 proc luzag::size::evaluate {candidate contexts headroom_context points} {
     variable rows
@@ -381,8 +381,8 @@ proc luzag::size::evaluate {candidate contexts headroom_context points} {
         headroom $headroom least_headroom $least figures $figures]
 }
 
-# Why a candidate may not be picked, or nothing: a device out of saturation at ss, 85 C and 3.0 V, or a
-# supply current over the row at its worst corner, whatever its other figures.
+# Why a candidate may not be picked, or nothing. A device out of saturation at ss, 85 C and 3.0 V, or a
+# supply current over the row at its worst corner, rules it out whatever its other figures.
 proc luzag::size::judge {worst headroom} {
     variable rows
     set devices [lsort -real -index 1 [lmap {device value} $headroom {list $device $value}]]
@@ -397,7 +397,7 @@ proc luzag::size::judge {worst headroom} {
     return ""
 }
 
-# the better of two evaluated candidates: a feasible one over an infeasible one, then the larger score
+# the better of two evaluated candidates, a feasible one over an infeasible one, then the larger score
 proc luzag::size::better {first second} {
     set a [dict get $first evaluation]
     set b [dict get $second evaluation]
@@ -455,8 +455,8 @@ proc luzag::size::write_reference {candidate sizes path} {
     fileutil::writeFile $path [join $lines \n]\n
 }
 
-# The signal path and tails of a two-stage candidate in the sizing file's format: inputs, loads, PMOS
-# sources and tails of both stages, fingers of 10 um on the inputs, sources and tails.
+# The signal path and tails of a two-stage candidate in the sizing file's format, with inputs, loads, PMOS
+# sources and tails of both stages and fingers of 10 um on the inputs, sources and tails.
 proc luzag::size::write_cascade {candidate path} {
     variable tail_density
     variable tail_length
@@ -545,7 +545,7 @@ proc luzag::size::two_stage {contexts g1 degenerated load_length parameters} {
     return [with_tails $candidate]
 }
 
-# The candidates of one family: the counted grid of its parameters, each built at tt and evaluated.
+# The candidates of one family over the counted grid of its parameters, each built at tt and evaluated.
 proc luzag::size::grid_family {contexts headroom g1 degenerated load_length points} {
     set output [expr {$degenerated ? 2.0 : 2.3}]
     set best {}
@@ -579,7 +579,7 @@ proc luzag::size::evaluated {candidate contexts headroom points} {
     return $candidate
 }
 
-# Counted refinement of one candidate: each parameter in turn is raised and lowered by a factor, and a
+# Counted refinement of one candidate. Each parameter in turn is raised and lowered by a factor, and a
 # change is kept where it gives the better candidate.
 proc luzag::size::refine {candidate contexts headroom points} {
     variable refine_steps
@@ -598,7 +598,7 @@ proc luzag::size::refine {candidate contexts headroom points} {
     return $candidate
 }
 
-# the kernel that luzag kernels picked; luzag size builds cores of constant ISigma only
+# the kernel that luzag kernels picked. Only cores of constant ISigma are built by luzag size.
 proc luzag::size::kernel {path} {
     if {![file isfile $path]} {
         error "the kernel choice $path is missing; run luzag kernels first"
@@ -635,7 +635,7 @@ proc luzag::size::families {} {
     return $answer
 }
 
-# candidates in rank order: feasible before infeasible, then by score, the family order breaking ties
+# candidates in rank order, feasible before infeasible, then by score, the family order breaking ties
 proc luzag::size::rank {candidates} {
     set indexed {}
     set position 0
@@ -735,7 +735,7 @@ proc luzag::size::main {arguments} {
         }
     }
 
-    # the reference on its schematic; the candidates' sizing files do not draw whole blocks yet
+    # the reference on its schematic, as the candidates' sizing files do not draw whole blocks yet
     set simulated {}
     set comparisons {}
     if {[dict get $options -simulate]} {
@@ -752,8 +752,8 @@ proc luzag::size::main {arguments} {
     return [dict create ranked $ranked table $table simulated $simulated comparisons $comparisons]
 }
 
-# A project bench on a candidate's schematic at one corner and supply, as sign-off runs it: the corner's
-# sections in place of the tt line, the candidate in place of the committed schematic.
+# A project bench on a candidate's schematic at one corner and supply, as sign-off runs it, with the
+# corner's sections in place of the tt line and the candidate in place of the committed schematic.
 proc luzag::size::bench_deck {kit bench corner vdd netlist} {
     set lines {}
     set names {}
@@ -786,8 +786,8 @@ proc luzag::size::contribution_deck {kit corner netlist devices} {
     return [list $head[join $control \n]\n $vectors]
 }
 
-# The one-stage reference at its control bottom: each core device's noise current over the output node's
-# conductance, as the output noise that a .noise run gives the device; the sources carry the trim part.
+# The one-stage reference at its control bottom, each core device's noise current over the output node's
+# conductance, as the output noise that a .noise run gives the device. The sources carry the trim part.
 proc luzag::size::predicted_contributions {candidate context} {
     set result [lindex [dict get [cascade $candidate $context [dict get $candidate x_min]] results] end]
     set conductance [dict get $result conductance]
@@ -849,7 +849,7 @@ proc luzag::size::simulate {kit name sizes out workers} {
 }
 
 # Predicted gain ends against the gain bench at each corner (1 dB), and each core device's output noise
-# at ictrl = 0 and tt against its .noise contribution (15 %); a source is compared with its fixed and
+# at ictrl = 0 and tt against its .noise contribution (15 %). A source is compared with its fixed and
 # trim devices together.
 proc luzag::size::compare {candidate simulated contexts} {
     set figures [dict get $candidate evaluation figures]
