@@ -66,4 +66,12 @@ test netlist-sizes-7 {a global of the same name does not take the sizes} -body {
     unset ::vga_devices
 } -result {stale MI1}
 
+test netlist-rppd-1 {a resistor row gives the kit's rppd between its two ends with its body terminal} -body {
+    luzag::netlist::subckt cell {a b} {R1 rppd a b vss vss 1 38.5 1}
+} -result ".subckt cell a b\nXR1 a b vss rppd w=1u l=38.5u b=0\n.ends cell"
+
+test netlist-rppd-2 {a resistor row of two segments fails} -body {
+    luzag::netlist::check_devices {R1 rppd a b vss vss 1 38.5 2}
+} -returnCodes error -result "resistor R1 has 2 segments, and a resistor row holds one"
+
 cleanupTests

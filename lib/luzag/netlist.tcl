@@ -6,6 +6,7 @@ proc luzag::netlist::model {kind} {
     switch -- $kind {
         nmos { return sg13_hv_nmos }
         pmos { return sg13_hv_pmos }
+        rppd { return rppd }
         default { error "unknown device kind '$kind'" }
     }
 }
@@ -30,6 +31,9 @@ proc luzag::netlist::check_devices {devices} {
         if {![string is integer -strict $ng]} {
             error "device $name has a fractional finger count '$ng'"
         }
+        if {$kind eq "rppd" && $ng != 1} {
+            error "resistor $name has $ng segments, and a resistor row holds one"
+        }
         if {$name in $names} {
             error "device $name is listed twice"
         }
@@ -41,6 +45,11 @@ proc luzag::netlist::subckt {cell ports devices} {
     check_devices $devices
     set lines [list ".subckt $cell [join $ports]"]
     foreach {name kind d g s b fw l ng} $devices {
+        # a resistor row holds its two ends, then its body terminal twice
+        if {$kind eq "rppd"} {
+            lappend lines "X$name $d $g $s rppd w=[um $fw] l=[um $l] b=0"
+            continue
+        }
         set w [expr {$fw * $ng}]
         lappend lines "X$name $d $g $s $b [model $kind] w=[um $w] l=[um $l] ng=$ng"
     }
