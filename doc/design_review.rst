@@ -202,6 +202,8 @@ step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
      - The cascade refers the second stage's whole input noise, its load and sources included, through G1 only
        on top of its own gain, so the last stage's output noise is divided by the total gain. The first
        stage's pole sits at its output conductance over its load's cgg and the second input pair's cgg.
-     - built, not simulated
-     - size-bandwidth-1 checks the poles' combination against its closed form. The top candidate has not run on its schematic,
-       since its sizing file does not draw its bias and common-mode devices yet.
+     - built
+     - size-bandwidth-1 checks the poles' combination against its closed form. On the top candidate's schematic
+       the first stage's devices give 20 to 21 % less output noise than predicted, through a second-stage gain
+       that the model puts 1.83 dB high (size-top-noise-S1I1 to S1L2, listed misses), and its bandwidth is
+       329.5 MHz at ss, 85 C and 3.0 V.

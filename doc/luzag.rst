@@ -33,7 +33,7 @@ Each step reads the files of the step before it and writes its own results under
      - this document
    * - ``luzag size``
      - the characterisation tables, build/kernels/choice.tsv, cells/vga.sizes.tcl
-     - build/size/ranking.tsv, NAME.sizes.tcl, the reference's bench figures
+     - build/size/ranking.tsv, NAME.sizes.tcl, the bench figures of the reference and the top candidate
      - doc/vga.rst
    * - ``luzag netlist``
      - cells/vga.sizes.tcl

@@ -577,8 +577,8 @@ each margin taken as a fraction of its row.
 Ranking
 ~~~~~~~
 
-Figures from ``luzag size`` on a clean clone of commit ca3997b (after ``make kernels``), each the worst of the
-five corners.
+Figures from ``luzag size`` on a clean clone of commit fe0beb2 (after ``make kernels``), each the worst of the
+five corners. A clean clone of commit ca3997b gave the same ranking.
 
 .. csv-table::
    :header: rank, candidate, max gain (dB), min gain (dB), bandwidth (MHz), HD3 (dBc), noise (nV/rtHz), supply (mA), least headroom (V)
@@ -604,8 +604,8 @@ load at L = 1 um, is predicted at 10.14 nV/rtHz at ss_hot at ictrl = 0, with 4.9
 The reference on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference's sizing file netlists as a whole block, and the same run put it on the project's benches at the
-five corners and at ss, 85 C and 3.0 V.
+The reference's sizing file netlists as a whole block, and the same run of commit fe0beb2 put it on the
+project's benches at the five corners and at ss, 85 C and 3.0 V.
 
 .. list-table::
    :header-rows: 1
@@ -709,25 +709,152 @@ table of one finger width holds it. The four misses stand in tests/misses.txt. T
 
 Every device lies within 6.7 % of its .noise contribution, against 15 %.
 
-The top candidate's sizing file holds its signal path and tails only. Its bias, control and common-mode
-devices and the rppd of its sources are not drawn yet, so it has not run on the benches, and the luzag:size
-row in signoff/pending holds what is left.
+The top candidate on its schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top candidate's sizing file draws the whole block. A first stage of 40 um input pairs and 4.4 um loads at
+L = 0.45 um on tails of 11 fingers, 0.55 mA each, feeds the variable stage through m1p and m1n. The variable stage has
+50 um input pairs, 52.9 um loads at L = 1 um and a sum of 2.76 mA, steered by the first cut's map with an
+offset of 82 uA and a span of 12 times ictrl. The PMOS sources of both stages drop 0.5 V across rppd
+resistors, the pb diode and the common-mode references included, so each carries its share by width. Each
+stage has a common-mode loop drawn as the first cut's, around two stacked NMOS diodes sized from the tables
+for 1.85 V and 2.0 V at tt. The same run as the reference put it on the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - ss_hot, 3.0 V
+   * - max gain (dB), predicted
+     - 12.79
+     - 12.60
+     - 13.47
+     - 12.95
+     - 12.67
+     -
+   * - max gain (dB), gain bench
+     - 11.05
+     - 11.46
+     - 10.47
+     - 11.19
+     - 10.94
+     - 11.35
+   * - min gain (dB), predicted
+     - -4.08
+     - -4.24
+     - -3.40
+     - -3.84
+     - -4.30
+     -
+   * - min gain (dB), gain bench
+     - -5.91
+     - -5.39
+     - -6.60
+     - -5.69
+     - -6.10
+     - -5.77
+   * - bandwidth (MHz), bw bench
+     - 442.8
+     - 373.9
+     - 524.9
+     - 434.7
+     - 449.5
+     - 329.5
+   * - HD3 (dBc), hd bench
+     - -42.38
+     - -45.47
+     - -38.72
+     - -42.78
+     - -41.99
+     - -45.65
+   * - noise at ictrl = 0 (nV/rtHz), noise bench
+     - 10.02
+     - 11.42
+     - 8.49
+     - 9.98
+     - 10.03
+     - 11.44
+   * - supply current (mA), op bench
+     - 4.82
+     - 4.79
+     - 4.87
+     - 4.82
+     - 4.83
+     - 4.72
+   * - load-tail margin at ictrl = 0 (V), op bench
+     - 0.290
+     - 0.307
+     - 0.266
+     - 0.308
+     - 0.271
+     - 0.266
+
+On its schematic the candidate misses the maximum-gain row at every corner (10.47 to 11.46 dB against 12), the
+HD3 row at ff_cold (-38.72 dBc against -40) and the noise row at every corner (8.49 to 11.44 nV/rtHz against
+8). It meets the minimum gain, the bandwidth and the supply rows. Its common-mode loops settle with at most
+0.003 % overshoot and no peaking on the cmfb bench. Both gain ends fall 1.14 to 3.20 dB below the prediction, the
+most at ff_cold, which is in line with the 10 um fingers of both input pairs (case size-finger-1). The ten
+gain-end misses stand in tests/misses.txt.
+
+.. list-table:: Output noise of the devices at ictrl = 0 and tt (nV/rtHz each)
+   :header-rows: 1
+
+   * - devices
+     - predicted
+     - .noise
+     - difference
+   * - ML1, ML2
+     - 2.198
+     - 2.341
+     - -6.1 %
+   * - S1I1, S1I2
+     - 1.792
+     - 1.477
+     - +21.3 %, a listed miss
+   * - S1L1, S1L2
+     - 1.393
+     - 1.159
+     - +20.2 %, a listed miss
+   * - MP1, MP2 with MPT1, MPT2
+     - 0.766
+     - 0.955
+     - -19.8 %, a listed miss
+   * - MI1, MI2
+     - 0.805
+     - 0.759
+     - +6.0 %
+   * - S1P1, S1P2 with S1PT1, S1PT2
+     - 0.484
+     - 0.485
+     - -0.2 %
+
+The first stage's devices are carried through the second stage's gain, which the model puts 1.83 dB high at
+ictrl = 0 and tt. The trim sources are not degenerated and give 0.728 nV/rtHz each against 0.619 for the fixed
+sources, where the model degenerates the whole side current.
 
 Noise row, first recorded attempt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No candidate reaches the noise row. The best predicted figure is 10.14 nV/rtHz at ss_hot and ictrl = 0, from
-G1 = 3, rppd sources and the load at L = 1 um at 4.97 mA. The reference is predicted at 25.6 nV/rtHz and runs at
-27.3 on its schematic. The tables leave out the extra drain noise of a single wide instance (case
-cancel-instance-1 of tests/cancel.test), so the predictions of wide input pairs are low. The row stays in
-signoff/pending with the first cut's figure until a candidate runs on its schematic.
+No candidate reaches the noise row. The best, G1 = 3 with rppd sources and the load at L = 1 um, is predicted
+at 10.14 nV/rtHz at ss_hot and ictrl = 0 and runs at 11.42 on its schematic there, with 4.79 mA. The reference is
+predicted at 25.6 nV/rtHz and runs at 27.3. The tables hold one finger width and one instance width, and they
+read the 10 um fingers of the input pairs with too much gm (case size-finger-1) and a single wide instance with
+too little drain noise (case cancel-instance-1). The candidate's gain therefore falls short of the prediction at
+both ends. The row stays
+in signoff/pending with this figure. Tables at the finger and instance sizes that the sizing step draws come
+before the second attempt.
 
 Budget
 ~~~~~~
 
-``luzag size`` must end within 10 minutes on 2 cores. It took 241 s on a clean clone of commit ca3997b pinned
-to 2 cores (``taskset -c 2,3 tclsh bin/luzag size`` after ``make kernels``, a pool of one worker), the search and
-ranking of 13 candidates and 37 ngspice runs of the reference included.
+``luzag size`` must end within 10 minutes on 2 cores. It took 330 s on a clean clone of commit fe0beb2 pinned
+to 2 cores (``taskset -c 6,7 tclsh bin/luzag size`` after ``make kernels``, a pool of one worker), the search and
+ranking of 13 candidates and 37 ngspice runs each of the reference and the top candidate included.
 
 Known misses
 ------------

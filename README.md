@@ -42,7 +42,7 @@ worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the 
 2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5
 tclsh bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end
 within 3 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must
-end within 10 minutes on 2 cores, and took 241 s on a clean clone of commit ca3997b (`taskset -c 2,3 tclsh
+end within 10 minutes on 2 cores, and took 330 s on a clean clone of commit fe0beb2 (`taskset -c 6,7 tclsh
 bin/luzag size` after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
 
 ## Layout of the repository
