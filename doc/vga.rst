@@ -801,6 +801,11 @@ HD3 row at ff_cold (-38.72 dBc against -40) and the noise row at every corner (8
 most at ff_cold, which is in line with the 10 um fingers of both input pairs (case size-finger-1). The ten
 gain-end misses stand in tests/misses.txt.
 
+``build/size/headroom.tsv`` holds VDS less VDSAT of every device of the model, the tails, input pairs and
+sources of each stage, at both ends of the range at ss, 85 C and 3.0 V. For the top candidate the thinnest is
+the first stage's load tail at 0.014 V and the second stage's sources at 0.073 V, and the op bench reads the
+second stage's load tail 0.266 V inside saturation there at ictrl = 0.
+
 .. list-table:: Output noise of the devices at ictrl = 0 and tt (nV/rtHz each)
    :header-rows: 1
 
@@ -808,33 +813,40 @@ gain-end misses stand in tests/misses.txt.
      - predicted
      - .noise
      - difference
+     - share of these devices' output noise power in .noise
    * - ML1, ML2
      - 2.198
      - 2.341
      - -6.1 %
+     - 51.1 %
    * - S1I1, S1I2
      - 1.792
      - 1.477
      - +21.3 %, a listed miss
+     - 20.3 %
    * - S1L1, S1L2
      - 1.393
      - 1.159
      - +20.2 %, a listed miss
+     - 12.5 %
    * - MP1, MP2 with MPT1, MPT2
      - 0.766
      - 0.955
      - -19.8 %, a listed miss
+     - 8.5 %
    * - MI1, MI2
      - 0.805
      - 0.759
      - +6.0 %
+     - 5.4 %
    * - S1P1, S1P2 with S1PT1, S1PT2
      - 0.484
      - 0.485
      - -0.2 %
+     - 2.2 %
 
-The first stage's devices are carried through the second stage's gain, which the model puts 1.83 dB high at
-ictrl = 0 and tt. The trim sources are not degenerated and give 0.728 nV/rtHz each against 0.619 for the fixed
+The shares leave out the rppd resistors and the bias and common-mode devices. The first stage's devices are
+carried through the second stage's gain, which the model puts 1.83 dB high at ictrl = 0 and tt. The trim sources are not degenerated and give 0.728 nV/rtHz each against 0.619 for the fixed
 sources, where the model degenerates the whole side current.
 
 Noise row, first recorded attempt

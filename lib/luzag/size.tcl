@@ -837,6 +837,19 @@ proc luzag::size::main {arguments} {
             [dict get $row least_headroom_v] [dict get $row reason]]
     }
     fileutil::writeFile [file join $out ranking.tsv] [join $lines \n]\n
+
+    # VDS less VDSAT of every modelled device at both ends of the range at ss, 85 C and 3.0 V
+    set lines [list [join {name end device margin_v} \t]]
+    foreach candidate $ranked {
+        dict for {place margin} [dict get $candidate evaluation headroom] {
+            lassign [split $place :] end stage device
+            lappend lines [join [list [dict get $candidate name] $end $stage:$device [format %.3f $margin]] \t]
+        }
+    }
+    fileutil::writeFile [file join $out headroom.tsv] [join $lines \n]\n
+    set top [lindex $ranked 0]
+    puts "headroom of [dict get $top name] at ss, 85 C and 3.0 V: [join [lmap {place margin} \
+        [dict get $top evaluation headroom] {format "%s %.3f V" $place $margin}] {, }]"
     foreach candidate $ranked {
         if {[dict exists $candidate failed]} continue
         set path [file join $out [dict get $candidate name].sizes.tcl]
