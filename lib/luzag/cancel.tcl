@@ -123,7 +123,6 @@ proc luzag::cancel::along_vgs {rows vgs where} {
 
 # The constant-current threshold of one group of rows is the VGS where ID reaches 100 nA times W/L.
 proc luzag::cancel::threshold {rows length where} {
-    variable threshold_current
     variable thresholds
     # the currents of the first and last rows tell one group of one table from every other
     set key [list $length [dict get [lindex $rows 0 1] id_a] [dict get [lindex $rows end 1] id_a] $where]

@@ -288,7 +288,7 @@ proc luzag::size::predict {candidate context points} {
         } elseif {$ictrl == 100} {
             set point $top
         } else {
-            set point [cascade $candidate $context [x_at $candidate $ictrl]]
+            set point [cascade $candidate $context [x_at $candidate $ictrl] 1]
         }
         lappend noise [expr {1e9 * sqrt([dict get $point noise])}]
     }
@@ -476,9 +476,10 @@ proc luzag::size::reference_width {index target} {
 
 # the VGS of a diode of L = 1 um at 50 uA with its source at a given voltage, a counted number of passes
 proc luzag::size::tailed_diode {index width source} {
+    set grid [luzag::cancel::grid $index 1.0 vds]
     set vgs 1.0
     for {set pass 0} {$pass < 8} {incr pass} {
-        set vds [expr {min(max($vgs, 0.3), 2.0)}]
+        set vds [expr {min(max($vgs, [lindex $grid 0]), [lindex $grid end])}]
         set vgs [dict get [luzag::cancel::vccs_at_current $index 1.0 $width 50e-6 $vds $source] vgs]
     }
     return $vgs
