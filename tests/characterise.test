@@ -19,8 +19,8 @@ proc read_bytes {path} {
     return $bytes
 }
 
-proc one_deck {name length width ng vds vsb {kit ihp-sg13g2}} {
-    return [luzag::characterise::deck $kit $name tt $length $width $ng [list $vds] [list $vsb]]
+proc one_deck {name length width vds vsb {kit ihp-sg13g2}} {
+    return [luzag::characterise::deck $kit $name tt $length $width [list $vds] [list $vsb]]
 }
 
 proc device_line {deck} {
@@ -28,9 +28,9 @@ proc device_line {deck} {
     return $line
 }
 
-# one NMOS length, one bias and one corner, with later options taking the place of these
+# one NMOS length, one finger width, one bias and one corner, with later options taking the place of these
 proc reduced {name args} {
-    return [luzag::characterise::main [list -devices sg13_hv_nmos -corners tt -lengths 0.45 \
+    return [luzag::characterise::main [list -devices sg13_hv_nmos -corners tt -lengths 0.45 -fingers 2 \
         -vds 1.0 -vsb 0 -plots 0 -workers 1 -out [file join $::scratch $name] {*}$args]]
 }
 
@@ -48,7 +48,7 @@ proc collect_case {name sweep noise} {
 # earlier run of that device; gives the error and the tables left behind
 proc failed_run {name path device args} {
     if {![dict exists $::failed $name]} {
-        set table [file join $::scratch $name $device tt.tsv]
+        set table [file join $::scratch $name $device finger_2um tt.tsv]
         file delete -force [file join $::scratch $name]
         file mkdir [file dirname $table]
         close [open $table w]
@@ -66,75 +66,78 @@ proc order_run {name corners} {
         reduced $name -corners $corners -workers 2
         lappend ::ordered $name
     }
-    return [file join $::scratch $name sg13_hv_nmos]
+    return [file join $::scratch $name sg13_hv_nmos finger_2um]
 }
 
 test characterise-limit-1 {an NMOS gate 1 nm below 0.45 um is refused} -body {
-    one_deck sg13_hv_nmos 0.449 10 5 1.0 0
+    one_deck sg13_hv_nmos 0.449 2 1.0 0
 } -returnCodes error -result "L of 0.449 um is below the shortest gate of sg13_hv_nmos, 0.45 um"
 
 test characterise-limit-2 {a PMOS gate 1 nm below 0.40 um is refused} -body {
-    one_deck sg13_hv_pmos 0.399 10 5 1.0 0
+    one_deck sg13_hv_pmos 0.399 2 1.0 0
 } -returnCodes error -result "L of 0.399 um is below the shortest gate of sg13_hv_pmos, 0.40 um"
 
 test characterise-limit-3 {a gate 1 nm beyond 10 um is refused} -body {
-    one_deck sg13_hv_nmos 10.001 10 5 1.0 0
+    one_deck sg13_hv_nmos 10.001 2 1.0 0
 } -returnCodes error -result "L of 10.001 um is beyond the longest characterised gate, 10.0 um"
 
 test characterise-limit-4 {a finger 1 nm narrower than 0.3 um is refused} -body {
-    one_deck sg13_hv_nmos 0.45 2.99 10 1.0 0
-} -returnCodes error -match glob \
-    -result "finger width of 0.299* um is below the narrowest characterised finger, 0.3 um"
+    one_deck sg13_hv_nmos 0.45 0.299 1.0 0
+} -returnCodes error -result "finger width of 0.299 um is below the narrowest characterised finger, 0.3 um"
 
 test characterise-limit-5 {a VDS of 0 is refused} -body {
-    one_deck sg13_hv_nmos 0.45 10 5 0 0
+    one_deck sg13_hv_nmos 0.45 2 0 0
 } -returnCodes error -match glob -result "VDS of 0* V is not positive"
 
 test characterise-limit-6 {a VSB 1 mV below 0 is refused} -body {
-    one_deck sg13_hv_nmos 0.45 10 5 1.0 -0.001
+    one_deck sg13_hv_nmos 0.45 2 1.0 -0.001
 } -returnCodes error -result "VSB of -0.001 V forward-biases the source junction"
 
 test characterise-limit-7 {a VDS and VSB 1 mV beyond 3.3 V together are refused} -body {
-    one_deck sg13_hv_nmos 0.45 10 5 3.0 0.301
+    one_deck sg13_hv_nmos 0.45 2 3.0 0.301
 } -returnCodes error -match glob -result "VDS of 3.0 V at VSB of 0.301 V puts the drain 3.30* V from the bulk,\
     beyond the 3.3 V rating"
 
 # a NaN compares false both ways, so it would slip past every limit
 test characterise-limit-14 {an L of NaN is refused} -body {
-    one_deck sg13_hv_nmos NaN 10 5 1.0 0
+    one_deck sg13_hv_nmos NaN 2 1.0 0
 } -returnCodes error -result "L 'NaN' is not a number"
 
+test characterise-limit-15 {a finger width of NaN is refused} -body {
+    one_deck sg13_hv_nmos 0.45 NaN 1.0 0
+} -returnCodes error -result "finger width 'NaN' is not a number"
+
 test characterise-limit-8 {an NMOS gate of 0.45 um builds} -body {
-    device_line [one_deck sg13_hv_nmos 0.45 10 5 1.0 0]
-} -result "x1 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=5"
+    device_line [one_deck sg13_hv_nmos 0.45 2 1.0 0]
+} -result "x1 drain gate 0 bulk sg13_hv_nmos w=2u l=0.45u ng=1"
 
 test characterise-limit-9 {a PMOS gate of 0.40 um builds} -body {
-    device_line [one_deck sg13_hv_pmos 0.40 10 5 1.0 0]
-} -result "x1 drain gate 0 bulk sg13_hv_pmos w=10u l=0.40u ng=5"
+    device_line [one_deck sg13_hv_pmos 0.40 2 1.0 0]
+} -result "x1 drain gate 0 bulk sg13_hv_pmos w=2u l=0.40u ng=1"
 
 test characterise-limit-10 {a gate of 10 um builds} -body {
-    device_line [one_deck sg13_hv_nmos 10 10 5 1.0 0]
-} -result "x1 drain gate 0 bulk sg13_hv_nmos w=10u l=10u ng=5"
+    device_line [one_deck sg13_hv_nmos 10 2 1.0 0]
+} -result "x1 drain gate 0 bulk sg13_hv_nmos w=2u l=10u ng=1"
 
 test characterise-limit-11 {a finger of 0.3 um builds} -body {
-    device_line [one_deck sg13_hv_nmos 0.45 3 10 1.0 0]
-} -result "x1 drain gate 0 bulk sg13_hv_nmos w=3u l=0.45u ng=10"
+    device_line [one_deck sg13_hv_nmos 0.45 0.3 1.0 0]
+} -result "x1 drain gate 0 bulk sg13_hv_nmos w=0.3u l=0.45u ng=1"
 
 test characterise-limit-12 {a VSB of 0 builds} -body {
-    device_line [one_deck sg13_hv_nmos 0.45 10 5 1.0 0]
-} -result "x1 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=5"
+    device_line [one_deck sg13_hv_nmos 0.45 2 1.0 0]
+} -result "x1 drain gate 0 bulk sg13_hv_nmos w=2u l=0.45u ng=1"
 
 # 2.7 + 0.6 is a hair above 3.3 in floating point
 test characterise-limit-13 {a VDS and VSB of 3.3 V together build} -body {
-    device_line [one_deck sg13_hv_nmos 0.45 10 5 2.7 0.6]
-} -result "x1 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=5"
+    device_line [one_deck sg13_hv_nmos 0.45 2 2.7 0.6]
+} -result "x1 drain gate 0 bulk sg13_hv_nmos w=2u l=0.45u ng=1"
 
 test characterise-option-1 {the kit nokit is refused by main} -body {
     luzag::characterise::main {-kit nokit}
 } -returnCodes error -match glob -result "kit 'nokit' is not supported*"
 
 test characterise-option-2 {the kit nokit is refused by the deck} -body {
-    one_deck sg13_hv_nmos 0.45 10 5 1.0 0 nokit
+    one_deck sg13_hv_nmos 0.45 2 1.0 0 nokit
 } -returnCodes error -match glob -result "kit 'nokit' is not supported*"
 
 test characterise-option-3 {an unknown device is refused} -body {
@@ -179,6 +182,79 @@ test characterise-option-12 {plots without tt are refused before any run} -body 
     list [catch {reduced plots_no_tt -corners ss_hot -plots 1} message] $message \
         [file exists [file join $scratch plots_no_tt]]
 } -result {1 {the plots are drawn at tt, so -corners needs tt or -plots needs 0} 0}
+
+test characterise-option-13 {an empty list of finger widths is refused before any run} -body {
+    file delete -force [file join $scratch no_fingers]
+    list [catch {reduced no_fingers -fingers {}} message] $message [file exists [file join $scratch no_fingers]]
+} -result {1 {the list of fingers is empty} 0}
+
+test characterise-option-14 {a finger width named twice is refused} -body {
+    reduced fingers_twice -fingers {2 5 2}
+} -returnCodes error -result "a finger width is named twice in '2 5 2'"
+
+test characterise-option-15 {a finger width named twice in two spellings is refused} -body {
+    reduced fingers_spelled_twice -fingers {10 1e1}
+} -returnCodes error -result "a finger width is named twice in '10 1e1'"
+
+test characterise-option-16 {a finger width 1 nm below 0.3 um is refused before any run} -body {
+    file delete -force [file join $scratch narrow_finger]
+    list [catch {reduced narrow_finger -fingers {2 0.299}} message] $message \
+        [file exists [file join $scratch narrow_finger]]
+} -result {1 {finger width of 0.299 um is below the narrowest characterised finger, 0.3 um} 0}
+
+test characterise-option-17 {a finger width that is not a number is refused} -body {
+    reduced word_finger -fingers {2 wide}
+} -returnCodes error -result "finger width 'wide' is not a number"
+
+test characterise-option-18 {a finger width of 0.3 um passes the list check} -body {
+    luzag::characterise::finger_list {0.3 2.0 1e1}
+} -result {0.3 2 10}
+
+test characterise-option-19 {the old -width option is gone} -body {
+    reduced old_width -width 10
+} -returnCodes error -match glob -result "unknown option '-width' (options are *)"
+
+test characterise-path-1 {the characterised finger widths are 2, 5 and 10 um} -body {
+    luzag::characterise::finger_widths
+} -result {2 5 10}
+
+test characterise-path-2 {a finger width written 10, 10.0 or 1e1 names the folder finger_10um} -body {
+    lmap width {10 10.0 1e1} {luzag::characterise::table_path tables sg13_hv_nmos tt $width}
+} -result [lrepeat 3 [file join tables sg13_hv_nmos finger_10um tt.tsv]]
+
+test characterise-path-3 {each characterised finger width has its own folder} -body {
+    lmap width {2 5} {luzag::characterise::table_path tables sg13_hv_pmos ss_hot $width}
+} -result [list [file join tables sg13_hv_pmos finger_2um ss_hot.tsv] [file join tables sg13_hv_pmos finger_5um ss_hot.tsv]]
+
+test characterise-path-4 {a finger width that is not characterised is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_nmos tt 3
+} -returnCodes error \
+    -result "no table of sg13_hv_nmos in 3 um fingers: luzag characterise writes fingers of 2, 5 and 10 um"
+
+test characterise-path-5 {a finger width 1 nm past 10 um is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_pmos tt 10.001
+} -returnCodes error \
+    -result "no table of sg13_hv_pmos in 10.001 um fingers: luzag characterise writes fingers of 2, 5 and 10 um"
+
+test characterise-path-6 {a finger width that is not a number is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_nmos tt wide
+} -returnCodes error -result "finger width 'wide' is not a number"
+
+test characterise-path-7 {a finger width of NaN is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_nmos tt NaN
+} -returnCodes error -result "finger width 'NaN' is not a number"
+
+test characterise-path-8 {an unknown device is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_nofet tt 2
+} -returnCodes error -match glob -result "unknown device 'sg13_hv_nofet'*"
+
+test characterise-path-9 {an unknown corner is refused} -body {
+    luzag::characterise::table_path tables sg13_hv_nmos slow 2
+} -returnCodes error -match glob -result "unknown corner 'slow'*"
+
+test characterise-path-10 {worst.tsv sits beside the corner tables} -body {
+    luzag::characterise::table_path tables sg13_hv_nmos worst 5.0
+} -result [file join tables sg13_hv_nmos finger_5um worst.tsv]
 
 test characterise-read-1 {the committed sweep and noise files give a row every 25 mV} -body {
     lmap row [collect_case good characterise_sweep.txt characterise_noise.txt] {lindex $row 1}
@@ -234,7 +310,7 @@ test characterise-read-9 {a missing noise row fails} -body {
 
 test characterise-run-1 {a run that ends well but leaves a garbled sweep fails naming its folder} -body {
     lindex [failed_run garbled [stand_in characterise_garbled] sg13_hv_nmos -vds 0.1 -vsb 3.2] 0
-} -match glob -result "run in */build/tests/characterise/garbled/run/sg13_hv_nmos-tt-l0.45 gave no table\
+} -match glob -result "run in */build/tests/characterise/garbled/run/sg13_hv_nmos-tt-l0.45-finger2 gave no table\
     rows and no table was written: */sweep-0.txt has a row of 3 numbers: *"
 
 test characterise-run-2 {a run that leaves a garbled sweep leaves no table, not even an earlier one} -body {
@@ -244,7 +320,7 @@ test characterise-run-2 {a run that leaves a garbled sweep leaves no table, not 
 test characterise-run-3 {a run that exits non-zero fails naming its folder} -body {
     lindex [failed_run failing [stand_in characterise_failing] sg13_hv_nmos] 0
 } -match glob -result "1 of 1 characterisation runs failed and no table was written, first: ngspice exited\
-    with status 4 (*), see */build/tests/characterise/failing/run/sg13_hv_nmos-tt-l0.45/output.log"
+    with status 4 (*), see */build/tests/characterise/failing/run/sg13_hv_nmos-tt-l0.45-finger2/output.log"
 
 test characterise-run-4 {a run that exits non-zero leaves no table} -body {
     lindex [failed_run failing [stand_in characterise_failing] sg13_hv_nmos] 1
@@ -258,7 +334,7 @@ test characterise-run-5 {a real ngspice error fails naming the run folder} -setu
 } -cleanup {
     dict unset luzag::characterise::devices nodevice
 } -match glob -result "1 of 1 characterisation runs failed and no table was written, first: ngspice exited\
-    with status 1 (Error: unknown subckt*), see */build/tests/characterise/real_error/run/nodevice-tt-l0.45/output.log"
+    with status 1 (Error: unknown subckt*), see */build/tests/characterise/real_error/run/nodevice-tt-l0.45-finger2/output.log"
 
 test characterise-run-6 {a real ngspice error leaves no table} -setup {
     dict set luzag::characterise::devices nodevice {polarity 1 lmin 0.45}
@@ -336,21 +412,106 @@ test characterise-worst-12 {corners with no bias point in common fail} -body {
 
 test characterise-table-1 {a table starts with its header row} -body {
     reduced grid -lengths {0.45 1.0} -vsb {0 0.8}
-    lindex [split [read_bytes [file join $scratch grid sg13_hv_nmos tt.tsv]] \n] 0
+    lindex [split [read_bytes [file join $scratch grid sg13_hv_nmos finger_2um tt.tsv]] \n] 0
 } -result [join {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f sid_a2_hz nef} \t]
 
 # VGS steps by 5 mV to 3.3 V less VSB, 660 steps at VSB 0 and 500 at 0.8 V. A row falls on every fifth
 # step that has two steps above it, so 131 rows at VSB 0 and 99 at 0.8 V, for each of the two lengths.
 test characterise-table-2 {a table holds a row for every fifth VGS step of the reduced grid} -body {
-    set lines [split [string trim [read_bytes [file join $scratch grid sg13_hv_nmos tt.tsv]]] \n]
+    set lines [split [string trim [read_bytes [file join $scratch grid sg13_hv_nmos finger_2um tt.tsv]]] \n]
     expr {[llength $lines] - 1}
 } -result [expr {2 * (131 + 99)}]
+
+proc widths_run {} {
+    if {"widths" ni $::ordered} {
+        reduced widths -fingers {2 1e1} -corners {tt ss_hot}
+        lappend ::ordered widths
+    }
+    return [file join $::scratch widths]
+}
+
+# a copy of the two-width run with one table changed by script, which gets the path of that table
+proc changed_tables {name width script} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [widths_run] sg13_hv_nmos] [file join $folder sg13_hv_nmos]
+    apply [list path $script] [luzag::characterise::table_path $folder sg13_hv_nmos tt $width]
+    return $folder
+}
+
+test characterise-finger-1 {every run simulates one finger of its width} -body {
+    widths_run
+    lmap width {2 10} {
+        device_line [read_bytes [file join $scratch widths run sg13_hv_nmos-tt-l0.45-finger$width deck.sp]]
+    }
+} -result {{x1 drain gate 0 bulk sg13_hv_nmos w=2u l=0.45u ng=1} {x1 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=1}}
+
+test characterise-finger-2 {a run writes the corner tables and worst.tsv of each finger width} -body {
+    lsort [lmap path [glob -directory [file join [widths_run] sg13_hv_nmos] */*.tsv] {
+        file join {*}[lrange [file split $path] end-1 end]
+    }]
+} -result {finger_10um/ss_hot.tsv finger_10um/tt.tsv finger_10um/worst.tsv finger_2um/ss_hot.tsv finger_2um/tt.tsv finger_2um/worst.tsv}
+
+# one finger of 10 um carries between one and five times the current of one 2 um finger
+test characterise-finger-3 {the tables read through table_path hold each finger's own current} -body {
+    set currents [lmap width {2 10} {
+        set rows [luzag::characterise::read_table \
+            [luzag::characterise::table_path [widths_run] sg13_hv_nmos tt $width]]
+        dict get [luzag::characterise::lookup $rows 0.45 1.0 1.0 0] id_a
+    }]
+    set ratio [expr {[lindex $currents 1] / [lindex $currents 0]}]
+    expr {$ratio > 1 && $ratio < 5 ? 1 : "ratio $ratio of $currents"}
+} -result 1
+
+test characterise-finger-4 {the table of a characterised finger width that was not run is missing} -body {
+    luzag::characterise::read_table [luzag::characterise::table_path [widths_run] sg13_hv_nmos tt 5]
+} -returnCodes error -match glob -result "table */widths/sg13_hv_nmos/finger_5um/tt.tsv is missing"
+
+test characterise-finger-5 {the removed table of one finger width is missing} -body {
+    set folder [changed_tables removed_width 10 {file delete $path}]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 10]
+} -returnCodes error -match glob -result "table */removed_width/sg13_hv_nmos/finger_10um/tt.tsv is missing"
+
+test characterise-finger-6 {the table of the other finger width still reads} -body {
+    set folder [changed_tables removed_width 10 {file delete $path}]
+    llength [luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]]
+} -result 131
+
+test characterise-finger-7 {a table of one finger width cut short in its last row fails} -body {
+    set folder [changed_tables cut_width 10 {
+        set lines [split [string trimright [read_bytes $path] \n] \n]
+        set last [join [lrange [split [lindex $lines end] \t] 0 5] \t]
+        fileutil::writeFile $path [join [lreplace $lines end end $last] \n]
+    }]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 1e1]
+} -returnCodes error -match glob -result "table */cut_width/sg13_hv_nmos/finger_10um/tt.tsv has a row of 6 fields: '*'"
+
+test characterise-finger-8 {a table of one finger width with a garbled value fails} -body {
+    set folder [changed_tables garbled_width 2 {
+        set lines [split [read_bytes $path] \n]
+        set row [split [lindex $lines 5] \t]
+        lset row 5 1.2.3e-4
+        fileutil::writeFile $path [join [lreplace $lines 5 5 [join $row \t]] \n]
+    }]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]
+} -returnCodes error -match glob \
+    -result "table */garbled_width/sg13_hv_nmos/finger_2um/tt.tsv has '1.2.3e-4', which is not a finite number"
+
+test characterise-finger-9 {a table of one finger width with a garbled header fails} -body {
+    set folder [changed_tables header_width 2 {
+        set text [read_bytes $path]
+        fileutil::writeFile $path [string map {g1_s gm_s} $text]
+    }]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]
+} -returnCodes error -match glob \
+    -result "table */header_width/sg13_hv_nmos/finger_2um/tt.tsv does not start with the header l_um vgs_v *"
 
 test characterise-plot-1 {gnuplot missing from PATH is an error} -setup {
     file mkdir [file join $scratch empty]
 } -body {
     with_env PATH [file join $scratch empty] {
-        luzag::plot::characterise [file join $scratch no_gnuplot] sg13_hv_nmos
+        luzag::plot::characterise [file join $scratch no_gnuplot] sg13_hv_nmos 2
     }
 } -returnCodes error -result "gnuplot is not on PATH, so the characterisation plots cannot be drawn"
 
@@ -361,9 +522,11 @@ test characterise-plot-3 {a failed run leaves no plots of an earlier run} -setup
     file exists [file join $scratch stale_plots plots]
 } -result 0
 
-test characterise-plot-2 {a reduced tt run draws both plots} -body {
-    reduced plots -plots 1
-    lmap plot {g nef} {file size [file join $scratch plots plots sg13_hv_nmos-$plot.svg]}
-} -match glob -result {[1-9]* [1-9]*}
+test characterise-plot-2 {a reduced tt run draws both plots of each finger width} -body {
+    reduced plots -plots 1 -fingers {2 10}
+    lmap plot {finger_2um-g finger_2um-nef finger_10um-g finger_10um-nef} {
+        file size [file join $scratch plots plots sg13_hv_nmos-$plot.svg]
+    }
+} -match glob -result {[1-9]* [1-9]* [1-9]* [1-9]*}
 
 cleanupTests

@@ -14,8 +14,6 @@ set points {
     nmos {model sg13_hv_nmos sign 1 length 0.45 vgs 1.0 vds 1.0 vsb 0}
     pmos {model sg13_hv_pmos sign -1 length 0.45 vgs 1.5 vds 1.0 vsb 0}
 }
-set width 10
-set fingers 5
 
 # A 50 mV tone keeps the g5 term and the g3 term of the fundamental below 0.1 dB of HD3. At 100 kHz the
 # gate-drain charge current is under 1e-5 of the g1 current, so the drain current follows the DC curve.
@@ -33,8 +31,8 @@ proc four_kt {corner} {
     return [expr {4 * $::boltzmann * (273.15 + [dict get [luzag::ngspice::corner $corner] temp])}]
 }
 
-# the tool's own grid with only the bias points of this file, run once for both corners
-proc row {device corner} {
+# the tool's own grid with only the bias points of this file, run once for both corners and every finger width
+proc row {device corner width} {
     set out [file join $::scratch table]
     if {![info exists ::characterised]} {
         set grid $luzag::characterise::grid
@@ -45,13 +43,14 @@ proc row {device corner} {
         luzag::characterise::characterise ihp-sg13g2 $models {tt ss_hot} $grid 1 $out
         set ::characterised 1
     }
-    set rows [luzag::characterise::read_table [file join $out [point $device model] $corner.tsv]]
+    set rows [luzag::characterise::read_table \
+        [luzag::characterise::table_path $out [point $device model] $corner $width]]
     return [luzag::characterise::lookup $rows [point $device length] [point $device vgs] \
         [point $device vds] [point $device vsb]]
 }
 
 # PMOS source and bulk sit at vdd, so the test does not share the tool's bias sense
-proc sources {device corner drain_node} {
+proc sources {device corner width drain_node} {
     set sign [point $device sign]
     if {$sign > 0} {
         set source 0.0
@@ -65,23 +64,24 @@ proc sources {device corner drain_node} {
         "Vd $drain_node 0 $drain" \
         "Vs source 0 $source" \
         "Vb bulk 0 $bulk" \
-        "X1 drain gate source bulk [point $device model] w=${::width}u l=[point $device length]u ng=$::fingers"]
+        "X1 drain gate source bulk [point $device model] w=${width}u l=[point $device length]u ng=1"]
 }
 
 proc gm_probe {device} {
     return "@n.x1.n[point $device model]\[gm\]"
 }
 
-proc simulate {device corner what netlist control expected} {
-    set deck [luzag::ngspice::deck ihp-sg13g2 $corner "$what of [point $device model] alone at $corner" \
-        $netlist $control]
-    return [luzag::ngspice::run ihp-sg13g2 [file join $::scratch $what-$device-$corner] $deck $expected]
+proc simulate {device corner width what netlist control expected} {
+    set deck [luzag::ngspice::deck ihp-sg13g2 $corner \
+        "$what of one [point $device model] finger of $width um alone at $corner" $netlist $control]
+    return [luzag::ngspice::run ihp-sg13g2 [file join $::scratch $what-$device-$corner-finger$width] $deck \
+        $expected]
 }
 
 # HD3 carries the sign of g3 from the phase of the third harmonic, since for a sine on the gate the sine
 # bins give -s3 / s1 = g3 v^2 / (4 g1) whatever the polarity of the device or of the sensed current.
-proc transient_hd3 {device} {
-    set lines [lassign [sources $device tt drain] gate]
+proc transient_hd3 {device width} {
+    set lines [lassign [sources $device tt $width drain] gate]
     set period [expr {1.0 / $::tone_frequency}]
     set step [format %.6g [expr {$period / 256}]]
     set start [format %.6g [expr {$::settling_cycles * $period}]]
@@ -102,7 +102,7 @@ proc transient_hd3 {device} {
         "let hd3 = sqrt(s3^2 + c3^2) / sqrt(s1^2 + c1^2)" \
         "let sense = -s3 / s1" \
         "print hd3 sense"]
-    set values [simulate $device tt hd3 $netlist $control {hd3 sense}]
+    set values [simulate $device tt $width hd3 $netlist $control {hd3 sense}]
     set sense [dict get $values sense]
     if {$sense == 0} {
         error "third harmonic of [point $device model] has no sine part to give the sign of g3"
@@ -110,17 +110,18 @@ proc transient_hd3 {device} {
     return [expr {$sense > 0 ? [dict get $values hd3] : -[dict get $values hd3]}]
 }
 
-proc operating_gm {device} {
-    set lines [lassign [sources $device tt drain] gate]
+proc operating_gm {device width} {
+    set lines [lassign [sources $device tt $width drain] gate]
     set probe [gm_probe $device]
-    set values [simulate $device tt op [list "Vg gate 0 $gate" {*}$lines] [list op "print $probe"] [list $probe]]
+    set values [simulate $device tt $width op [list "Vg gate 0 $gate" {*}$lines] [list op "print $probe"] \
+        [list $probe]]
     return [dict get $values [string tolower $probe]]
 }
 
 # The drain noise is the voltage across a noiseless 1 ohm resistor between the drain and its source. Its
 # drop and its share of the 1 / gds drain load move Sid by less than 0.1 %.
-proc hand_nef {device corner} {
-    set lines [lassign [sources $device $corner supply] gate]
+proc hand_nef {device corner width} {
+    set lines [lassign [sources $device $corner $width supply] gate]
     set netlist [list "Vg gate 0 dc $gate ac 1" {*}$lines "Rsense supply drain 1 noisy=0"]
     set probe [gm_probe $device]
     set control [list \
@@ -129,7 +130,7 @@ proc hand_nef {device corner} {
         "print sid" \
         op \
         "print $probe"]
-    set values [simulate $device $corner nef $netlist $control [list sid $probe]]
+    set values [simulate $device $corner $width nef $netlist $control [list sid $probe]]
     return [expr {[dict get $values sid] / ([four_kt $corner] * [dict get $values [string tolower $probe]])}]
 }
 
@@ -139,27 +140,30 @@ proc agree {passed table second} {
 }
 
 foreach device [dict keys $points] {
-    test characterise-second-g3-hd3-$device "g3 of the tt table predicts the signed HD3 of a transient gate\
-        tone on lone [point $device model] within 1 dB" -body {
-        set row [row $device tt]
-        set expected [expr {[dict get $row g3_a_v3] * $tone ** 2 / (4 * [dict get $row g1_s])}]
-        set measured [transient_hd3 $device]
-        agree [expr {$measured / $expected > 0 && abs(20 * log10($measured / $expected)) < 1}] $expected $measured
-    } -result 1
+    foreach width [luzag::characterise::finger_widths] {
+        test characterise-second-g3-hd3-$device-finger$width "g3 of the tt table predicts the signed HD3 of a\
+            transient gate tone on one [point $device model] finger of $width um within 1 dB" -body {
+            set row [row $device tt $width]
+            set expected [expr {[dict get $row g3_a_v3] * $tone ** 2 / (4 * [dict get $row g1_s])}]
+            set measured [transient_hd3 $device $width]
+            agree [expr {$measured / $expected > 0 && abs(20 * log10($measured / $expected)) < 1}] $expected \
+                $measured
+        } -result 1
 
-    test characterise-second-g1-gm-$device "g1 of the tt table is the op gm of lone\
-        [point $device model] within 1 %" -body {
-        set table [dict get [row $device tt] g1_s]
-        set gm [operating_gm $device]
-        agree [expr {abs($table / $gm - 1) < 0.01}] $table $gm
-    } -result 1
+        test characterise-second-g1-gm-$device-finger$width "g1 of the tt table is the op gm of one\
+            [point $device model] finger of $width um within 1 %" -body {
+            set table [dict get [row $device tt $width] g1_s]
+            set gm [operating_gm $device $width]
+            agree [expr {abs($table / $gm - 1) < 0.01}] $table $gm
+        } -result 1
 
-    test characterise-second-nef-noise-$device "NEF of the ss_hot table is Sid over 4 k T gm of a separate\
-        noise run of lone [point $device model] within 3 %" -body {
-        set table [dict get [row $device ss_hot] nef]
-        set hand [hand_nef $device ss_hot]
-        agree [expr {abs($table / $hand - 1) < 0.03}] $table $hand
-    } -result 1
+        test characterise-second-nef-noise-$device-finger$width "NEF of the ss_hot table is Sid over 4 k T gm of\
+            a separate noise run of one [point $device model] finger of $width um within 3 %" -body {
+            set table [dict get [row $device ss_hot $width] nef]
+            set hand [hand_nef $device ss_hot $width]
+            agree [expr {abs($table / $hand - 1) < 0.03}] $table $hand
+        } -result 1
+    }
 }
 
 cleanupTests

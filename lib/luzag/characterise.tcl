@@ -9,8 +9,7 @@ namespace eval luzag::characterise {
 
     variable grid {
         lengths {0.45 0.6 1.0 2.0}
-        width 10
-        finger 2
+        fingers {2 5 10}
         vds {0.3 0.6 1.0 1.5 2.0}
         vsb {0 0.4 0.8 1.2}
     }
@@ -45,24 +44,79 @@ proc luzag::characterise::number {what value} {
     return [expr {double($value)}]
 }
 
-proc luzag::characterise::fingers {width finger} {
-    set width [number width $width]
-    set finger [number "finger width" $finger]
-    if {$finger <= 0} {
-        error "finger width $finger um is not positive"
+# one finger width as a number, refused below the narrowest characterised finger
+proc luzag::characterise::finger {width} {
+    variable finger_min
+    variable slack
+    set width [number "finger width" $width]
+    if {$width < $finger_min - $slack} {
+        error "finger width of [format %g $width] um is below the narrowest characterised finger, $finger_min um"
     }
-    return [expr {max(1, int(round($width / $finger)))}]
+    return $width
+}
+
+# a list of finger widths, each as %g, none named twice
+proc luzag::characterise::finger_list {widths} {
+    variable slack
+    if {[llength $widths] == 0} {
+        error "the list of fingers is empty"
+    }
+    set checked {}
+    foreach width $widths {
+        set width [finger $width]
+        foreach earlier $checked {
+            if {abs($width - $earlier) < $slack} {
+                error "a finger width is named twice in '$widths'"
+            }
+        }
+        lappend checked $width
+    }
+    return [lmap width $checked {format %g $width}]
+}
+
+proc luzag::characterise::finger_widths {} {
+    variable grid
+    return [dict get $grid fingers]
+}
+
+proc luzag::characterise::finger_folder {width} {
+    return finger_[format %g $width]um
+}
+
+proc luzag::characterise::spoken {values} {
+    if {[llength $values] < 2} {
+        return [join $values]
+    }
+    return "[join [lrange $values 0 end-1] {, }] and [lindex $values end]"
+}
+
+# The table of one finger of a characterised width. A width is matched by value, so 10, 10.0 and 1e1
+# name the same folder.
+proc luzag::characterise::table_path {folder model corner width} {
+    variable slack
+    device $model
+    if {$corner ne "worst"} {
+        luzag::ngspice::corner $corner
+    }
+    set width [number "finger width" $width]
+    set widths [finger_widths]
+    foreach known $widths {
+        if {abs($width - $known) < $slack} {
+            return [file join $folder $model [finger_folder $known] $corner.tsv]
+        }
+    }
+    error "no table of $model in [format %g $width] um fingers: luzag characterise writes fingers of\
+        [spoken [lmap known $widths {format %g $known}]] um"
 }
 
 # every limit is checked before a deck is written, so a point past one never reaches ngspice
-proc luzag::characterise::check {name length width ng vds vsb} {
+proc luzag::characterise::check {name length width vds vsb} {
     variable rating
     variable lmax
-    variable finger_min
     variable slack
     set lmin [dict get [device $name] lmin]
     set length [number L $length]
-    set width [number W $width]
+    finger $width
     set vds [number VDS $vds]
     set vsb [number VSB $vsb]
     if {$length < $lmin - $slack} {
@@ -70,12 +124,6 @@ proc luzag::characterise::check {name length width ng vds vsb} {
     }
     if {$length > $lmax + $slack} {
         error "L of $length um is beyond the longest characterised gate, $lmax um"
-    }
-    if {![string is integer -strict $ng] || $ng < 1} {
-        error "finger count '$ng' is not a whole number of at least 1"
-    }
-    if {$width / $ng < $finger_min - $slack} {
-        error "finger width of [format %g [expr {$width / $ng}]] um is below the narrowest characterised finger, $finger_min um"
     }
     if {$vds <= 0} {
         error "VDS of $vds V is not positive"
@@ -114,12 +162,13 @@ proc luzag::characterise::probe {name quantity} {
     return "@n.x1.n$name\[$quantity\]"
 }
 
-proc luzag::characterise::deck {kit name corner length width ng vds_list vsb_list} {
+# one finger of the given width, as the extracted netlist holds every finger
+proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} {
     variable step
     variable frequency
     foreach vds $vds_list {
         foreach vsb $vsb_list {
-            check $name $length $width $ng $vds $vsb
+            check $name $length $width $vds $vsb
         }
     }
     set sign [dict get [device $name] polarity]
@@ -129,7 +178,7 @@ proc luzag::characterise::deck {kit name corner length width ng vds_list vsb_lis
         "vg gate 0 dc 0 ac 1" \
         "vb bulk 0 0" \
         "hsense sense 0 vd 1" \
-        "x1 drain gate 0 bulk $name w=${width}u l=${length}u ng=$ng"]
+        "x1 drain gate 0 bulk $name w=[format %g $width]u l=${length}u ng=1"]
 
     # the drain current noise flows through vd, and the 1 ohm CCVS gives it as a voltage
     set control [list "set numdgt=12" "set wr_singlescale" "set wr_vecnames"]
@@ -164,7 +213,8 @@ proc luzag::characterise::deck {kit name corner length width ng vds_list vsb_lis
             "destroy all"
         incr index
     }
-    return [luzag::ngspice::deck $kit $corner "characterisation of $name at $corner, L $length um" \
+    return [luzag::ngspice::deck $kit $corner \
+        "characterisation of $name at $corner, L $length um, one finger of [format %g $width] um" \
         $netlist $control]
 }
 
@@ -389,15 +439,13 @@ proc luzag::characterise::write_worst {path tables} {
     fileutil::writeFile $path [join $lines \n]\n
 }
 
-proc luzag::characterise::run_folder {out name corner length} {
-    return [file join $out run $name-$corner-l[format %g $length]]
+proc luzag::characterise::run_folder {out name corner length width} {
+    return [file join $out run $name-$corner-l[format %g $length]-finger[format %g $width]]
 }
 
-# options are checked and every deck is written before the first run, and a table is written only
-# once every run has been read
+# options are checked and every deck is made before an earlier table is removed or a run started, and a
+# table is written only once every run has been read
 proc luzag::characterise::characterise {kit names corners grid workers out} {
-    set width [dict get $grid width]
-    set ng [fingers $width [dict get $grid finger]]
     foreach corner $corners {
         luzag::ngspice::corner $corner
     }
@@ -410,26 +458,33 @@ proc luzag::characterise::characterise {kit names corners grid workers out} {
             error "the list of $list is empty"
         }
     }
-
-    set jobs {}
-    set runs {}
-    file delete -force [file join $out plots]
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "a device is named twice in '$names'"
     }
     foreach name $names {
         device $name
-        file delete -force [file join $out $name]
-        foreach corner $corners {
-            foreach length [dict get $grid lengths] {
-                set folder [run_folder $out $name $corner $length]
-                lappend jobs $folder [deck $kit $name $corner $length $width $ng \
-                    [dict get $grid vds] [dict get $grid vsb]]
-                lappend runs [list $name $corner $length [file normalize $folder]]
+    }
+    set widths [finger_list [dict get $grid fingers]]
+
+    set jobs {}
+    set runs {}
+    foreach name $names {
+        foreach width $widths {
+            foreach corner $corners {
+                foreach length [dict get $grid lengths] {
+                    set folder [run_folder $out $name $corner $length $width]
+                    lappend jobs $folder [deck $kit $name $corner $length $width \
+                        [dict get $grid vds] [dict get $grid vsb]]
+                    lappend runs [list $name $width $corner $length [file normalize $folder]]
+                }
             }
         }
     }
 
+    file delete -force [file join $out plots]
+    foreach name $names {
+        file delete -force [file join $out $name]
+    }
     set status [luzag::pool::run $kit $jobs $workers]
     set failures {}
     dict for {folder reason} $status {
@@ -444,25 +499,28 @@ proc luzag::characterise::characterise {kit names corners grid workers out} {
 
     set tables {}
     foreach run $runs {
-        lassign $run name corner length folder
+        lassign $run name width corner length folder
         if {[catch {collect $folder $name $corner $length [dict get $grid vds] [dict get $grid vsb]} rows]} {
             error "run in $folder gave no table rows and no table was written: $rows"
         }
-        dict lappend tables [list $name $corner] {*}$rows
+        dict lappend tables [list $name $width $corner] {*}$rows
     }
 
     set written {}
     foreach name $names {
-        set sets {}
-        foreach corner $corners {
-            set path [file join $out $name $corner.tsv]
-            write_table $path [dict get $tables [list $name $corner]]
-            dict set sets $corner [read_table $path]
+        foreach width $widths {
+            set folder [file join $out $name [finger_folder $width]]
+            set sets {}
+            foreach corner $corners {
+                set path [file join $folder $corner.tsv]
+                write_table $path [dict get $tables [list $name $width $corner]]
+                dict set sets $corner [read_table $path]
+                lappend written $path
+            }
+            set path [file join $folder worst.tsv]
+            write_worst $path $sets
             lappend written $path
         }
-        set path [file join $out $name worst.tsv]
-        write_worst $path $sets
-        lappend written $path
     }
     return $written
 }
@@ -498,7 +556,8 @@ proc luzag::characterise::main {arguments} {
     set out [file normalize [dict get $options -out]]
     set written [characterise $kit [dict get $options -devices] [dict get $options -corners] $use $workers $out]
     if {$plots} {
-        lappend written {*}[luzag::plot::characterise $out [dict get $options -devices]]
+        lappend written {*}[luzag::plot::characterise $out [dict get $options -devices] \
+            [finger_list [dict get $use fingers]]]
     }
     return $written
 }

@@ -15,7 +15,8 @@ proc luzag::plot::bias {rows} {
     return [list $nearest [lindex $vsb_list 0]]
 }
 
-proc luzag::plot::characterise {out names} {
+# one set of plots for each finger width
+proc luzag::plot::characterise {out names widths} {
     variable script
     unset -nocomplain ::auto_execs(gnuplot)
     if {[auto_execok gnuplot] eq ""} {
@@ -27,35 +28,39 @@ proc luzag::plot::characterise {out names} {
 
     set written {}
     foreach name $names {
-        set rows [luzag::characterise::read_table [file join $out $name tt.tsv]]
-        lassign [bias $rows] vds vsb
-        set lengths {}
-        set data {}
-        foreach row $rows {
-            if {[dict get $row vds_v] != $vds || [dict get $row vsb_v] != $vsb} {
-                continue
+        foreach width $widths {
+            set finger [luzag::characterise::finger_folder $width]
+            set stem $name-$finger
+            set rows [luzag::characterise::read_table [file join $out $name $finger tt.tsv]]
+            lassign [bias $rows] vds vsb
+            set lengths {}
+            set data {}
+            foreach row $rows {
+                if {[dict get $row vds_v] != $vds || [dict get $row vsb_v] != $vsb} {
+                    continue
+                }
+                set length [format %g [dict get $row l_um]]
+                if {$length ni $lengths} {
+                    lappend lengths $length
+                }
+                dict lappend data $length [join [lmap column {vgs_v id_a g1_s g2_a_v2 g3_a_v3 nef} \
+                    {dict get $row $column}] \t]
             }
-            set length [format %g [dict get $row l_um]]
-            if {$length ni $lengths} {
-                lappend lengths $length
+            foreach length $lengths {
+                fileutil::writeFile [file join $folder $stem-l$length.dat] [join [dict get $data $length] \n]\n
             }
-            dict lappend data $length [join [lmap column {vgs_v id_a g1_s g2_a_v2 g3_a_v3 nef} \
-                {dict get $row $column}] \t]
-        }
-        foreach length $lengths {
-            fileutil::writeFile [file join $folder $name-l$length.dat] [join [dict get $data $length] \n]\n
-        }
-        set settings [format {folder='%s'; device='%s'; lengths='%s'; bias='VDS %g V, VSB %g V'} \
-            $folder $name $lengths $vds $vsb]
-        if {[catch {exec gnuplot -e $settings $script 2>@1} message]} {
-            error "gnuplot failed on the $name plots: $message"
-        }
-        foreach plot {g nef} {
-            set path [file join $folder $name-$plot.svg]
-            if {![file isfile $path] || [file size $path] == 0} {
-                error "gnuplot left no plot $path"
+            set settings [format {folder='%s'; stem='%s'; title='%s, one finger of %g um'; lengths='%s';\
+                bias='VDS %g V, VSB %g V'} $folder $stem $name $width $lengths $vds $vsb]
+            if {[catch {exec gnuplot -e $settings $script 2>@1} message]} {
+                error "gnuplot failed on the $stem plots: $message"
             }
-            lappend written $path
+            foreach plot {g nef} {
+                set path [file join $folder $stem-$plot.svg]
+                if {![file isfile $path] || [file size $path] == 0} {
+                    error "gnuplot left no plot $path"
+                }
+                lappend written $path
+            }
         }
     }
     return $written
