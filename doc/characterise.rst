@@ -3,17 +3,17 @@ Device characterisation
 
 ``luzag characterise`` writes the small-signal, distortion and noise tables of the two 3.3 V devices that the
 sizing steps read, following chapters 3 and 6 and section 7.2 of Transconductance Based CMOS Circuits. Each
-table holds one device at one corner over the whole bias grid.
+table holds one finger of one width of one device at one corner over the whole bias grid.
 
 Design
 ------
 
-One ngspice run covers one device at one corner and one gate length. Its deck holds the device alone, with
-the source at ground and ideal sources on the gate, drain and bulk, and a control script that steps the
-drain and bulk sources through the grid. At each drain and bulk bias the script first runs a single-frequency
-``.noise`` analysis at every table row, then a DC sweep of the gate from 0 V in steps of 5 mV that saves the
-drain current and the model's gds and cgg. The tool reads the sweep files and the noise file, forms the
-derivatives and writes the table.
+One ngspice run covers one device at one corner, one gate length and one finger width. Its deck holds a single
+finger of the device alone (ng = 1, W the finger width), with the source at ground and ideal sources on the
+gate, drain and bulk, and a control script that steps the drain and bulk sources through the grid. At each drain
+and bulk bias the script first runs a single-frequency ``.noise`` analysis at every table row, then a DC sweep
+of the gate from 0 V in steps of 5 mV that saves the drain current and the model's gds and cgg. The tool reads
+the sweep files and the noise file, forms the derivatives and writes the table.
 
 .. list-table:: Grid
    :header-rows: 1
@@ -26,8 +26,8 @@ derivatives and writes the table.
      - tt, ss_hot, ff_cold, sf, fs (MOS, resistor and capacitor sections and the corner's temperature)
    * - L
      - 0.45, 0.6, 1.0, 2.0 um
-   * - W
-     - 10 um in 5 fingers of 2 um
+   * - finger width
+     - 2, 5 and 10 um, one finger (ng = 1) a run
    * - VDS
      - 0.3, 0.6, 1.0, 1.5, 2.0 V
    * - VSB
@@ -38,17 +38,80 @@ derivatives and writes the table.
 
 Near VGS = 0 junction and gate-induced leakage can make ID fall as VGS rises. There g1 is not positive and
 the NEF has no meaning, so the rows of each sweep start above the last row with g1 <= 0. This cuts only
-PMOS rows, at most those up to 0.6 V of VGS at ff_cold, L 2 um, VDS 2 V and VSB 1.2 V. The PMOS tables hold
-8084 rows at ff_cold and 8530 at ss_hot against 8560 for every NMOS table.
+PMOS rows, at most those up to 0.6 V of VGS at ff_cold, L 2 um, VDS 2 V and VSB 1.2 V, at every finger width.
+The PMOS tables hold from 8081 rows (ff_cold, 5 and 10 um fingers) to 8530 (ss_hot) against 8560 for every
+NMOS table.
 
 The grid reaches VSB = 1.2 V because the load pair of the core sits near 0.9 V, so the sizing step
 interpolates there rather than extrapolates (design-review finding 3). The PMOS is driven with every voltage
 reversed, and its table holds the magnitudes of VGS, VDS, VSB and ID, so both tables read alike.
 
+Device form
+-----------
+
+A table describes one finger (ng = 1) of 2, 5 or 10 um. Its currents, conductances, capacitance and noise
+are those of that one finger, and a reader multiplies them by the finger count of a device drawn in fingers of
+that width. The NEF and gm/ID need no scaling.
+
+The "Device form" section of the architecture gives three reasons. At one total width and bias the kit model
+carries less current in wide fingers than in narrow ones and gives less gm/ID at one current, so a table of
+one finger width misreads the others. The drain noise of each finger rises with the finger count of its
+instance (design-review finding 21), so a table of a many-finger instance misreads an instance of another
+count. And the extracted netlist that sign-off simulates holds every finger as its own device of ng = 1,
+which is the device each run simulates. A schematic instance of more than one finger therefore has somewhat
+more drain noise than the tables give for its fingers.
+
+The finger-width effect in the tables themselves is below, read from the tt tables of ``taskset -c 2,3 make
+characterise`` on a clean clone of commit 248c98f, at L = 0.45 um and VDS = 1 V. Currents are compared at one
+VGS. gm/ID and Sid are compared at one current per um of width, interpolated along VGS in log ID between
+table rows, with Sid of the 2 um finger taken five times.
+
+.. list-table:: One finger of 10 um against five fingers of 2 um
+   :header-rows: 1
+
+   * - quantity
+     - bias
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - ID, 10 um over five times 2 um
+     - VGS 0.6 V, VSB 0
+     - 0.630
+     - 0.905
+   * - ID, 10 um over five times 2 um
+     - VGS 1.0 V, VSB 0
+     - 0.817
+     - 0.929
+   * - ID, 10 um over five times 2 um
+     - VGS 2.0 V, VSB 0
+     - 1.002
+     - 0.939
+   * - gm/ID (1/V), 10 um and 2 um
+     - 0.5 uA/um, VSB 0.8 V
+     - 21.37 and 23.49 (-9.0 %)
+     - 13.13 and 13.48 (-2.6 %)
+   * - gm/ID (1/V), 10 um and 2 um
+     - 2.5 uA/um, VSB 0
+     - 12.58 and 13.69 (-8.1 %)
+     - 7.00 and 7.19 (-2.6 %)
+   * - gm/ID (1/V), 10 um and 2 um
+     - 2.5 uA/um, VSB 0.8 V
+     - 12.83 and 14.33 (-10.5 %)
+     - 6.95 and 7.16 (-2.9 %)
+   * - Sid, 10 um against five times 2 um
+     - 2.5 uA/um, VSB 0
+     - -12.0 %
+     - -1.1 %
+
+The 5 um finger lies between the two, with an NMOS gm/ID of 13.30 at 2.5 uA/um and VSB 0.8 V. The NMOS gap
+closes in strong inversion, where the two currents meet near VGS = 2 V, while the 10 um PMOS finger carries 5.6
+to 9.5 % less current than five 2 um fingers from VGS = 0.6 V to 3.0 V.
+
 Tables
 ------
 
-``build/characterise/DEVICE/CORNER.tsv`` is tab-separated with one header row.
+``build/characterise/DEVICE/finger_Wum/CORNER.tsv`` is tab-separated with one header row, W being the
+finger width written by ``%g`` (``finger_2um``, ``finger_5um``, ``finger_10um``). Every value is that of the one
+finger the run simulated.
 
 .. list-table::
    :header-rows: 1
@@ -100,24 +163,47 @@ g3 of 0.13 mA/V^3 (sg13_hv_nmos, L 0.45 um, VDS 1 V, near VGS = 2.1 V at tt).
 
 The noise runs sense the drain current through the drain source with a 1 ohm CCVS, so the output noise
 voltage is the drain current noise. The NEF is kept as simulated at 10 MHz and never set to 1 (design-review
-finding 5). At short L the hv NMOS is near 2 in strong inversion, and its NEF falls to about n/2 in weak
-inversion, where shot noise takes over.
+finding 5). At L = 0.45 um and VDS = 1 V the hv NMOS reads 1.6 to 1.9 at VGS = 1 V and above 4 at 2 V, and
+its NEF falls to about 0.7, near n/2, in weak inversion, where shot noise takes over (tt tables of the run
+named under Device form).
 
-``build/characterise/DEVICE/worst.tsv`` holds, at each bias point, the least g1 and the greatest NEF over the
-corners that were run, each with its corner, at the bias points that every corner's table holds. Corners are compared in the order of the specification table,
-so the pick and any tie go the same way whatever order the corners were named or finished in.
+``worst.tsv`` beside the corner tables of each finger width holds, at each bias point, the least g1 and the
+greatest NEF over the corners that were run, each with its corner, at the bias points that every corner's
+table holds. Corners are compared in the order of the specification table, so the pick and any tie go the
+same way whatever order the corners were named or finished in.
+
+.. list-table:: Procedures for the readers
+   :header-rows: 1
+
+   * - procedure
+     - returns
+   * - ``luzag::characterise::finger_widths``
+     - the characterised finger widths in um, ``2 5 10``
+   * - ``luzag::characterise::table_path folder model corner finger``
+     - the table of one finger of that width under ``folder``, or ``worst.tsv`` for the corner ``worst``
+   * - ``luzag::characterise::read_table path``
+     - the rows of a table, each a dict keyed by the column names
+
+``table_path`` matches the finger width by value, so 10, 10.0 and 1e1 all give ``finger_10um``. A width that is
+not in the list is refused with an error that names the widths there are, and so are a width that is not a
+number, an unknown device and an unknown corner. A width in the list whose table was not written, as after a
+run with fewer ``-fingers``, fails in ``read_table`` as a missing table. ``read_table`` also refuses a table
+whose header differs, a row of the wrong field count and a value that is not a finite number.
 
 Plots
 -----
 
-``build/characterise/plots/DEVICE-g.svg`` draws g1, g2 and g3 against VGS for each L at tt, and
-``DEVICE-nef.svg`` draws the NEF against ID. Both are at the grid's VDS nearest 1 V and its least VSB. The
-data behind each curve is beside the plot as ``DEVICE-lL.dat``.
+Each finger width has its own plots at tt. ``build/characterise/plots/DEVICE-finger_Wum-g.svg`` draws g1, g2
+and g3 against VGS for each L, and ``DEVICE-finger_Wum-nef.svg`` draws the NEF against ID. Both are at the
+grid's VDS nearest 1 V and its least VSB. The data behind each curve is beside the plot as
+``DEVICE-finger_Wum-lL.dat``.
 
 Limits
 ------
 
-A bias or size past a limit is refused before any deck is written.
+A bias or size past a limit is refused before any deck is written and before any earlier table is removed.
+The list of finger widths (``-fingers``) must not be empty or name a width twice, 10 and 1e1 counting as one
+width.
 
 .. list-table::
    :header-rows: 1
@@ -150,24 +236,25 @@ A bias or size past a limit is refused before any deck is written.
 Runs and failures
 -----------------
 
-Each run has its own folder ``build/characterise/run/DEVICE-CORNER-lL`` with the kit's ``.spiceinit``, the
-deck, ``output.log``, the sweep files and ``noise.txt``. The runs go through a worker pool of the machine's
-cores less one, at least one (``-workers`` sets the count). A run that exits with an error, reports an
-ngspice error, or leaves a sweep or noise file that is missing, short, garbled or holds a NaN is an error
-naming its folder. The tables of the devices being characterised are removed before the runs start and are
-written only once every run has been read, so a failed characterisation leaves no table.
+Each run has its own folder ``build/characterise/run/DEVICE-CORNER-lL-fingerW`` with the kit's ``.spiceinit``,
+the deck, ``output.log``, the sweep files and ``noise.txt``. The runs go through a worker pool of the machine's
+cores less one, at least one (``-workers`` sets the count). A run that exits with an error, reports an ngspice
+error, or leaves a sweep or noise file that is missing, short, garbled or holds a NaN is an error naming its
+folder. The tables of the devices being characterised are removed before the runs start and are written only
+once every run has been read, so a failed characterisation leaves no table.
 
 Second simulations
 ------------------
 
-``tests/characterise_second.test`` compares one bias point per device with simulations of their own decks,
-which share only the corner and run procedures with the tool. g3 is compared with the HD3 of a transient FFT of the device alone with a small gate tone,
-HD3 = g3 v^2 / (4 g1), within 1 dB. g1 is compared with the model's own gm from an operating point within 1 %.
-The NEF is compared with a value worked out in the test from a separate ``.noise`` run that senses the drain
-noise across a noiseless resistor, at ss_hot, within 3 %.
+``tests/characterise_second.test`` compares one bias point per device and finger width with simulations of their
+own decks, which share only the corner and run procedures with the tool. Each simulates one finger of that width
+(ng = 1) against the table of that width. g3 is compared with the HD3 of a transient FFT of the device alone
+with a small gate tone, HD3 = g3 v^2 / (4 g1), within 1 dB. g1 is compared with the model's own gm from an
+operating point within 1 %. The NEF is compared with a value worked out in the test from a separate ``.noise``
+run that senses the drain noise across a noiseless resistor, at ss_hot, within 3 %.
 
 Budget
 ------
 
-The full characterisation is 40 runs. Its time on two cores is given in the README with the run that
-measured it.
+The full characterisation is 120 runs, two devices at five corners, four lengths and three finger widths.
+Its time on two cores is given in the README with the run that measured it.

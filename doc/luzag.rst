@@ -13,7 +13,7 @@ Each step reads the files of the step before it and writes its own results under
      - document
    * - ``luzag characterise``
      - kit models
-     - build/characterise/DEVICE/CORNER.tsv
+     - build/characterise/DEVICE/finger_Wum/CORNER.tsv
      - doc/characterise.rst
    * - ``luzag graphs``
      - tests/fixtures/appendix_a.tsv

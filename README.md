@@ -34,16 +34,16 @@ view, study and fault with its reason and figure.
 
 ## Budget
 
-The full characterisation (`make characterise`, 40 ngspice runs) must end within 5 minutes on 2 cores. It took
-35.1 s on a clean clone of commit 1b9f188 pinned to 2 cores (`taskset -c 2,3 make characterise`, a pool of one
-worker). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on 2 cores.
-It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c 4,5 make prove`, a pool of one
-worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within
-2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5
-tclsh bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end
-within 3 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must
-end within 10 minutes on 2 cores, and took 330 s on a clean clone of commit fe0beb2 (`taskset -c 6,7 tclsh
-bin/luzag size` after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
+The full characterisation (`make characterise`, 120 ngspice runs of one finger each) must end within 5 minutes on
+2 cores. It took 154 s on a clean clone of commit 248c98f pinned to 2 cores (`taskset -c 2,3 make characterise`, a
+pool of one worker). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on
+2 cores. It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c 4,5 make prove`, a pool
+of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within 2
+minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
+bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
+minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
+10 minutes on 2 cores, and took 330 s on a clean clone of commit fe0beb2 (`taskset -c 6,7 tclsh bin/luzag size`
+after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
 
 ## Layout of the repository
 
