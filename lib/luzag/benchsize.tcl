@@ -40,7 +40,8 @@ proc luzag::benchsize::circuit {kit candidate corner} {
 
 # Every candidate at every corner in one ngspice process. A corner needs its own .lib sections, so each
 # candidate and corner is a circuit file of its own that the control script sources, steps through the
-# points with alter and removes with remcirc before the next is read. Points are in uA. The answer holds
+# points with alter and removes with remcirc before the next is read. Its plots go with it, or they pile
+# up and each further candidate costs more system time than the first. Points are in uA. The answer holds
 # the main deck, the side files by name and each gain line's name with its candidate, corner and point.
 proc luzag::benchsize::deck {kit sizes corners points} {
     variable ports
@@ -88,7 +89,7 @@ proc luzag::benchsize::deck {kit sizes corners points} {
                     "echo \"$gain = \$&gain\""
                 dict set gains $gain [list $candidate $corner $point]
             }
-            lappend control remcirc
+            lappend control remcirc "destroy all"
         }
     }
     set deck [join [list "luzag reference form of the gain bench" ".option seed=1" .control {*}$control .endc .end] \n]\n
