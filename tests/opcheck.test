@@ -5,6 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib luzag ngspice.tcl]
 source [file join $root lib luzag options.tcl]
+source [file join $root lib luzag netlist.tcl]
 source [file join $root lib luzag opcheck.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests opcheck]
@@ -56,18 +57,22 @@ proc vga_run {} {
     return $::vga_result
 }
 
-test opcheck-devices-1 {device names follow the sizing file} -body {
+test opcheck-devices-1 {devices follow the sizing file, one instance for every two fingers} -body {
     namespace eval sizes [list source [file join $root cells vga.sizes.tcl]]
-    set names {}
+    set expected {}
     foreach {name kind d g s b fw l ng} $sizes::vga_devices {
-        lappend names X$name [dict get {nmos sg13_hv_nmos pmos sg13_hv_pmos} $kind]
+        set instances {}
+        for {set index 1} {$index <= ($ng + 1) / 2} {incr index} {
+            lappend instances X${name}_$index
+        }
+        lappend expected [list X$name [dict get {nmos sg13_hv_nmos pmos sg13_hv_pmos} $kind] $instances]
     }
-    expr {[concat {*}[luzag::opcheck::devices [file join $root cells vga.spice]]] eq $names}
+    expr {[luzag::opcheck::devices [file join $root cells vga.spice]] eq $expected}
 } -result 1
 
 test opcheck-devices-2 {devices and models of a small netlist} -body {
     luzag::opcheck::devices $triode
-} -result {{XMA sg13_hv_nmos} {XMB sg13_hv_nmos} {XMC sg13_hv_pmos} {XMD sg13_hv_nmos} {XME sg13_hv_nmos}}
+} -result {{XMA sg13_hv_nmos XMA} {XMB sg13_hv_nmos XMB} {XMC sg13_hv_pmos XMC} {XMD sg13_hv_nmos XMD} {XME sg13_hv_nmos XME}}
 
 test opcheck-devices-3 {a port order other than the harness's is an error} -body {
     luzag::opcheck::devices [file join $cases opcheck_ports.spice]
@@ -84,6 +89,14 @@ test opcheck-devices-5 {a missing netlist is an error} -body {
 test opcheck-devices-6 {a netlist without the subckt is an error} -body {
     luzag::opcheck::devices [file join $cases opcheck_triode.spice] pa_driver
 } -returnCodes error -match glob -result "netlist * holds no subckt pa_driver"
+
+test opcheck-devices-7 {instances named after one device are that device} -body {
+    luzag::opcheck::devices [file join $cases opcheck_split.spice]
+} -result {{XMA sg13_hv_nmos {XMA_1 XMA_2}} {XMB sg13_hv_nmos XMB}}
+
+test opcheck-devices-8 {instances of one device on different terminals are an error} -body {
+    luzag::opcheck::devices [file join $cases opcheck_split_apart.spice]
+} -returnCodes error -match glob -result "instance XMA_2 in * differs in model or terminals from the first instance of XMA"
 
 test opcheck-limit-1 {a margin just below the limit fails and one just above passes} -body {
     set rows [case_rows opcheck_limit]
@@ -139,20 +152,31 @@ test opcheck-off-1 {a device with no current is off, neither failing nor the wor
 } -result {{} XMB XMB}
 
 test opcheck-off-2 {a gate just past 0.2 V below threshold is off, one just inside is judged} -body {
-    set devices {{XMA sg13_hv_nmos} {XMB sg13_hv_nmos}}
+    set devices {{XMA sg13_hv_nmos XMA} {XMB sg13_hv_nmos XMB}}
     set values {}
     foreach {device vgs} {XMA 0.399 XMB 0.401} {
-        set instance [list $device sg13_hv_nmos]
         foreach field $luzag::opcheck::fields {
-            dict set values [luzag::opcheck::vector $instance $field] 0.1
+            dict set values [luzag::opcheck::vector $device sg13_hv_nmos $field] 0.1
         }
-        dict set values [luzag::opcheck::vector $instance vgs] $vgs
-        dict set values [luzag::opcheck::vector $instance vth] 0.6
-        dict set values [luzag::opcheck::vector $instance vdss] 0.2
+        dict set values [luzag::opcheck::vector $device sg13_hv_nmos vgs] $vgs
+        dict set values [luzag::opcheck::vector $device sg13_hv_nmos vth] 0.6
+        dict set values [luzag::opcheck::vector $device sg13_hv_nmos vdss] 0.2
     }
     set rows [luzag::opcheck::rows $devices $values]
     list [luzag::opcheck::failing $rows 0] [dict get [row $rows XMA] off] [dict get [row $rows XMB] off]
 } -result {XMB 1 0}
+
+test opcheck-sum-1 {currents and conductances add over the instances, voltages come from the first} -body {
+    set device {XMA sg13_hv_nmos {XMA_1 XMA_2}}
+    set values {}
+    foreach instance {XMA_1 XMA_2} scale {2 1} {
+        foreach field $luzag::opcheck::fields value {1.0 0.8 0.3 0.6 0.2 0.05 1e-4 1e-3 2e-4 1e-5} {
+            dict set values [luzag::opcheck::vector $instance sg13_hv_nmos $field] [expr {$scale * $value}]
+        }
+    }
+    set row [lindex [luzag::opcheck::rows [list $device] $values] 0]
+    lmap field {instances vds vgs vsb vth ids gm gmb gds} {format %.3g [dict get $row $field]}
+} -result {2 2 1.6 0.6 1.2 0.0003 0.003 0.0006 3e-05}
 
 test opcheck-output-1 {a garbled value is an error naming the run folder} -body {
     case_values opcheck_garbled
@@ -162,7 +186,7 @@ test opcheck-output-1 {a garbled value is an error naming the run folder} -body 
 test opcheck-output-2 {an output cut short is an error naming the first missing value} -body {
     case_values opcheck_truncated
 } -returnCodes error -match glob \
-    -result "output of the run in */opcheck_truncated lacks 27 expected values, first @n.xdut.xmc.nsg13_hv_pmos\\\[vds\\\]"
+    -result "output of the run in */opcheck_truncated lacks 30 expected values, first @n.xdut.xmc.nsg13_hv_pmos\\\[vds\\\]"
 
 test opcheck-output-3 {a NaN is an error} -body {
     case_values opcheck_nan
@@ -218,6 +242,26 @@ test opcheck-vga-2 {a PMOS vds matches its node voltages whatever sign PSP print
     set expected [expr {3.3 - [dict get $result values v(outp)]}]
     expr {abs(abs([dict get $row vds]) - $expected) < 1e-4}
 } -result 1
+
+# The kit's finger count changes noise, not the operating point, so the split schematic and the same
+# cell with one instance a device give each device the same currents and conductances.
+test opcheck-vga-4 {every device's ids, gm, gmb and gds in the split form match the merged form within 0.1%} -body {
+    set sizes [luzag::netlist::read_sizes [file join $root cells vga.sizes.tcl]]
+    set merged [file join $scratch vga_merged.spice]
+    fileutil::writeFile $merged [luzag::netlist::subckt vga [dict get $sizes ports] [dict get $sizes devices] merged]\n
+    set reference [dict get [luzag::opcheck::run ihp-sg13g2 tt 100 $merged [file join $scratch vga_merged_tt]] rows]
+    set apart {}
+    foreach row [dict get [vga_run] rows] other $reference {
+        foreach field {ids gm gmb gds} {
+            set value [dict get $row $field]
+            set expected [dict get $other $field]
+            if {[dict get $row name] ne [dict get $other name] || abs($value - $expected) > 1e-3 * abs($expected)} {
+                lappend apart [list [dict get $row name] $field $value [dict get $other name] $expected]
+            }
+        }
+    }
+    list [llength $reference] $apart
+} -result {30 {}}
 
 # In strong inversion and saturation the charge-sheet model gives VDSAT = (VGS - VTH)/n, and
 # gmb/gm = n - 1 gives n from the device's own printed values. XMV2 is an NMOS diode with

@@ -3,7 +3,8 @@ package require fileutil
 namespace eval luzag::opcheck {
     variable ports {inp inn outp outn ictrl iref vdd vss}
     variable models {sg13_hv_nmos sg13_hv_pmos}
-    variable fields {vds vgs vsb vth vdss vsat ids gm gmb}
+    variable fields {vds vgs vsb vth vdss vsat ids gm gmb gds}
+    variable summed {ids gm gmb gds}
     variable nodes {v(outp) v(outn)}
 
     # A device whose gate lies this far below threshold is off, as the control devices are at
@@ -30,12 +31,15 @@ proc luzag::opcheck::read_lines {netlist} {
     return $lines
 }
 
-# instances of the subckt in netlist order, each a list of name and model
+# The devices of the subckt in netlist order, each a list of name, model and instances. The netlist
+# writer names the instances of a split device X<name>_1, X<name>_2 and so on, so an instance name
+# ending in _ and a number belongs to the device without it.
 proc luzag::opcheck::devices {netlist {cell vga}} {
     variable ports
     variable models
     set inside 0
     set found 0
+    set order {}
     set devices {}
     foreach line [read_lines $netlist] {
         set words [regexp -all -inline {\S+} $line]
@@ -57,6 +61,7 @@ proc luzag::opcheck::devices {netlist {cell vga}} {
         if {[string index $first 0] ne "x"} {
             error "subckt $cell in $netlist holds '$line', which the op check cannot read"
         }
+        set instance [lindex $words 0]
         set terminals {}
         foreach word [lrange $words 1 end] {
             if {[string first = $word] >= 0} break
@@ -65,12 +70,26 @@ proc luzag::opcheck::devices {netlist {cell vga}} {
         set model [lindex $terminals end]
         set terminals [lrange $terminals 0 end-1]
         if {$model ni $models} {
-            error "instance [lindex $words 0] in $netlist uses '$model', but the op check knows only [join $models { and }]"
+            error "instance $instance in $netlist uses '$model', but the op check knows only [join $models { and }]"
         }
         if {[llength $terminals] != 4} {
-            error "instance [lindex $words 0] in $netlist has [llength $terminals] terminals, not 4"
+            error "instance $instance in $netlist has [llength $terminals] terminals, not 4"
         }
-        lappend devices [list [lindex $words 0] $model]
+
+        set name $instance
+        regexp {^(.+)_[0-9]+$} $instance -> name
+        if {![dict exists $devices $name]} {
+            lappend order $name
+            dict set devices $name [dict create model $model terminals $terminals instances {}]
+        }
+        set device [dict get $devices $name]
+        if {[dict get $device model] ne $model || [dict get $device terminals] ne $terminals} {
+            error "instance $instance in $netlist differs in model or terminals from the first instance of $name"
+        }
+        if {$instance in [dict get $device instances]} {
+            error "instance $instance is listed twice in $netlist"
+        }
+        dict set devices $name instances [linsert [dict get $device instances] end $instance]
     }
     if {!$found} {
         error "netlist $netlist holds no subckt $cell"
@@ -78,16 +97,22 @@ proc luzag::opcheck::devices {netlist {cell vga}} {
     if {$inside} {
         error "subckt $cell in $netlist has no .ends"
     }
-    if {[llength $devices] == 0} {
+    if {[llength $order] == 0} {
         error "subckt $cell in $netlist holds no devices"
     }
-    return $devices
+    return [lmap name $order {
+        list $name [dict get $devices $name model] [dict get $devices $name instances]
+    }]
 }
 
 # the kit wraps each device in a subckt whose PSP instance is N followed by the model name
-proc luzag::opcheck::vector {device field} {
-    lassign $device name model
-    return [string tolower "@n.xdut.$name.n$model\[$field\]"]
+proc luzag::opcheck::vector {instance model field} {
+    return [string tolower "@n.xdut.$instance.n$model\[$field\]"]
+}
+
+proc luzag::opcheck::vectors {device field} {
+    lassign $device name model instances
+    return [lmap instance $instances {vector $instance $model $field}]
 }
 
 proc luzag::opcheck::expected {devices} {
@@ -95,8 +120,10 @@ proc luzag::opcheck::expected {devices} {
     variable nodes
     set names $nodes
     foreach device $devices {
-        foreach field $fields {
-            lappend names [vector $device $field]
+        foreach instance [lindex $device 2] {
+            foreach field $fields {
+                lappend names [vector $instance [lindex $device 1] $field]
+            }
         }
     }
     return $names
@@ -121,25 +148,32 @@ proc luzag::opcheck::control {devices} {
     variable nodes
     set lines [list op "print [join $nodes]"]
     foreach device $devices {
-        set vectors {}
-        foreach field $fields {
-            lappend vectors [vector $device $field]
+        foreach instance [lindex $device 2] {
+            set vectors [lmap field $fields {vector $instance [lindex $device 1] $field}]
+            lappend lines "print [join $vectors]"
         }
-        lappend lines "print [join $vectors]"
     }
     return $lines
 }
 
-# PSP prints PMOS vds and vdss as positive numbers, in the NMOS sense. Margins use
-# magnitudes so that a model printing the PMOS sign gives the same answer.
+# A device's currents and conductances are summed over its instances, which share their terminals and so
+# their voltages, taken from the first. PSP prints PMOS vds and vdss as positive numbers, in the NMOS
+# sense. Margins use magnitudes so that a model printing the PMOS sign gives the same answer.
 proc luzag::opcheck::rows {devices values} {
     variable fields
+    variable summed
     variable off_overdrive
     set rows {}
     foreach device $devices {
-        set row [dict create name [lindex $device 0] model [lindex $device 1]]
+        lassign $device name model instances
+        set row [dict create name $name model $model instances [llength $instances]]
         foreach field $fields {
-            dict set row $field [dict get $values [vector $device $field]]
+            set parts [lmap vector [vectors $device $field] {dict get $values $vector}]
+            if {$field in $summed} {
+                dict set row $field [tcl::mathop::+ {*}$parts]
+            } else {
+                dict set row $field [lindex $parts 0]
+            }
         }
         dict set row vdsat [expr {abs([dict get $row vdss])}]
         dict set row margin [expr {abs([dict get $row vds]) - abs([dict get $row vdss])}]

@@ -1,0 +1,6 @@
+* op check case with XMA split into instances of two fingers and one, and XMB whole
+.subckt vga inp inn outp outn ictrl iref vdd vss
+XMA_1 iref iref vss vss sg13_hv_nmos w=20u l=1u ng=2
+XMA_2 iref iref vss vss sg13_hv_nmos w=10u l=1u ng=1
+XMB outp iref vss vss sg13_hv_nmos w=10u l=1u ng=1
+.ends vga
