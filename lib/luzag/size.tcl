@@ -912,17 +912,27 @@ proc luzag::size::bench_deck {kit bench corner vdd netlist} {
     return [list [join $lines \n]\n $names]
 }
 
-# the .noise vector of one device of the block, whose PMOS names start MP or S1P
-proc luzag::size::contribution_vector {device} {
-    set model [expr {[regexp {^(MP|S1P)} $device] ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
-    return [string tolower "onoise_n.xdut.x$device.n$model"]
+# The .noise vectors of one device of the block, one for each of its instances in the netlist. The
+# netlist writer names them X<device>_1, X<device>_2 and so on, or X<device> alone in the merged form.
+proc luzag::size::contribution_vector {device netlist} {
+    set vectors {}
+    set pattern [format {^(x%s(_[0-9]+)?)(\s+\S+){4}\s+(sg13_hv_[np]mos)\s} $device]
+    foreach line [split [fileutil::cat $netlist] \n] {
+        if {[regexp -nocase $pattern $line -> instance - - model]} {
+            lappend vectors [string tolower "onoise_n.xdut.$instance.n$model"]
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "netlist $netlist holds no MOS instance of $device"
+    }
+    return $vectors
 }
 
 # the noise bench at ictrl = 0 with the output noise of each device of the core
 proc luzag::size::contribution_deck {kit corner netlist devices} {
     lassign [bench_deck $kit noise $corner 3.3 $netlist] text
     set head [string range $text 0 [string first .control $text]-1]
-    set vectors [lmap device $devices {contribution_vector $device}]
+    set vectors [concat {*}[lmap device $devices {contribution_vector $device $netlist}]]
     set control [list .control "set num_threads=1" "noise v(outp,outn) Vin lin 1 10e6 10e6 1" "setplot noise1" \
         "print [join $vectors]" .endc .end]
     return [list $head[join $control \n]\n $vectors]
@@ -1024,17 +1034,31 @@ proc luzag::size::compare {candidate simulated contexts} {
     set run [dict get $simulated contributions-tt]
     set predicted [predicted_contributions $candidate [lindex $contexts 0]]
     set partners {MP1 MPT1 MP2 MPT2 S1P1 S1PT1 S1P2 S1PT2}
+
+    # noise power of each device summed over its instances, X<device>_1, X<device>_2 and so on
+    set powers {}
+    if {![dict exists $run failed]} {
+        dict for {vector value} $run {
+            if {![regexp {^onoise_n\.xdut\.x([a-z0-9]+)(_[0-9]+)?\.nsg13_hv_[np]mos$} $vector -> device]} {
+                error "the contribution run gave $vector, which names no instance of the block"
+            }
+            if {![dict exists $powers $device]} {
+                dict set powers $device 0.0
+            }
+            dict set powers $device [expr {[dict get $powers $device] + $value ** 2}]
+        }
+    }
+
     foreach device [dict keys $predicted] {
         set partner [expr {[dict exists $partners $device] ? [dict get $partners $device] : ""}]
-        set vector [contribution_vector $device]
         if {[dict exists $run failed]} {
             lappend rows [dict create corner tt quantity noise_$device predicted [format %.4g [dict get $predicted $device]] \
                 simulated - difference - tolerance "15 %" status miss]
             continue
         }
-        set value [expr {[dict get $run $vector] ** 2}]
+        set value [dict get $powers [string tolower $device]]
         if {$partner ne ""} {
-            set value [expr {$value + [dict get $run [contribution_vector $partner]] ** 2}]
+            set value [expr {$value + [dict get $powers [string tolower $partner]]}]
         }
         set value [expr {sqrt($value)}]
         set guess [dict get $predicted $device]
