@@ -51,9 +51,11 @@ test controlmap-6 {a control current past the load-tail reference is an error} -
 # the mirror ratios against the simulated tail currents of the schematic
 test controlmap-7 {x at maximum gain agrees with the operating point within 0.05} -body {
     set result [luzag::opcheck::run ihp-sg13g2 tt 100 [file join $root cells vga.spice] [file join $scratch op_tt]]
-    set values [dict get $result values]
-    foreach name {XMTC XMTI0 XML1 XML2} {
-        set $name [dict get $values [luzag::opcheck::vector [list $name sg13_hv_nmos] ids]]
+    foreach row [dict get $result rows] {
+        set name [dict get $row name]
+        if {$name in {XMTC XMTI0 XML1 XML2}} {
+            set $name [dict get $row ids]
+        }
     }
     set simulated [expr {($XMTC + $XMTI0) / ($XMTC + $XMTI0 + $XML1 + $XML2)}]
     set predicted [share $sizes 100e-6]

@@ -15,15 +15,23 @@ proc four_kt {corner} {
     return [expr {4 * $::boltzmann * (273.15 + [dict get [luzag::ngspice::corner $corner] temp])}]
 }
 
-# model and size of one instance of the schematic
+# Model and size of the instances of one device of the schematic, which must be alike for one of them to
+# give the device's NEF
 proc instance {name} {
+    set sizes {}
     foreach line [luzag::opcheck::read_lines $::schematic] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq $name} {
-            return [lrange $words 5 end]
+        if {[regexp [format {^%s(_[0-9]+)?$} $name] [lindex $words 0]]} {
+            lappend sizes [lrange $words 5 end]
         }
     }
-    error "no instance $name in $::schematic"
+    if {[llength $sizes] == 0} {
+        error "no instance of $name in $::schematic"
+    }
+    if {[llength [lsort -unique $sizes]] > 1} {
+        error "instances of $name in $::schematic differ in size ([join [lsort -unique $sizes] {, }])"
+    }
+    return [lindex $sizes 0]
 }
 
 proc operating {corner ictrl} {
