@@ -162,4 +162,72 @@ test netlist-form-unknown {an unknown form fails, also for a cell of resistors o
     luzag::netlist::subckt cell {a b} {R1 rppd a b vss vss 1 38.5 1} single
 } -returnCodes error -result "unknown netlist form 'single' (forms are split, finger, merged)"
 
+# The noise bench at ictrl = 0 and tt, its .control replaced by one noise run at 10 MHz that prints the
+# output noise of every instance of the named devices. The answer maps each device to its noise power.
+proc contributions {form devices} {
+    set sizes [luzag::netlist::read_sizes [file join $::root cells vga.sizes.tcl]]
+    set cell [file join $::scratch vga_$form.spice]
+    fileutil::writeFile $cell [luzag::netlist::subckt vga [dict get $sizes ports] [dict get $sizes devices] $form]\n
+
+    set vectors {}
+    set owners {}
+    foreach device [luzag::opcheck::devices $cell] {
+        lassign $device name model instances
+        if {$name ni $devices} continue
+        foreach instance $instances {
+            set vector [string tolower "onoise_n.xdut.$instance.n$model"]
+            lappend vectors $vector
+            dict set owners $vector $name
+        }
+    }
+
+    # the title and the tt .lib line come from the deck helper
+    set text [fileutil::cat [file join $::root benches noise.sp]]
+    set lines {}
+    foreach line [lrange [split [string range $text 0 [string first .control $text]-1] \n] 1 end] {
+        if {[string match ".lib cornerMOShv.lib *" $line]} continue
+        if {$line eq ".include ../cells/vga.spice"} {
+            set line ".include $cell"
+        }
+        lappend lines $line
+    }
+    set deck [luzag::ngspice::deck ihp-sg13g2 tt "vga output noise per instance at 10 MHz, $form form" $lines \
+        [list "noise v(outp,outn) Vin lin 1 10e6 10e6 1" "setplot noise1" "print [join $vectors]"]]
+    set values [luzag::ngspice::run ihp-sg13g2 [file join $::scratch noise-$form] $deck $vectors]
+
+    set powers {}
+    dict for {vector value} $values {
+        set name [dict get $owners $vector]
+        dict set powers $name [expr {[value_or_zero $powers $name] + $value ** 2}]
+    }
+    foreach name $devices {
+        if {![dict exists $powers $name]} {
+            error "the $form form of the vga has no instance of $name"
+        }
+    }
+    return $powers
+}
+
+set noise_devices {XML1 XML2 XMP1 XMP2 XMPT1 XMPT2}
+
+# both runs once, shared by the devices' cases
+proc noise_powers {} {
+    if {![info exists ::noise_powers]} {
+        set ::noise_powers [dict create split [contributions split $::noise_devices] \
+            finger [contributions finger $::noise_devices]]
+    }
+    return $::noise_powers
+}
+
+# Finding 21 puts two fingers at most 3.9% of noise power above one finger at the loads' and sources' bias.
+foreach device $noise_devices {
+    test netlist-noise-$device "$device's .noise output power in the split form within 5% of one instance a finger" -body {
+        set split [dict get [noise_powers] split $device]
+        set finger [dict get [noise_powers] finger $device]
+        set ratio [expr {$split / $finger}]
+        list [expr {abs($ratio - 1) <= 0.05}] \
+            [format "split %.4g V^2/Hz, one instance a finger %.4g V^2/Hz, ratio %.4f" $split $finger $ratio]
+    } -match glob -result {1 *}
+}
+
 cleanupTests
