@@ -84,6 +84,33 @@ PMOS sources use 10 um fingers at L = 1 um.
      - common-mode reference, two stacked NMOS diodes fed with 50 uA
      - 5 um / 1 um diodes
 
+The schematic writes each MOS device as instances of at most two fingers, X<device>_1, X<device>_2 and so on,
+never with m=. A device of an odd finger count ends in one instance of one finger, so MI1 is ten instances of
+2 x 10 um and a device of three fingers is one instance of two and one of one. The kit's drain noise per finger
+grows with the finger count of its instance, and four fingers add 7 to 12 % of noise power at the bias of the
+loads and sources where two add at most 3.9 % (design-review finding 21). A resistor row stays one instance.
+``luzag opcheck`` reports each device once, with ids, gm, gmb and gds summed over its instances.
+``luzag::netlist::subckt`` writes two other forms of the same sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - instances of one MOS device
+     - used by
+   * - split
+     - at most two fingers each, X<device>_1, X<device>_2 and so on
+     - cells/vga.spice, which the benches and LVS read
+   * - merged
+     - one of all its fingers, X<device>
+     - the reference form of the sizing model's speed comparison
+   * - finger
+     - one a finger, X<device>_1 and so on, as extraction sees the layout
+     - the noise comparison of tests/netlist.test
+
+At ictrl = 0 and tt the .noise output power of the split form lies above the finger form's by 1.15 % for
+the load pair, 1.44 % for the PMOS sources and 1.38 % for their trim devices.
+
 Bias and control
 ~~~~~~~~~~~~~~~~
 
@@ -397,7 +424,9 @@ hd2_mismatch stretch row of 0.3162 %. The same 30 samples on the schematic give 
 mismatch models (sg13g2_moshv_mod_mismatch.lib) scale the threshold and mobility terms with the gate area
 but draw the length and width errors of 3 nm once for each instance, whatever its ng. A 20-finger instance
 therefore moves all its gates together, while the extracted netlist has one instance a finger and averages
-twenty draws. Schematic Monte Carlo is only a bound until the schematic has one instance a finger.
+twenty draws. The 0.236 % was taken on the schematic of one instance a device, and the schematic of two-finger
+instances has not been run since. Schematic Monte Carlo is only a bound until the schematic has one instance a
+finger.
 
 Below maximum gain the input tail is smaller than the load tail and the cancellation is lost. benches/hdrange.sp
 drives each control point for 0.5 Vpp at its own gain. At tt on the extracted netlist:
@@ -485,7 +514,9 @@ The sum, 2 4kT (NEF_in gm_in + NEF_load gm_load + NEF_p gm_p + NEF_pt gm_pt) / g
 against 33.30 nV/rtHz from the bench on the schematic. The input pair in weak inversion is a small part. The
 row needs more gm in the input pair at minimum gain, or less noise current on the output node, which is the
 work of the sizing step (Noise at minimum gain in the plan). The extracted netlist gives 4.6 % less noise at
-ictrl = 0 and tt than the schematic (26.76 against 28.04 nV/rtHz), which was not traced further.
+ictrl = 0 and tt than the schematic of one instance a device (26.76 against 28.04 nV/rtHz). The schematic of
+two-finger instances gives 26.78 nV/rtHz and the same cell in one-finger instances 26.62, so the difference
+was the finger count of the wide instances.
 
 Benches against known answers
 -----------------------------
