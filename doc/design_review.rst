@@ -178,7 +178,7 @@ step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
        corner's temperature, and the minimum gain is solved at the corner where it is highest.
      - built
      - tests/size.test compares each core device's predicted output noise of the reference with its .noise
-       contribution at ictrl = 0 and tt (size-reference-noise-MI1 to MP2), all within 6.7 %.
+       contribution at ictrl = 0 and tt (size-reference-noise-MI1 to MP2), all within 3.5 %.
    * - 16
      - The PMOS sources were left out of the floor
      - Every device on an output node counts, the sources with their degeneration and the resistor's noise, and
@@ -188,7 +188,7 @@ step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
        size-judge-1 to 3, where a candidate out of saturation or over 5 mA is never picked.
    * - 17
      - Input-pair noise was named as a reason against one stage
-     - The ranking is from per-device figures, and the reference's input pair is 5.2 % of its core's output
+     - The ranking is from per-device figures, and the reference's input pair is 5.4 % of its core's output
        noise power in .noise.
      - built
      - size-reference-noise-MI1 and MI2

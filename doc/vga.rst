@@ -728,17 +728,18 @@ table of one finger width holds it. The four misses stand in tests/misses.txt. T
    * - ML1, ML2
      - 6.659
      - 6.591
-     - 49.5 %
+     - 54.3 %
    * - MP1, MP2 with MPT1, MPT2
      - 5.885
-     - 6.307
-     - 45.3 %
+     - 5.684
+     - 40.4 %
    * - MI1, MI2
      - 2.147
-     - 2.130
-     - 5.2 %
+     - 2.077
+     - 5.4 %
 
-Every device lies within 6.7 % of its .noise contribution, against 15 %.
+Every device lies within 3.5 % of its .noise contribution, against 15 %. The .noise figures are of the schematic
+in two-finger instances, summed over each device's instances.
 
 The top candidate on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -847,38 +848,41 @@ second stage's load tail 0.266 V inside saturation there at ictrl = 0.
      - share of these devices' output noise power in .noise
    * - ML1, ML2
      - 2.198
-     - 2.341
-     - -6.1 %
-     - 51.1 %
+     - 2.107
+     - +4.4 %
+     - 47.0 %
    * - S1I1, S1I2
      - 1.792
-     - 1.477
-     - +21.3 %, a listed miss
-     - 20.3 %
+     - 1.444
+     - +24.1 %, a listed miss
+     - 22.1 %
    * - S1L1, S1L2
      - 1.393
      - 1.159
      - +20.2 %, a listed miss
-     - 12.5 %
+     - 14.2 %
    * - MP1, MP2 with MPT1, MPT2
      - 0.766
-     - 0.955
-     - -19.8 %, a listed miss
+     - 0.894
+     - -14.3 %
      - 8.5 %
    * - MI1, MI2
      - 0.805
-     - 0.759
-     - +6.0 %
-     - 5.4 %
+     - 0.749
+     - +7.4 %
+     - 5.9 %
    * - S1P1, S1P2 with S1PT1, S1PT2
      - 0.484
-     - 0.485
-     - -0.2 %
-     - 2.2 %
+     - 0.473
+     - +2.4 %
+     - 2.4 %
 
-The shares leave out the rppd resistors and the bias and common-mode devices. The first stage's devices are
-carried through the second stage's gain, which the model puts 1.83 dB high at ictrl = 0 and tt. The trim sources are not degenerated and give 0.728 nV/rtHz each against 0.619 for the fixed
-sources, where the model degenerates the whole side current.
+The shares leave out the rppd resistors and the bias and common-mode devices. The .noise figures are of the
+schematic in two-finger instances (tests/size.test), where the schematic of one instance a device gave the
+11-finger loads ML1 and ML2 2.341 nV/rtHz and the sources 0.955. The first stage's devices are carried through
+the second stage's gain, which the model puts 1.83 dB high at ictrl = 0 and tt. The trim sources are not
+degenerated and give 0.721 nV/rtHz each against 0.529 for the fixed sources, where the model degenerates the
+whole side current.
 
 Noise row, first recorded attempt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
