@@ -74,6 +74,7 @@ proc luzag::netlist::instances {fingers form} {
 }
 
 proc luzag::netlist::subckt {cell ports devices {form split}} {
+    # an unknown form fails even for a cell of resistors only
     most_fingers $form
     check_devices $devices
     set lines [list ".subckt $cell [join $ports]"]
