@@ -84,6 +84,33 @@ PMOS sources use 10 um fingers at L = 1 um.
      - common-mode reference, two stacked NMOS diodes fed with 50 uA
      - 5 um / 1 um diodes
 
+The schematic writes each MOS device as instances of at most two fingers, X<device>_1, X<device>_2 and so on,
+never with m=. A device of an odd finger count ends in one instance of one finger, so MI1 is ten instances of
+2 x 10 um and a device of three fingers is one instance of two and one of one. The kit's drain noise per finger
+grows with the finger count of its instance, and four fingers add 7 to 12 % of noise power at the bias of the
+loads and sources where two add at most 3.9 % (design-review finding 21). A resistor row stays one instance.
+``luzag opcheck`` reports each device once, with ids, gm, gmb and gds summed over its instances.
+``luzag::netlist::subckt`` writes two other forms of the same sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - instances of one MOS device
+     - used by
+   * - split
+     - at most two fingers each, X<device>_1, X<device>_2 and so on
+     - cells/vga.spice, which the benches and LVS read
+   * - merged
+     - one of all its fingers, X<device>
+     - the reference form of the sizing model's speed comparison
+   * - finger
+     - one a finger, X<device>_1 and so on, as extraction sees the layout
+     - the noise comparison of tests/netlist.test
+
+At ictrl = 0 and tt the .noise output power of the split form lies above the finger form's by 1.15 % for
+the load pair, 1.44 % for the PMOS sources and 1.38 % for their trim devices.
+
 Bias and control
 ~~~~~~~~~~~~~~~~
 
@@ -397,7 +424,9 @@ hd2_mismatch stretch row of 0.3162 %. The same 30 samples on the schematic give 
 mismatch models (sg13g2_moshv_mod_mismatch.lib) scale the threshold and mobility terms with the gate area
 but draw the length and width errors of 3 nm once for each instance, whatever its ng. A 20-finger instance
 therefore moves all its gates together, while the extracted netlist has one instance a finger and averages
-twenty draws. Schematic Monte Carlo is only a bound until the schematic has one instance a finger.
+twenty draws. The 0.236 % was taken on the schematic of one instance a device, and the schematic of two-finger
+instances has not been run since. Schematic Monte Carlo is only a bound until the schematic has one instance a
+finger.
 
 Below maximum gain the input tail is smaller than the load tail and the cancellation is lost. benches/hdrange.sp
 drives each control point for 0.5 Vpp at its own gain. At tt on the extracted netlist:
@@ -485,7 +514,9 @@ The sum, 2 4kT (NEF_in gm_in + NEF_load gm_load + NEF_p gm_p + NEF_pt gm_pt) / g
 against 33.30 nV/rtHz from the bench on the schematic. The input pair in weak inversion is a small part. The
 row needs more gm in the input pair at minimum gain, or less noise current on the output node, which is the
 work of the sizing step (Noise at minimum gain in the plan). The extracted netlist gives 4.6 % less noise at
-ictrl = 0 and tt than the schematic (26.76 against 28.04 nV/rtHz), which was not traced further.
+ictrl = 0 and tt than the schematic of one instance a device (26.76 against 28.04 nV/rtHz). The schematic of
+two-finger instances gives 26.78 nV/rtHz and the same cell in one-finger instances 26.62, so the difference
+was the finger count of the wide instances.
 
 Benches against known answers
 -----------------------------
@@ -697,17 +728,18 @@ table of one finger width holds it. The four misses stand in tests/misses.txt. T
    * - ML1, ML2
      - 6.659
      - 6.591
-     - 49.5 %
+     - 54.3 %
    * - MP1, MP2 with MPT1, MPT2
      - 5.885
-     - 6.307
-     - 45.3 %
+     - 5.684
+     - 40.4 %
    * - MI1, MI2
      - 2.147
-     - 2.130
-     - 5.2 %
+     - 2.077
+     - 5.4 %
 
-Every device lies within 6.7 % of its .noise contribution, against 15 %.
+Every device lies within 3.5 % of its .noise contribution, against 15 %. The .noise figures are of the schematic
+in two-finger instances, summed over each device's instances.
 
 The top candidate on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -816,38 +848,41 @@ second stage's load tail 0.266 V inside saturation there at ictrl = 0.
      - share of these devices' output noise power in .noise
    * - ML1, ML2
      - 2.198
-     - 2.341
-     - -6.1 %
-     - 51.1 %
+     - 2.107
+     - +4.4 %
+     - 47.0 %
    * - S1I1, S1I2
      - 1.792
-     - 1.477
-     - +21.3 %, a listed miss
-     - 20.3 %
+     - 1.444
+     - +24.1 %, a listed miss
+     - 22.1 %
    * - S1L1, S1L2
      - 1.393
      - 1.159
      - +20.2 %, a listed miss
-     - 12.5 %
+     - 14.2 %
    * - MP1, MP2 with MPT1, MPT2
      - 0.766
-     - 0.955
-     - -19.8 %, a listed miss
+     - 0.894
+     - -14.3 %
      - 8.5 %
    * - MI1, MI2
      - 0.805
-     - 0.759
-     - +6.0 %
-     - 5.4 %
+     - 0.749
+     - +7.4 %
+     - 5.9 %
    * - S1P1, S1P2 with S1PT1, S1PT2
      - 0.484
-     - 0.485
-     - -0.2 %
-     - 2.2 %
+     - 0.473
+     - +2.4 %
+     - 2.4 %
 
-The shares leave out the rppd resistors and the bias and common-mode devices. The first stage's devices are
-carried through the second stage's gain, which the model puts 1.83 dB high at ictrl = 0 and tt. The trim sources are not degenerated and give 0.728 nV/rtHz each against 0.619 for the fixed
-sources, where the model degenerates the whole side current.
+The shares leave out the rppd resistors and the bias and common-mode devices. The .noise figures are of the
+schematic in two-finger instances (tests/size.test), where the schematic of one instance a device gave the
+11-finger loads ML1 and ML2 2.341 nV/rtHz and the sources 0.955. The first stage's devices are carried through
+the second stage's gain, which the model puts 1.83 dB high at ictrl = 0 and tt. The trim sources are not
+degenerated and give 0.721 nV/rtHz each against 0.529 for the fixed sources, where the model degenerates the
+whole side current.
 
 Noise row, first recorded attempt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
