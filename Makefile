@@ -4,7 +4,7 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise cancel kernels size graphs prove views netlist layout signoff test clean
+.PHONY: all characterise cancel kernels size bench-size graphs prove views netlist layout signoff test clean
 
 all: characterise cancel kernels size prove signoff
 
@@ -19,6 +19,9 @@ kernels: characterise
 
 size: kernels
 	tclsh bin/luzag size
+
+bench-size: characterise
+	tclsh bin/luzag bench-size
 
 graphs:
 	tclsh bin/luzag graphs

@@ -14,6 +14,7 @@ set boltzmann 1.380649e-23
 
 # NMOS tables at L 0.45 um on a grid that holds the comparison pair and the gain cell of the vga
 set grid $luzag::characterise::grid
+dict set grid fingers {2 10}
 dict set grid lengths 0.45
 dict set grid vds {1.0 1.5 2.0}
 dict set grid vsb {0 0.4 0.8}
@@ -124,15 +125,15 @@ test cancel-pair-noise-2 {unequal devices weigh each noise current by the other'
 } -result 1
 
 test cancel-table-1 {a grid point reads its own table row} -body {
-    set index [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_nmos tt]]
+    set index [luzag::cancel::table $tables sg13_hv_nmos tt 2]
     set row [luzag::characterise::lookup [luzag::characterise::read_table \
-        [luzag::cancel::table_path $tables sg13_hv_nmos tt]] 0.45 1.000 1.0 0]
+        [luzag::cancel::table_path $tables sg13_hv_nmos tt 2]] 0.45 1.000 1.0 0]
     set point [luzag::cancel::at $index 0.45 1.0 1.0 0]
     list [near [dict get $point g1_s] [dict get $row g1_s] 1e-6] [near [dict get $point g3_a_v3] [dict get $row g3_a_v3] 1e-6]
 } -result {1 1}
 
 test cancel-table-2 {halfway between two VGS rows reads the mean of both} -body {
-    set rows [luzag::characterise::read_table [luzag::cancel::table_path $tables sg13_hv_nmos tt]]
+    set rows [luzag::characterise::read_table [luzag::cancel::table_path $tables sg13_hv_nmos tt 2]]
     set low [luzag::characterise::lookup $rows 0.45 1.000 1.0 0]
     set high [luzag::characterise::lookup $rows 0.45 1.025 1.0 0]
     set point [luzag::cancel::at $index 0.45 1.0125 1.0 0]
@@ -159,12 +160,12 @@ test cancel-input-1 {a missing table is an error} -body {
 test cancel-input-2 {a garbled table row is an error} -setup {
     set folder [file join $scratch garbled]
     file delete -force $folder
-    file mkdir [file join $folder sg13_hv_nmos]
-    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt]] \n]
+    file mkdir [file dirname [luzag::cancel::table_path $folder sg13_hv_nmos tt 2]]
+    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt 2]] \n]
     set fields [split [lindex $lines 10] \t]
     lset fields 5 1.2e-3x
     lset lines 10 [join $fields \t]
-    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt] [join $lines \n]
+    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt 2] [join $lines \n]
 } -body {
     luzag::cancel::main [list -tables $folder -corners tt -cell 0 -out [file join $scratch garbled-run]]
 } -returnCodes error -match glob -result {table *garbled*tt.tsv has '1.2e-3x', which is not a finite number}

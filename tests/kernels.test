@@ -13,6 +13,7 @@ set tables [file join $scratch tables]
 
 # NMOS tables at L 0.45 um and VSB 0 over the five corners, with VDS reaching the diode of the stack
 set grid $luzag::characterise::grid
+dict set grid fingers 2
 dict set grid lengths 0.45
 dict set grid vds {0.6 1.0 1.5}
 dict set grid vsb 0
@@ -114,7 +115,7 @@ test kernels-figures-1 {NDR/ISS of equation 8.6 against its hand value} -body {
 } -result {1 1}
 
 test kernels-figures-2 {constant VSigma has twice the g1 of one device at half the current} -body {
-    set index [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_nmos tt]]
+    set index [luzag::cancel::table $tables sg13_hv_nmos tt 2]
     set device [luzag::kernels::device $index [expr {$luzag::kernels::total / 2}] 1.0]
     set kernel [luzag::kernels::kernel constant_vsigma $index]
     expr {abs([lindex [dict get $kernel series] 0] / (2 * [dict get $device g1]) - 1) < 1e-12}
@@ -137,12 +138,12 @@ test kernels-input-1 {a missing table is an error} -body {
 test kernels-input-2 {a garbled table row is an error} -setup {
     set folder [file join $scratch garbled]
     file delete -force $folder
-    file mkdir [file join $folder sg13_hv_nmos]
-    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt]] \n]
+    file mkdir [file dirname [luzag::cancel::table_path $folder sg13_hv_nmos tt 2]]
+    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt 2]] \n]
     set fields [split [lindex $lines 20] \t]
     lset fields 7 nan
     lset lines 20 [join $fields \t]
-    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt] [join $lines \n]
+    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt 2] [join $lines \n]
 } -body {
     luzag::kernels::main [list -tables $folder -corners tt -second 0 -out [file join $scratch garbled-run]]
 } -returnCodes error -match glob -result {table *garbled*tt.tsv has 'nan', which is not a finite number}

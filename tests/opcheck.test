@@ -82,6 +82,14 @@ test opcheck-devices-4 {a device the check does not know is an error} -body {
     luzag::opcheck::devices [file join $cases opcheck_model.spice]
 } -returnCodes error -match glob -result "instance XMB in * uses 'sg13_lv_nmos'*"
 
+test opcheck-devices-9 {a resistor row is passed over, and the device beside it kept} -body {
+    luzag::opcheck::devices [file join $cases opcheck_resistor.spice]
+} -result {{XMA sg13_hv_pmos XMA_1}}
+
+test opcheck-devices-10 {an rppd with four terminals is not a resistor row and is an error} -body {
+    luzag::opcheck::devices [file join $cases opcheck_resistor_terminals.spice]
+} -returnCodes error -match glob -result {instance XRMA in * uses 'rppd', but the op check knows only sg13_hv_nmos and sg13_hv_pmos}
+
 test opcheck-devices-5 {a missing netlist is an error} -body {
     luzag::opcheck::devices [file join $cases no_such.spice]
 } -returnCodes error -match glob -result "netlist * is missing"

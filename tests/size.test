@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice options pool characterise netlist opcheck cancel kernels size} {
+foreach step {ngspice options pool characterise netlist opcheck cancel kernels tables check size} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
@@ -85,6 +85,15 @@ test size-bandwidth-1 {one pole and two equal poles against their hand values} -
         [format %.6f [expr {[luzag::size::bandwidth {1e8 1e8}] / 1e8}]]
 } -result [list 1.000000 [format %.6f [expr {sqrt(sqrt(2) - 1)}]]]
 
+test size-bandwidth-2 {two unequal poles and three equal poles against their hand values} -body {
+    list [format %.5f [expr {[luzag::size::bandwidth {1e8 3e8}] / 1e8}]] \
+        [format %.5f [expr {[luzag::size::bandwidth {1e8 1e8 1e8}] / 1e8}]]
+} -result [list [format %.5f [expr {sqrt((-10 + sqrt(136)) / 2)}]] [format %.5f [expr {sqrt(2 ** (1 / 3.0) - 1)}]]]
+
+test size-bandwidth-3 {two unequal poles give the same figure in both orders} -body {
+    expr {[luzag::size::bandwidth {1e8 3e8}] == [luzag::size::bandwidth {3e8 1e8}]}
+} -result 1
+
 test size-kernel-1 {a kernel without a core is refused} -body {
     luzag::size::kernel [file join $cases size_choice_vsigma.tsv]
 } -returnCodes error -result {luzag size has no core for kernel constant_vsigma (it builds constant_isigma cores only)}
@@ -100,13 +109,12 @@ test size-input-1 {a missing table is an error} -body {
 test size-input-2 {a garbled table row is an error} -setup {
     set folder [file join $scratch garbled]
     file delete -force $folder
-    file mkdir [file join $folder sg13_hv_nmos] [file join $folder sg13_hv_pmos]
-    file copy [luzag::cancel::table_path $tables sg13_hv_pmos tt] [luzag::cancel::table_path $folder sg13_hv_pmos tt]
-    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt]] \n]
+    file mkdir [file dirname [luzag::cancel::table_path $folder sg13_hv_nmos tt 2]]
+    set lines [split [fileutil::cat [luzag::cancel::table_path $tables sg13_hv_nmos tt 2]] \n]
     set fields [split [lindex $lines 30] \t]
     lset fields 9 -
     lset lines 30 [join $fields \t]
-    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt] [join $lines \n]
+    fileutil::writeFile [luzag::cancel::table_path $folder sg13_hv_nmos tt 2] [join $lines \n]
 } -body {
     luzag::size::context $folder tt
 } -returnCodes error -match glob -result {table *garbled*tt.tsv has '-', which is not a finite number}
@@ -153,12 +161,170 @@ test size-finger-1 {the table's 2 um fingers give more g1 than the input pair's 
     set op [luzag::opcheck::run ihp-sg13g2 tt 100 [file join $root cells vga.spice] [file join $scratch op]]
     set row [lsearch -inline -index 1 -exact [lmap row [dict get $op rows] {list $row [dict get $row name]}] XMI1]
     set row [lindex $row 0]
-    set index [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_nmos tt]]
+    set index [luzag::cancel::table $tables sg13_hv_nmos tt 2]
     set table [luzag::cancel::vccs_at_current $index 0.45 200 [dict get $row ids] [dict get $row vds] [dict get $row vsb]]
     set ratio [expr {[dict get $table g1] / [dict get $row gm]}]
     puts "MI1 at [format %.4g [dict get $row ids]] A: op gm [format %.4g [dict get $row gm]] S, table g1\
         [format %.4g [dict get $table g1]] S, ratio [format %.3f $ratio] ([format %.2f [expr {20 * log10($ratio)}]] dB)"
     expr {$ratio > 1.05}
 } -result 1
+
+proc near {value expected {relative 1e-9}} {
+    return [expr {abs($value - $expected) <= $relative * abs($expected)}]
+}
+
+# the fast table model of the sizing step
+set fast [luzag::tables::load $tables tt {2 5 10}]
+
+proc table_row {finger vgs vds vsb} {
+    set rows [luzag::characterise::read_table [luzag::cancel::table_path $::tables sg13_hv_nmos tt $finger]]
+    return [luzag::characterise::lookup $rows 0.45 $vgs $vds $vsb]
+}
+
+test tables-finger-1 {a finger width the tables were not written for is refused} -body {
+    luzag::tables::load $tables tt {3}
+} -returnCodes error -result {no table of sg13_hv_nmos in 3 um fingers: luzag characterise writes fingers of 2, 5 and 10 um}
+
+test tables-finger-2 {a finger width that is not loaded is refused by a read} -body {
+    luzag::tables::device $fast nmos 20 0.45 1 1e-4 1.0 0
+} -returnCodes error -result {no table of nmos in 20 um fingers at L 0.45 um is loaded for tt}
+
+test tables-device-1 {four fingers at four times a row's current read that row's VGS, g1 and gds} -body {
+    set row [table_row 10 1.000 1.0 0]
+    lassign [luzag::tables::device $fast nmos 10 0.45 4 [expr {4 * [dict get $row id_a]}] 1.0 0] vgs g1 gds
+    list [format %.6f $vgs] [near $g1 [expr {4 * [dict get $row g1_s]}] 1e-9] [near $gds [expr {4 * [dict get $row gds_s]}] 1e-9]
+} -result {1.000000 1 1}
+
+test tables-device-2 {a current between two rows reads a VGS between them} -body {
+    set low [table_row 2 0.700 1.0 0.4]
+    set high [table_row 2 0.725 1.0 0.4]
+    set current [expr {sqrt([dict get $low id_a] * [dict get $high id_a])}]
+    set vgs [lindex [luzag::tables::device $fast nmos 2 0.45 1 $current 1.0 0.4] 0]
+    expr {$vgs > 0.700 && $vgs < 0.725}
+} -result 1
+
+test tables-device-3 {a current past the top of the table is refused} -body {
+    luzag::tables::device $fast nmos 2 0.45 1 1.0 1.0 0
+} -returnCodes error -match glob -result {a drain current of 1 A in 1 fingers lies outside the table's range of nmos in 2 um fingers at L 0.45 um*}
+
+test tables-device-4 {a VDS past the grid is refused, never extrapolated} -body {
+    luzag::tables::device $fast nmos 2 0.45 1 1e-5 2.2 0
+} -returnCodes error -result {VDS of 2.2 V lies outside the table's range 0.3 to 2 V}
+
+# the fast model reads a point between grid values at one current, the VGS reader of luzag cancel at the
+# VGS where that current flows, so the two interpolations check each other
+test tables-second-1 {between grid points the fast model and the VGS reader agree on g1 within 1 %} -body {
+    set index [luzag::cancel::table $tables sg13_hv_nmos tt 10]
+    set answers {}
+    foreach {current vds vsb} {1e-4 1.2 0.6 5e-4 1.7 0.95 2e-5 0.8 0.2} {
+        set slow [luzag::cancel::vccs_at_current $index 0.45 40 $current $vds $vsb]
+        lassign [luzag::tables::device $fast nmos 10 0.45 4 $current $vds $vsb] vgs g1
+        set difference [expr {$g1 / [dict get $slow g1] - 1}]
+        lappend answers [expr {abs($difference) < 0.01 ? "pass" : "g1 [format %.4g $g1] against [format %.4g [dict get $slow g1]]"}]
+    }
+    set answers
+} -result {pass pass pass}
+
+test tables-threshold-1 {the fast model's threshold between grid points is the VGS reader's within 1 mV} -body {
+    set index [luzag::cancel::table $tables sg13_hv_nmos tt 10]
+    set slow [luzag::cancel::threshold_at $index 0.45 1.2 0.6]
+    set fast [lindex [luzag::tables::device $fast nmos 10 0.45 4 1e-4 1.2 0.6] 7]
+    expr {abs($fast - $slow) < 1e-3 ? "pass" : "fast [format %.4f $fast] V against [format %.4f $slow] V"}
+} -result pass
+
+test tables-tailed-1 {a tailed device's source sits one VGS below its gate} -body {
+    set context [luzag::size::context $tables tt]
+    set device [luzag::size::tailed $context 10 0.45 40 2e-4 1.65 2.2 0]
+    format %.4f [expr {[dict get $device tail] + [dict get $device vgs] - 1.65}]
+} -result 0.0000
+
+# the device check on made-up rows
+proc check_row {device quantity table simulated} {
+    luzag::check::row made-up 0 $device $quantity $table $simulated -
+}
+
+test check-goal-1 {g1 just inside its goal passes and just past it misses} -body {
+    list [dict get [check_row MI1 g1 1.0299 1.0] status] [dict get [check_row MI1 g1 1.0301 1.0] status] \
+        [dict get [check_row MI1 g1 0.9701 1.0] status] [dict get [check_row MI1 g1 0.9699 1.0] status]
+} -result {pass miss pass miss}
+
+test check-goal-2 {gds and drain noise just past their goals miss} -body {
+    list [dict get [check_row MP1 gds 1.1499 1.0] status] [dict get [check_row MP1 gds 1.1501 1.0] status] \
+        [dict get [check_row MP1 sid 0.9001 1.0] status] [dict get [check_row MP1 sid 0.8999 1.0] status]
+} -result {pass miss pass miss}
+
+test check-worst-1 {the worst device is found whichever order the rows come in} -body {
+    set rows [list [check_row ML1 sid 1.05 1.0] [check_row MP1 sid 0.8 1.0] [check_row MI1 sid 1.1 1.0]]
+    list [dict get [luzag::check::worst $rows sid] device] [dict get [luzag::check::worst [lreverse $rows] sid] device]
+} -result {MP1 MP1}
+
+test check-worst-2 {a device without a table reading is the worst in both orders} -body {
+    set rows [list [check_row ML1 g1 1.5 1.0] [check_row MP1 g1 - 1.0]]
+    list [dict get [luzag::check::worst $rows g1] device] [dict get [luzag::check::worst [lreverse $rows] g1] device]
+} -result {MP1 MP1}
+
+test check-worst-3 {a tie goes to the device first in sort order} -body {
+    set rows [list [check_row MP1 g1 1.1 1.0] [check_row ML1 g1 0.9 1.0]]
+    list [dict get [luzag::check::worst $rows g1] device] [dict get [luzag::check::worst [lreverse $rows] g1] device]
+} -result {ML1 ML1}
+
+test check-input-1 {a simulated figure that is not a number fails} -body {
+    check_row MI1 g1 1.0 NaN
+} -returnCodes error -result {the simulated g1 of MI1 is 'NaN', not a positive number}
+
+test check-input-2 {a device missing from the sizing file fails} -body {
+    luzag::check::devices [file join $root cells vga.sizes.tcl] {MI1 MX9}
+} -returnCodes error -match glob -result {device MX9 is not in *vga.sizes.tcl}
+
+test check-input-3 {a netlist without the end of the vga fails} -body {
+    set path [file join $scratch open.spice]
+    fileutil::writeFile $path ".subckt vga inp inn outp outn ictrl iref vdd vss\n"
+    luzag::check::injected $path [luzag::check::devices [file join $root cells vga.sizes.tcl] {ML1}] [file join $scratch injected.spice]
+} -returnCodes error -match glob -result {netlist *open.spice has no line .ends vga}
+
+test check-input-4 {a garbled row picks no worst} -body {
+    luzag::check::worst [list [dict create device MI1 quantity g1 difference 3x%]] g1
+} -returnCodes error -result {the difference '3x%' of MI1 is not a percentage}
+
+# The transfer from ML1's drain current to the output against the output conductance of its node from
+# the operating point, the hand figure 1 / (gm + gds of ML1 + gds of MI2, MP1 and MPT1). The loop holds
+# only the common mode, so the differential half of the current sees that conductance alone.
+test check-hand-1 {the device check's transfer of ML1 matches the hand figure within 3 %} -body {
+    set netlist [file join $scratch run sim reference vga.spice]
+    set devices [luzag::check::devices [file join $scratch run reference.sizes.tcl] {ML1}]
+    set simulated [luzag::check::simulate ihp-sg13g2 tt 0 $netlist $devices [file join $scratch hand]]
+    set op [luzag::opcheck::run ihp-sg13g2 tt 0 $netlist [file join $scratch hand-op]]
+    set conductance 0.0
+    foreach row [dict get $op rows] {
+        switch -- [dict get $row name] {
+            XML1 { set conductance [expr {$conductance + [dict get $row gm] + [dict get $row gds]}] }
+            XMI2 - XMP1 - XMPT1 { set conductance [expr {$conductance + abs([dict get $row gds])}] }
+        }
+    }
+    set hand [expr {1 / $conductance}]
+    set transfer [dict get $simulated ML1 transfer]
+    puts "transfer of ML1: check [format %.4g $transfer] ohm, hand [format %.4g $hand] ohm"
+    expr {abs($transfer / $hand - 1) < 0.03 ? "pass" : "check [format %.4g $transfer] against hand [format %.4g $hand]"}
+} -result pass
+
+# every modelled device of both candidates against the goals, at both ends of the range at tt
+foreach {label name} [list reference reference top $top] {
+    foreach device [lsort -unique [lmap row [dict get $run checks $name] {dict get $row device}]] {
+        foreach quantity {g1 gds sid} {
+            test size-check-$label-$device-$quantity "$device of the $label read from the tables within the goal\
+                of its simulated $quantity" -body {
+                set misses {}
+                foreach row [dict get $run checks $name] {
+                    if {[dict get $row device] ne $device || [dict get $row quantity] ne $quantity} continue
+                    if {[dict get $row status] ne "pass"} {
+                        lappend misses "ictrl [dict get $row ictrl]: table [dict get $row table], simulated\
+                            [dict get $row simulated], [dict get $row difference] against [dict get $row goal]"
+                    }
+                }
+                expr {$misses eq {} ? "pass" : [join $misses "; "]}
+            } -result pass
+        }
+    }
+}
 
 cleanupTests

@@ -26,7 +26,7 @@ namespace eval luzag::benchsize {
 
 # the candidate's subcircuit in the reference form, instances merged to one per device
 proc luzag::benchsize::netlist {cell} {
-    return [luzag::netlist::subckt vga [dict get $cell ports] [dict get $cell devices]]
+    return [luzag::netlist::subckt vga [dict get $cell ports] [dict get $cell devices] merged]
 }
 
 proc luzag::benchsize::circuit {kit candidate corner} {
@@ -254,4 +254,63 @@ proc luzag::benchsize::per_run {count script} {
         error "the script took $spent ticks of CPU time over $count runs, fewer than the $least_ticks a figure needs, so raise the count"
     }
     return [expr {double($spent) / [tick] / $count}]
+}
+
+# The sizing model's serial CPU time for the two benchmark candidates at five corners and eleven
+# control points, cold each time, against one ngspice process running their gain bench in the reference
+# form at the same corners and points. Indexing the tables happens once before the timing, as it does
+# once for a whole search.
+proc luzag::benchsize::main {arguments} {
+    set options [luzag::options [dict create -tables [luzag::ngspice::folder characterise] -kit ihp-sg13g2 \
+        -count 40 -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] \
+        -out [luzag::ngspice::folder benchsize]] $arguments]
+    set kit [dict get $options -kit]
+    luzag::ngspice::kit_root $kit
+    set corners [luzag::ngspice::corner_names]
+    set points $luzag::size::control_points
+    set out [file normalize [dict get $options -out]]
+    file mkdir $out
+
+    # tables
+    set start [own_ticks]
+    set contexts [lmap corner $corners {luzag::size::context [dict get $options -tables] $corner}]
+    set headroom [luzag::size::context [dict get $options -tables] $luzag::size::headroom_corner $luzag::size::headroom_vdd]
+    set indexing [expr {double([own_ticks] - $start) / [tick]}]
+
+    # model
+    set count [dict get $options -count]
+    set model [per_run $count {
+        luzag::size::forget
+        set candidates [luzag::size::benchmark_candidates $contexts $headroom $points]
+    }]
+
+    # reference form
+    lassign $candidates reference candidate
+    set sizes [list [file join $out reference.sizes.tcl] [file join $out candidate.sizes.tcl]]
+    luzag::size::write_reference $reference [dict get $options -sizes] [lindex $sizes 0]
+    luzag::size::write_cascade $candidate [lindex $contexts 0] [lindex $sizes 1]
+    set simulated [run $kit [file join $out ngspice] [deck $kit $sizes $corners $points]]
+    set spice [dict get $simulated cpu_seconds]
+    set ratio [expr {$spice / $model}]
+
+    # predicted against simulated gain ends, as a sign that both sides ran the same candidates
+    set lines [list [join {candidate corner quantity predicted_db simulated_db} \t]]
+    foreach item [list $reference $candidate] number {1 2} {
+        foreach corner $corners {
+            foreach {quantity point} {max_gain_db 100 min_gain_db 0} {
+                set predicted [dict get $item evaluation figures $corner $quantity]
+                set value [dict get $simulated gains $number $corner $point]
+                lappend lines [join [list [dict get $item name] $corner $quantity [format %.2f $predicted] [format %.2f $value]] \t]
+            }
+        }
+    }
+    lappend lines "" [join {figure value} \t] "indexing_s\t[format %.3f $indexing]" "model_s\t[format %.5f $model]" \
+        "model_runs\t$count" "ngspice_s\t[format %.3f $spice]" "ratio\t[format %.1f $ratio]"
+    fileutil::writeFile [file join $out report.tsv] [join $lines \n]\n
+    puts "tables indexed once in [format %.2f $indexing] s of CPU time"
+    puts "model: [format %.2f [expr {1e3 * $model}]] ms of CPU time for the reference and [dict get $candidate name],\
+        mean of $count cold runs"
+    puts "ngspice: [format %.3f $spice] s of CPU time for the same candidates' gain bench in the reference form"
+    puts "ratio: [format %.1f $ratio] (goal at least 100)"
+    return [dict create model $model ngspice $spice ratio $ratio indexing $indexing]
 }

@@ -6,7 +6,7 @@ namespace eval luzag::cancel {
     # The pair of the comparison, one VCCS a table device. Bulk is tied to source and each drain is held
     # at VDS above the common source, so each device sits at one row of the tables whatever the signal.
     variable pair {
-        model sg13_hv_nmos length 0.45 width 10 fingers 5 vgs 1.0 vds 1.0 vsb 0 source 0.5
+        model sg13_hv_nmos length 0.45 width 10 finger 2 vgs 1.0 vds 1.0 vsb 0 source 0.5
     }
 
     # peak differential input of the pair
@@ -37,15 +37,12 @@ namespace eval luzag::cancel {
     variable thresholds {}
 }
 
-# the width the tables were written for
-proc luzag::cancel::table_width {} {
-    return [expr {double([dict get $luzag::characterise::grid width])}]
-}
-
-# Rows of one table grouped by length, VDS and VSB, each group a VGS-ordered list of rows. Every
-# quantity the predictions read is checked to be a number when the table is read.
-proc luzag::cancel::table {path} {
+# Rows of one table of one finger width grouped by length, VDS and VSB, each group a VGS-ordered list
+# of rows, with the finger width under the key finger. Every quantity the predictions read is checked to
+# be a number when the table is read.
+proc luzag::cancel::table {folder model corner finger} {
     variable cache
+    set path [table_path $folder $model $corner $finger]
     if {[dict exists $cache $path]} {
         return [dict get $cache $path]
     }
@@ -54,7 +51,7 @@ proc luzag::cancel::table {path} {
         set key [list [format %g [dict get $row l_um]] [format %g [dict get $row vds_v]] [format %g [dict get $row vsb_v]]]
         dict lappend groups $key $row
     }
-    set index {}
+    set index [dict create finger [expr {double($finger)}]]
     dict for {key rows} $groups {
         dict set index $key [lsort -real -index 0 [lmap row $rows {list [dict get $row vgs_v] $row}]]
     }
@@ -62,8 +59,8 @@ proc luzag::cancel::table {path} {
     return $index
 }
 
-proc luzag::cancel::table_path {folder model corner} {
-    return [file join $folder $model $corner.tsv]
+proc luzag::cancel::table_path {folder model corner finger} {
+    return [luzag::characterise::table_path $folder $model $corner $finger]
 }
 
 # the two grid values around a value, or an error past either end
@@ -121,22 +118,23 @@ proc luzag::cancel::along_vgs {rows vgs where} {
     return $answer
 }
 
-# The constant-current threshold of one group of rows is the VGS where ID reaches 100 nA times W/L.
-proc luzag::cancel::threshold {rows length where} {
+# The constant-current threshold of one group of rows is the VGS where ID reaches 100 nA times W/L, W
+# being the finger of the table.
+proc luzag::cancel::threshold {rows length finger where} {
     variable thresholds
     # the currents of the first and last rows tell one group of one table from every other
-    set key [list $length [dict get [lindex $rows 0 1] id_a] [dict get [lindex $rows end 1] id_a] $where]
+    set key [list $length $finger [dict get [lindex $rows 0 1] id_a] [dict get [lindex $rows end 1] id_a] $where]
     if {[dict exists $thresholds $key]} {
         return [dict get $thresholds $key]
     }
-    set value [find_threshold $rows $length $where]
+    set value [find_threshold $rows $length $finger $where]
     dict set thresholds $key $value
     return $value
 }
 
-proc luzag::cancel::find_threshold {rows length where} {
+proc luzag::cancel::find_threshold {rows length finger where} {
     variable threshold_current
-    set level [expr {$threshold_current * [table_width] / $length}]
+    set level [expr {$threshold_current * $finger / $length}]
     set previous {}
     foreach pair $rows {
         set current [dict get [lindex $pair 1] id_a]
@@ -195,7 +193,7 @@ proc luzag::cancel::neighbours {index length vds vsb} {
             if {![dict exists $index $key]} {
                 error "the table holds no rows $where"
             }
-            set vt [threshold [dict get $index $key] $length $where]
+            set vt [threshold [dict get $index $key] $length [dict get $index finger] $where]
             set weight [expr {$du * $dw}]
             lappend found [list $key $weight $vt $where]
             set threshold [expr {$threshold + $weight * $vt}]
@@ -212,7 +210,7 @@ proc luzag::cancel::threshold_at {index length vds vsb} {
     set value 0.0
     foreach neighbour [neighbours $index $length $vds $vsb] {
         lassign $neighbour key weight shift where
-        set value [expr {$value + $weight * [threshold [dict get $index $key] $length $where]}]
+        set value [expr {$value + $weight * [threshold [dict get $index $key] $length [dict get $index finger] $where]}]
     }
     return $value
 }
@@ -230,11 +228,11 @@ proc luzag::cancel::vgs_range {index length vds vsb} {
     return [list $low $high]
 }
 
-# A VCCS of the class formulas is one device of a total width at its own bias. Currents, g1, g2, g3, gds,
-# cgg and Sid scale with the width, but the NEF does not.
+# A VCCS of the class formulas is one device of a total width in fingers of the table's width at its own
+# bias. Currents, g1, g2, g3, gds, cgg and Sid scale with the finger count, but the NEF does not.
 proc luzag::cancel::vccs {index length width vgs vds vsb} {
     set point [at $index $length $vgs $vds $vsb]
-    set scale [expr {$width / [table_width]}]
+    set scale [expr {$width / [dict get $index finger]}]
     set answer [dict create vgs $vgs vds $vds vsb $vsb length $length nef [dict get $point nef]]
     foreach {name column} {id id_a g1 g1_s g2 g2_a_v2 g3 g3_a_v3 gds gds_s cgg cgg_f sid sid_a2_hz} {
         dict set answer $name [expr {$scale * [dict get $point $column]}]
@@ -367,8 +365,8 @@ proc luzag::cancel::pair_deck {kit corner m amplitude tail analysis} {
         "vdiff vd 0 dc 0 ac 1 sin(0 $amplitude $frequency)" \
         "ea ga cm vd 0 0.5" \
         "eb gb cm vd 0 -0.5" \
-        "xa da ga s s $model w=${width}u l=${length}u ng=$fingers" \
-        "xb db gb s s $model w=[expr {$m * $width}]u l=${length}u ng=[expr {$m * $fingers}]" \
+        {*}[luzag::netlist::instance_lines xa da ga s s $model $finger $length [expr {round($width / $finger)}]] \
+        {*}[luzag::netlist::instance_lines xb db gb s s $model $finger $length [expr {round($m * $width / $finger)}]] \
         "itail s 0 dc [format %.9g $tail]" \
         "efa fa 0 s 0 1" \
         "efb fb 0 s 0 1" \
@@ -420,7 +418,7 @@ proc luzag::cancel::cell_devices {kit corner netlist sizes folder} {
     set run [luzag::opcheck::run $kit $corner 100 $netlist $folder]
     set widths {}
     foreach {name kind drain gate source bulk finger length fingers} [dict get [luzag::netlist::read_sizes $sizes] devices] {
-        dict set widths $name [list [expr {$finger * $fingers}] $length $fingers]
+        dict set widths $name [list [expr {$finger * $fingers}] $length $finger $fingers]
     }
     set devices {}
     foreach row [dict get $run rows] {
@@ -429,8 +427,9 @@ proc luzag::cancel::cell_devices {kit corner netlist sizes folder} {
         if {![dict exists $widths $name]} {
             error "device $name of the gain cell is not in $sizes"
         }
-        lassign [dict get $widths $name] width length fingers
-        dict set devices $name [dict create width $width length $length fingers $fingers \
+        lassign [dict get $widths $name] width length finger fingers
+        dict set devices $name [dict create width $width length $length finger $finger fingers $fingers \
+            table_finger [nearest_finger $finger] \
             vgs [dict get $row vgs] vds [dict get $row vds] vsb [dict get $row vsb] id [dict get $row ids]]
     }
     foreach name [concat {*}[dict values $cell]] {
@@ -445,7 +444,7 @@ proc luzag::cancel::cell_devices {kit corner netlist sizes folder} {
 # carry less current per um in wide fingers than in the table's (case cancel-finger-1), so a device is read
 # at the VGS where the table device, scaled to its width, carries its current.
 proc luzag::cancel::vccs_at_current {index length width current vds vsb} {
-    set scale [expr {$width / [table_width]}]
+    set scale [expr {$width / [dict get $index finger]}]
     lassign [vgs_range $index $length $vds $vsb] low high
     foreach end {low high} {
         set value [expr {$scale * [dict get [at $index $length [set $end] $vds $vsb] id_a]}]
@@ -494,26 +493,45 @@ proc luzag::cancel::grid {index length column} {
     return [lsort -real -unique $values]
 }
 
-proc luzag::cancel::cell_vccs {index devices name} {
-    set device [dict get $devices $name]
-    dict with device {}
-    return [vccs_at_current $index $length $width $id $vds $vsb]
+# The characterised finger width nearest a drawn one. The gain cell of the first cut has 3 um load
+# fingers, which no table holds, so it is predicted in the nearest width and its noise simulated both as
+# drawn and in that width.
+proc luzag::cancel::nearest_finger {finger} {
+    set pick {}
+    foreach width [luzag::characterise::finger_widths] {
+        if {$pick eq {} || abs($width - $finger) < abs($pick - $finger)} {
+            set pick $width
+        }
+    }
+    return $pick
 }
 
-# the gain cell's predictions at a peak differential input
-proc luzag::cancel::cell_prediction {index devices amplitude} {
+proc luzag::cancel::cell_index {folder corner devices name} {
+    return [table $folder sg13_hv_nmos $corner [dict get $devices $name table_finger]]
+}
+
+proc luzag::cancel::cell_vccs {folder corner devices name} {
+    set device [dict get $devices $name]
+    dict with device {}
+    return [vccs_at_current [cell_index $folder $corner $devices $name] $length $width $id $vds $vsb]
+}
+
+# the gain cell's predictions at a peak differential input, each device read in its nearest table
+proc luzag::cancel::cell_prediction {folder corner devices amplitude} {
     variable cell
-    set input [lmap name [dict get $cell input] {cell_vccs $index $devices $name}]
-    set load [lmap name [dict get $cell load] {cell_vccs $index $devices $name}]
+    set input [lmap name [dict get $cell input] {cell_vccs $folder $corner $devices $name}]
+    set load [lmap name [dict get $cell load] {cell_vccs $folder $corner $devices $name}]
     set series [cell_series $input $load]
     set inner [pair_series {*}$input]
-    check_swing $index [lindex [dict get $cell input] 0] [lindex $input 0] [dict get $inner alpha] $amplitude
-    check_swing $index [lindex [dict get $cell input] 1] [lindex $input 1] [dict get $inner beta] $amplitude
+    foreach name [dict get $cell input] device $input part {alpha beta} {
+        check_swing [cell_index $folder $corner $devices $name] $name $device [dict get $inner $part] $amplitude
+    }
     lassign $series a1 a2 a3
     set swing [expr {abs($a1) * $amplitude + abs($a2) * $amplitude ** 2 + abs($a3) * $amplitude ** 3}]
     set outer [pair_series {*}$load]
-    check_swing $index [lindex [dict get $cell load] 0] [lindex $load 0] [dict get $outer alpha] $swing
-    check_swing $index [lindex [dict get $cell load] 1] [lindex $load 1] [dict get $outer beta] $swing
+    foreach name [dict get $cell load] device $load part {alpha beta} {
+        check_swing [cell_index $folder $corner $devices $name] $name $device [dict get $outer $part] $swing
+    }
     lassign [harmonics $series $amplitude] hd2 hd3
     return [dict create hd2 $hd2 hd3 $hd3 gain [lindex $series 0] noise [expr {sqrt([cell_noise $input $load])}] \
         input_vgs [dict get [lindex $input 0] vgs]]
@@ -521,16 +539,17 @@ proc luzag::cancel::cell_prediction {index devices amplitude} {
 
 # The gain cell alone at the vga's operating point for its .noise run, with ideal tails at the devices'
 # currents and noiseless resistors from 3.3 V that hold each output at its operating voltage. The
-# devices are drawn with their own fingers, or with the table's finger width at the same total width and
-# the input pair's VGS from the table.
+# devices are drawn with their own fingers, or in their nearest table's finger width at the same total
+# width with the input pair's VGS from the table, in instances of at most two fingers as the schematic.
 proc luzag::cancel::cell_deck {kit corner devices fingers input_vgs} {
     variable cell
     variable frequency
     lassign [dict get $cell input] in_a in_b
     lassign [dict get $cell load] load_a load_b
     if {$fingers eq "table"} {
-        set finger [dict get $luzag::characterise::grid finger]
         foreach name [dict keys $devices] {
+            set finger [dict get $devices $name table_finger]
+            dict set devices $name finger $finger
             dict set devices $name fingers [expr {max(1, int(round([dict get $devices $name width] / $finger)))}]
         }
         set tin [expr {1.65 - $input_vgs}]
@@ -553,8 +572,10 @@ proc luzag::cancel::cell_deck {kit corner devices fingers input_vgs} {
         set vout [expr {$tin + [dict get $device vds]}]
         set current [expr {[dict get $device id] + [dict get $other id]}]
         lappend netlist \
-            "x[string tolower $input] $output $gate tin 0 sg13_hv_nmos w=[dict get $device width]u l=[dict get $device length]u ng=[dict get $device fingers]" \
-            "x[string tolower $load] $output $output tld 0 sg13_hv_nmos w=[dict get $other width]u l=[dict get $other length]u ng=[dict get $other fingers]" \
+            {*}[luzag::netlist::instance_lines x[string tolower $input] $output $gate tin 0 sg13_hv_nmos \
+                [dict get $device finger] [dict get $device length] [dict get $device fingers]] \
+            {*}[luzag::netlist::instance_lines x[string tolower $load] $output $output tld 0 sg13_hv_nmos \
+                [dict get $other finger] [dict get $other length] [dict get $other fingers]] \
             "r$output supply $output [format %.9g [expr {(3.3 - $vout) / $current}]] noisy=0"
     }
     set control [list \
@@ -651,7 +672,7 @@ proc luzag::cancel::main {arguments} {
     # predictions
     set predicted {}
     foreach corner $corners {
-        set index [table [table_path $tables $model $corner]]
+        set index [table $tables $model $corner [dict get $pair finger]]
         foreach m $ratios {
             dict set predicted $corner $m [pair_prediction $index $m $amplitude]
         }
@@ -659,7 +680,6 @@ proc luzag::cancel::main {arguments} {
     if {$cell} {
         set devices [cell_devices $kit $cell_corner [dict get $options -netlist] [dict get $options -sizes] \
             [file join $out op]]
-        set cell_index [table [table_path $tables $model $cell_corner]]
     }
 
     # decks
@@ -677,7 +697,7 @@ proc luzag::cancel::main {arguments} {
     lappend jobs [file join $out pair-noise-m$m-$first] $deck
     dict set expected [file join $out pair-noise-m$m-$first] $names
     if {$cell} {
-        set input_vgs [dict get [cell_prediction $cell_index $devices $amplitude] input_vgs]
+        set input_vgs [dict get [cell_prediction $tables $cell_corner $devices $amplitude] input_vgs]
         foreach fingers {drawn table} {
             lassign [cell_deck $kit $cell_corner $devices $fingers $input_vgs] deck names
             lappend jobs [file join $out cell-noise-$fingers-$cell_corner] $deck
@@ -724,7 +744,7 @@ proc luzag::cancel::main {arguments} {
     if {$cell} {
         set bench [dict get $simulated hd-$cell_corner]
         set peak [expr {[dict get $bench in_vpp_mv] / 2000.0}]
-        set guess [cell_prediction $cell_index $devices $peak]
+        set guess [cell_prediction $tables $cell_corner $devices $peak]
         foreach quantity {hd2 hd3} {
             set p [dbc [dict get $guess $quantity]]
             set s [dict get $bench ${quantity}_dbc]

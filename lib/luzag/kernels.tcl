@@ -8,7 +8,7 @@ namespace eval luzag::kernels {
     variable model sg13_hv_nmos
     variable length 0.45
     variable width 10
-    variable fingers 5
+    variable finger 2
     variable total 200e-6
     variable amplitude 0.1
     variable vds 1.0
@@ -225,41 +225,41 @@ proc luzag::kernels::deck {kit corner name kernel} {
     variable model
     variable length
     variable width
-    variable fingers
+    variable finger
     variable vds
     variable amplitude
     variable frequency
     lassign [dict get $kernel devices] a b
-    set size "w=${width}u l=${length}u ng=$fingers"
+    set count [expr {round($width / $finger)}]
     set va [format %.6f [dict get $a vgs]]
     set vb [format %.6f [dict get $b vgs]]
     switch -- $name {
         constant_vsigma {
             set netlist [list "vbias g0 0 dc $va" "vin vin 0 dc 0 ac 1 sin(0 $amplitude $frequency)" \
                 "ea ga g0 vin 0 1" "eb gb g0 vin 0 -1" \
-                "xa da ga 0 0 $model $size" "vda da 0 dc $vds" \
-                "xb db gb 0 0 $model $size" "vdb db 0 dc $vds" \
+                {*}[luzag::netlist::instance_lines xa da ga 0 0 $model $finger $length $count] "vda da 0 dc $vds" \
+                {*}[luzag::netlist::instance_lines xb db gb 0 0 $model $finger $length $count] "vdb db 0 dc $vds" \
                 "hsa sa 0 vda 1" "hout out sa vdb -1"]
         }
         constant_vdelta {
             set offset [format %.6f [expr {$va - $vb}]]
             set netlist [list "vin g 0 dc $va ac 1 sin($va $amplitude $frequency)" \
-                "xa da g 0 0 $model $size" "vda da 0 dc $vds" \
-                "vsb sb 0 dc $offset" "xb db g sb sb $model $size" "vdb db 0 dc [expr {$offset + $vds}]" \
+                {*}[luzag::netlist::instance_lines xa da g 0 0 $model $finger $length $count] "vda da 0 dc $vds" \
+                "vsb sb 0 dc $offset" {*}[luzag::netlist::instance_lines xb db g sb sb $model $finger $length $count] "vdb db 0 dc [expr {$offset + $vds}]" \
                 "hsa sa 0 vda 1" "hout out sa vdb -1"]
         }
         constant_isigma {
             set tail [format %.9g [expr {[dict get $a id] + [dict get $b id]}]]
             set netlist [list "vcm cm 0 dc [expr {0.5 + $va}]" "vin vin 0 dc 0 ac 1 sin(0 $amplitude $frequency)" \
                 "ea ga cm vin 0 0.5" "eb gb cm vin 0 -0.5" \
-                "xa da ga s s $model $size" "xb db gb s s $model $size" "itail s 0 dc $tail" \
+                {*}[luzag::netlist::instance_lines xa da ga s s $model $finger $length $count] {*}[luzag::netlist::instance_lines xb db gb s s $model $finger $length $count] "itail s 0 dc $tail" \
                 "efa fa 0 s 0 1" "vda da fa dc $vds" "efb fb 0 s 0 1" "vdb db fb dc $vds" \
                 "hout out 0 vda 1"]
         }
         constant_idelta {
             set input [format %.6f [expr {$va + $vb}]]
             set netlist [list "vin g 0 dc $input ac 1 sin($input $amplitude $frequency)" \
-                "xb x x 0 0 $model $size" "xa da g x x $model $size" \
+                {*}[luzag::netlist::instance_lines xb x x 0 0 $model $finger $length $count] {*}[luzag::netlist::instance_lines xa da g x x $model $finger $length $count] \
                 "efa fa 0 x 0 1" "vda da fa dc $vds" "hout out 0 vda 1"]
         }
         default {
@@ -289,6 +289,7 @@ proc luzag::kernels::main {arguments} {
     variable columns
     variable hd_tolerance_db
     variable noise_tolerance
+    variable finger
     set options [luzag::options [dict create -tables [luzag::ngspice::folder characterise] \
         -corners [luzag::ngspice::corner_names] -second 1 -kit ihp-sg13g2 -workers "" \
         -out [luzag::ngspice::folder kernels]] $arguments]
@@ -314,7 +315,7 @@ proc luzag::kernels::main {arguments} {
     set rows {}
     set evaluated {}
     foreach corner $corners {
-        set index [luzag::cancel::table [luzag::cancel::table_path [dict get $options -tables] $model $corner]]
+        set index [luzag::cancel::table [dict get $options -tables] $model $corner $finger]
         foreach name [names] {
             set kernel [kernel $name $index]
             set figures [figures $kernel]

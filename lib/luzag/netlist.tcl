@@ -73,6 +73,17 @@ proc luzag::netlist::instances {fingers form} {
     return $counts
 }
 
+# one MOS device as numbered instances of a form, for the schematic and the tool's own test circuits
+proc luzag::netlist::instance_lines {name drain gate source bulk model finger length fingers {form split}} {
+    set lines {}
+    set index 0
+    foreach count [instances $fingers $form] {
+        incr index
+        lappend lines "${name}_$index $drain $gate $source $bulk $model w=[um [expr {$finger * $count}]] l=[um $length] ng=$count"
+    }
+    return $lines
+}
+
 proc luzag::netlist::subckt {cell ports devices {form split}} {
     # an unknown form fails even for a cell of resistors only
     most_fingers $form
@@ -89,11 +100,7 @@ proc luzag::netlist::subckt {cell ports devices {form split}} {
             lappend lines "X$name $d $g $s $b [model $kind] w=[um [expr {$fw * $ng}]] l=[um $l] ng=$ng"
             continue
         }
-        set index 0
-        foreach count [instances $ng $form] {
-            incr index
-            lappend lines "X${name}_$index $d $g $s $b [model $kind] w=[um [expr {$fw * $count}]] l=[um $l] ng=$count"
-        }
+        lappend lines {*}[instance_lines X$name $d $g $s $b [model $kind] $fw $l $ng $form]
     }
     lappend lines ".ends $cell"
     return [join $lines \n]

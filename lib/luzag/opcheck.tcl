@@ -69,6 +69,9 @@ proc luzag::opcheck::devices {netlist {cell vga}} {
         }
         set model [lindex $terminals end]
         set terminals [lrange $terminals 0 end-1]
+
+        # a resistor has no saturation to judge
+        if {$model eq "rppd" && [llength $terminals] == 3} continue
         if {$model ni $models} {
             error "instance $instance in $netlist uses '$model', but the op check knows only [join $models { and }]"
         }

@@ -52,43 +52,66 @@ namespace eval luzag::size {
     variable refine_factor 1.15
 
     variable boltzmann 1.380649e-23
-    variable fixed_results {}
+
+    # answers kept between reads: the fixed stages and sources at each corner, and the last source
+    # voltage of each placed device, where the next placement starts
+    variable fixed_results
+    variable source_results
+    variable sources
+
+    # the finger widths of the tables, and the only ones the step draws its modelled devices in
+    variable finger_widths {2 5 10}
 }
 
 # one corner's tables and supply
 proc luzag::size::context {tables corner {vdd ""}} {
+    variable finger_widths
     set settings [luzag::ngspice::corner $corner]
     if {$vdd eq ""} {
         set vdd [dict get $settings vdd]
     }
     return [dict create corner $corner vdd $vdd temp [dict get $settings temp] \
-        nmos [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_nmos $corner]] \
-        pmos [luzag::cancel::table [luzag::cancel::table_path $tables sg13_hv_pmos $corner]]]
+        tables [luzag::tables::load $tables $corner $finger_widths]]
 }
 
-# A device of the pair or the load, placed by its current, with its VSB on its tail node. The node
-# depends on VGS, so the placement is repeated a counted number of times.
-proc luzag::size::tailed {index length width current gate drain diode} {
+# A table device as the stage model reads it, with its bias and its quantities for the whole device
+proc luzag::size::read {context kind finger length width current vds vsb} {
+    return [as_device [luzag::tables::device [dict get $context tables] $kind $finger $length \
+        [expr {$width / $finger}] $current $vds $vsb] $length $finger $width $current $vds $vsb]
+}
+
+proc luzag::size::as_device {values length finger width current vds vsb} {
+    lassign $values vgs g1 gds sid cgg g2 g3 vt
+    return [dict create vgs $vgs vds $vds vsb $vsb length $length finger $finger width $width id $current \
+        g1 $g1 gds $gds sid $sid cgg $cgg g2 $g2 g3 $g3 vt $vt]
+}
+
+# A device of the pair or the load, placed by its current, with its VSB on its tail node. The search
+# starts from the last answer of the same device, which is most often in the same grid cell.
+proc luzag::size::tailed {context finger length width current gate drain diode} {
+    variable sources
+    set tables [dict get $context tables]
+    set key [list $tables $finger $length $width $gate $drain $diode]
+    if {[info exists sources($key)]} {
+        set source $sources($key)
+    } else {
+        lassign [luzag::tables::vds_range $tables nmos $finger $length] bottom top
+        set vgs [lindex [luzag::tables::device $tables nmos $finger $length [expr {$width / $finger}] $current \
+            [expr {min(1.0, $top)}] 0] 0]
+        set source [expr {min(max($gate - $vgs, 0.0), 1.2)}]
+    }
+    set values [luzag::tables::tailed $tables nmos $finger $length [expr {$width / $finger}] $current \
+        $gate $drain $diode $source]
+    lassign [lrange $values end-1 end] source read
     # A diode above the top of the VDS grid is read at the top, since in saturation VDS moves its current
     # through gds alone, and the grid stops at 2.0 V so that VDS + VSB keeps within 3.3 V. Other devices
-    # are read inside the grid only while the passes settle, and must end inside it.
-    set grid [luzag::cancel::grid $index $length vds]
-    set top [lindex $grid end]
-    set first [luzag::cancel::vccs_at_current $index $length $width $current [expr {min(1.0, $top)}] 0]
-    set source [expr {min(max($gate - [dict get $first vgs], 0.0), 1.2)}]
-    for {set pass 0} {$pass < 12} {incr pass} {
-        set vds [expr {$diode ? $gate - $source : $drain - $source}]
-        set read [expr {min(max($vds, [lindex $grid 0]), $top)}]
-        set device [luzag::cancel::vccs_at_current $index $length $width $current $read $source]
-        set next [expr {$gate - [dict get $device vgs]}]
-        if {abs($next - $source) < 1e-4} {
-            break
-        }
-        set source $next
+    # must end inside the grid.
+    set vds [expr {$diode ? $gate - $source : $drain - $source}]
+    if {!$diode && abs($read - $vds) > 1e-9} {
+        error "a VDS of [format %.3f $vds] V lies outside the table's range"
     }
-    if {!$diode && $read != $vds} {
-        error "a VDS of [format %.3f $vds] V lies outside the table's range [lindex $grid 0] to $top V"
-    }
+    set sources($key) $source
+    set device [as_device $values $length $finger $width $current $read $source]
     dict set device tail $source
     return $device
 }
@@ -96,16 +119,26 @@ proc luzag::size::tailed {index length width current gate drain diode} {
 # The saturation voltage as the overdrive above the constant-current threshold, and at least 0.1 V,
 # about four thermal voltages, near and below threshold. 2 ID / g1 would grow without bound as a device
 # nears triode and so hide how far in it is.
-proc luzag::size::vdsat {index device} {
-    set vt [luzag::cancel::threshold_at $index [dict get $device length] [dict get $device vds] [dict get $device vsb]]
-    return [expr {max([dict get $device vgs] - $vt, 0.1)}]
+proc luzag::size::vdsat {device} {
+    return [expr {max([dict get $device vgs] - [dict get $device vt], 0.1)}]
 }
 
-# a tail's headroom, which is its VDS less its saturation voltage at its current in its own width
-proc luzag::size::tail_margin {index width current vds} {
+# a tail's headroom, which is its VDS less its saturation voltage at its current in its drawn width
+proc luzag::size::tail_margin {context width current vds} {
     variable tail_length
-    set device [luzag::cancel::vccs_at_current $index $tail_length $width $current [expr {max($vds, 0.3)}] 0]
-    return [expr {$vds - [vdsat $index $device]}]
+    set device [read $context nmos 10 $tail_length [drawn $width 10] $current [expr {max($vds, 0.3)}] 0]
+    return [expr {$vds - [vdsat $device]}]
+}
+
+# a width as whole fingers of one finger width, at least one finger
+proc luzag::size::drawn {width finger} {
+    return [expr {$finger * max(1, round($width / $finger))}]
+}
+
+# The finger width a load of a given width is drawn in, 2 um below 10 um and 5 um above, so that a load
+# keeps at least two fingers where it can and the tables hold its finger.
+proc luzag::size::load_finger {width} {
+    return [expr {$width < 10 ? 2 : 5}]
 }
 
 # One stage at one corner and one x = I_in / (I_in + I_load), giving its gain, output conductance, node
@@ -118,8 +151,6 @@ proc luzag::size::stage {stage context x {light 0}} {
     variable degeneration_drop
     variable drain_share
     variable boltzmann
-    set nmos [dict get $context nmos]
-    set pmos [dict get $context pmos]
     set vdd [dict get $context vdd]
     if {[dict get $stage kind] eq "variable"} {
         set sum [dict get $stage sum]
@@ -133,22 +164,23 @@ proc luzag::size::stage {stage context x {light 0}} {
     set output [dict get $stage vocm]
 
     # pairs
-    set input [tailed $nmos [dict get $stage input_length] [dict get $stage input_width] \
+    set input [tailed $context 10 [dict get $stage input_length] [dict get $stage input_width] \
         [expr {$input_current / 2}] [dict get $stage vicm] $output 0]
-    set load [tailed $nmos [dict get $stage load_length] [dict get $stage load_width] \
+    set load_width [dict get $stage load_width]
+    set load [tailed $context [load_finger $load_width] [dict get $stage load_length] $load_width \
         [expr {$load_current / 2}] $output $output 1]
 
     # sources, each carrying half the sum, degenerated or not
     set side [expr {$sum / 2}]
     if {[dict get $stage degenerated]} {
         set resistance [expr {$degeneration_drop / $side}]
-        set source_width [expr {$side / $degenerated_density}]
+        set source_width [drawn [expr {$side / $degenerated_density}] 10]
     } else {
         set resistance 0.0
-        set source_width [expr {$side / $source_density}]
+        set source_width [drawn [expr {$side / $source_density}] 10]
     }
     set vsd [expr {$vdd - $output - $side * $resistance}]
-    set source [luzag::cancel::vccs_at_current $pmos $source_length $source_width $side [expr {max($vsd, 0.3)}] 0]
+    set source [source_device $context $source_width $side $vsd]
     set gm [dict get $source g1]
     set gds [dict get $source gds]
     set source_gds [expr {$gds / (1 + ($gm + $gds) * $resistance)}]
@@ -172,23 +204,35 @@ proc luzag::size::stage {stage context x {light 0}} {
     set input_tail_max [expr {[dict exists $stage input_tail_max] ? [dict get $stage input_tail_max] : $sum}]
     set load_tail_max [expr {[dict exists $stage load_tail_max] ? [dict get $stage load_tail_max] : $sum}]
     set headroom [dict create \
-        input_tail [tail_margin $nmos [expr {$input_tail_max / $tail_density}] $input_current [dict get $input tail]] \
-        load_tail [tail_margin $nmos [expr {$load_tail_max / $tail_density}] $load_current [dict get $load tail]] \
-        input_pair [expr {$output - [dict get $input tail] - [vdsat $nmos $input]}] \
-        source [expr {$vsd - [vdsat $pmos $source]}]]
+        input_tail [tail_margin $context [expr {$input_tail_max / $tail_density}] $input_current [dict get $input tail]] \
+        load_tail [tail_margin $context [expr {$load_tail_max / $tail_density}] $load_current [dict get $load tail]] \
+        input_pair [expr {$output - [dict get $input tail] - [vdsat $input]}] \
+        source [expr {$vsd - [vdsat $source]}]]
     return [dict create gain $gain conductance $conductance capacitance $capacitance noise $noise \
         series $series headroom $headroom input $input load $load source $source resistance $resistance \
         input_current $input_current load_current $load_current]
 }
 
-# a fixed stage does not move with x, so each corner's result is kept
+# A fixed stage does not move with x, so its last result at each corner and supply is kept. The stage is
+# compared whole with the kept one, which is cheaper than hashing it as a key on every read.
 proc luzag::size::fixed {stage context} {
     variable fixed_results
-    set key [list [dict get $context corner] [dict get $context vdd] $stage]
-    if {![dict exists $fixed_results $key]} {
-        dict set fixed_results $key [stage $stage $context 0.5]
+    set key [list [dict get $context tables] [dict get $context vdd]]
+    if {![info exists fixed_results($key)] || [lindex $fixed_results($key) 0] ne $stage} {
+        set fixed_results($key) [list $stage [stage $stage $context 0.5]]
     }
-    return [dict get $fixed_results $key]
+    return [lindex $fixed_results($key) 1]
+}
+
+# A source carries half the sum at a fixed VSD whatever x is, so each corner's last one is kept.
+proc luzag::size::source_device {context width current vsd} {
+    variable source_length
+    variable source_results
+    set key [list [dict get $context tables] [dict get $context vdd] $width $current $vsd]
+    if {![info exists source_results($key)]} {
+        set source_results($key) [read $context pmos 10 $source_length $width $current [expr {max($vsd, 0.3)}] 0]
+    }
+    return $source_results($key)
 }
 
 proc luzag::size::db {value} {
@@ -234,8 +278,19 @@ proc luzag::size::cascade {candidate context x {light 0}} {
     return [dict create gain $gain noise $noise poles $poles series $series headroom $headroom results $results]
 }
 
-# the -3 dB frequency of a chain of real poles, by halving between the lowest pole and zero, 60 times
+# The -3 dB frequency of a chain of real poles. One or two poles have it in closed form, where
+# (1 + f^2 / p1^2)(1 + f^2 / p2^2) = 2 is a quadratic in f^2. More are found by halving between the
+# lowest pole and zero, 60 times.
 proc luzag::size::bandwidth {poles} {
+    if {[llength $poles] == 1} {
+        return [expr {double([lindex $poles 0])}]
+    }
+    if {[llength $poles] == 2} {
+        lassign $poles p1 p2
+        set a [expr {double($p1) ** 2}]
+        set b [expr {double($p2) ** 2}]
+        return [expr {sqrt((-($a + $b) + sqrt(($a + $b) ** 2 + 4 * $a * $b)) / 2)}]
+    }
     set low 0.0
     set high [tcl::mathfunc::min {*}$poles]
     for {set step 0} {$step < 60} {incr step} {
@@ -277,7 +332,7 @@ proc luzag::size::supply {candidate} {
 proc luzag::size::predict {candidate context points} {
     variable output_peak
     set top [cascade $candidate $context [dict get $candidate x_max]]
-    set bottom [cascade $candidate $context [dict get $candidate x_min]]
+    set bottom [cascade $candidate $context [dict get $candidate x_min] 1]
     lassign [dict get $top series] c1 c2 c3
     set amplitude [expr {$output_peak / abs($c1)}]
     set hd3 [lindex [luzag::cancel::harmonics [dict get $top series] $amplitude] 1]
@@ -311,34 +366,44 @@ proc luzag::size::margin {row value} {
     }
 }
 
-# The x at which the cascade's gain at one corner meets a target in dB, by halving over x, 20 times.
-# Gain rises with x.
-proc luzag::size::solve_x {candidate context target} {
-    set low 0.002
-    set high 0.95
+# The x at which the cascade's gain at one corner meets a target in dB, by secant steps on the log of
+# x / (1 - x), in which the gain in dB is nearly a straight line, kept between x of 0.002 and 0.95, at
+# most 20 steps. Gain rises with x.
+proc luzag::size::solve_x {candidate context target {guess 0.2}} {
+    set low [expr {log(0.002 / 0.998)}]
+    set high [expr {log(0.95 / 0.05)}]
+    set z0 [expr {log($guess / (1 - $guess))}]
+    set f0 [expr {[db [dict get [cascade $candidate $context $guess 1] gain]] - $target}]
+    set z1 [expr {min(max($z0 + ($f0 > 0 ? -0.3 : 0.3), $low), $high)}]
     for {set step 0} {$step < 20} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[db [dict get [cascade $candidate $context $middle 1] gain]] < $target} {
-            set low $middle
-        } else {
-            set high $middle
+        set x [expr {1 / (1 + exp(-$z1))}]
+        set f1 [expr {[db [dict get [cascade $candidate $context $x 1] gain]] - $target}]
+        if {abs($f1) < 1e-4 || $f1 == $f0} {
+            break
         }
+        set z2 [expr {min(max($z1 - $f1 * ($z1 - $z0) / ($f1 - $f0), $low), $high)}]
+        set z0 $z1
+        set f0 $f1
+        set z1 $z2
     }
-    return [expr {($low + $high) / 2}]
+    if {abs($f1) >= 1e-3} {
+        error "no x between 0.002 and 0.95 gives a gain of [format %.2f $target] dB at [dict get $context corner]"
+    }
+    return $x
 }
 
 # The x at which the worst corner's gain meets a target. It is solved at tt, then the tt target moved by the
 # worst corner's distance from tt, twice. The worst is the least gain for the top of the range and the
 # greatest for the bottom.
-proc luzag::size::solve_worst {candidate contexts target sense} {
+proc luzag::size::solve_worst {candidate contexts target sense {guess 0.2}} {
     set tt [lindex $contexts 0]
     set goal $target
-    set x [solve_x $candidate $tt $goal]
+    set x [solve_x $candidate $tt $goal $guess]
     for {set pass 0} {$pass < 2} {incr pass} {
-        set gains [lmap context $contexts {db [dict get [cascade $candidate $context $x 1] gain]}]
+        set gains [list $goal {*}[lmap context [lrange $contexts 1 end] {db [dict get [cascade $candidate $context $x 1] gain]}]]
         set worst [expr {$sense eq "least" ? [tcl::mathfunc::min {*}$gains] : [tcl::mathfunc::max {*}$gains]}]
         set goal [expr {$goal + $target - $worst}]
-        set x [solve_x $candidate $tt $goal]
+        set x [solve_x $candidate $tt $goal $x]
     }
     return $x
 }
@@ -421,7 +486,7 @@ proc luzag::size::reference {contexts} {
             sum $sum vicm $input_common_mode vocm 2.35 degenerated 0]
         set candidate [dict create name reference family "one stage, first cut" stages [list $stage] \
             x_min [expr {$offset / $sum}] x_max [expr {($offset + 1.1e-3) / $sum}]]
-        set x [solve_worst $candidate $contexts $min_gain_target greatest]
+        set x [solve_worst $candidate $contexts $min_gain_target greatest [dict get $candidate x_min]]
         set offset [expr {2.2e-3 * $x / (1 - $x)}]
     }
     dict set candidate offset $offset
@@ -437,7 +502,8 @@ proc luzag::size::device_rows {devices} {
     return $lines
 }
 
-# the first cut's sizing file with the offset device MTI0 widened to carry the reference's offset
+# The first cut's sizing file with the offset device MTI0 widened to carry the reference's offset, and the
+# load pair's 6 um redrawn from two 3 um fingers into three of 2 um, a width the tables hold
 proc luzag::size::write_reference {candidate sizes path} {
     set cell [luzag::netlist::read_sizes $sizes]
     set devices {}
@@ -446,41 +512,45 @@ proc luzag::size::write_reference {candidate sizes path} {
             set finger [format %.3g [expr {10.0 * [dict get $candidate offset] / 50e-6}]]
             set fingers 1
         }
+        if {$name in {ML1 ML2}} {
+            set fingers [fingers [expr {$finger * $fingers}] 2.0]
+            set finger 2
+        }
         lappend devices $name $kind $drain $gate $source $bulk $finger $length $fingers
     }
     set lines [list "# generated by luzag size from [file tail $sizes]: the first cut with the input-tail offset MTI0 at\
-        [format %.1f [expr {1e6 * [dict get $candidate offset]}]] uA; edit the generator, not this file" \
+        [format %.1f [expr {1e6 * [dict get $candidate offset]}]] uA and the load pair in 2 um fingers; edit the generator, not this file" \
         "# name kind drain gate source bulk finger_width length fingers" "" \
         "set vga_ports {[join [dict get $cell ports]]}" "" "set vga_devices \{" {*}[device_rows $devices] "\}"]
     fileutil::writeFile $path [join $lines \n]\n
 }
 
-# The width of two stacked diodes of L = 1 um at 50 uA whose top reaches a target voltage at tt, found by
-# halving over the log of the width, 20 times
-proc luzag::size::reference_width {index target} {
-    set low [expr {log(1.0)}]
+# The width of two stacked diodes of L = 1 um at 50 uA in 2 um fingers whose top reaches a target voltage
+# at tt, found by halving over the log of the width, 20 times, and drawn in whole fingers
+proc luzag::size::reference_width {context target} {
+    set low [expr {log(2.0)}]
     set high [expr {log(200.0)}]
     for {set step 0} {$step < 20} {incr step} {
         set middle [expr {($low + $high) / 2}]
         set width [expr {exp($middle)}]
-        set bottom [tailed_diode $index $width 0.0]
-        set top [tailed_diode $index $width $bottom]
+        set bottom [tailed_diode $context $width 0.0]
+        set top [tailed_diode $context $width $bottom]
         if {$bottom + $top > $target} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [format %.3g [expr {exp(($low + $high) / 2)}]]
+    return [fingers [expr {exp(($low + $high) / 2)}] 2.0]
 }
 
-# the VGS of a diode of L = 1 um at 50 uA with its source at a given voltage, a counted number of passes
-proc luzag::size::tailed_diode {index width source} {
-    set grid [luzag::cancel::grid $index 1.0 vds]
+# the VGS of a diode of L = 1 um at 50 uA in 2 um fingers with its source at a given voltage
+proc luzag::size::tailed_diode {context width source} {
+    lassign [luzag::tables::vds_range [dict get $context tables] nmos 2 1.0] bottom top
     set vgs 1.0
     for {set pass 0} {$pass < 8} {incr pass} {
-        set vds [expr {min(max($vgs, [lindex $grid 0]), [lindex $grid end])}]
-        set vgs [dict get [luzag::cancel::vccs_at_current $index 1.0 $width 50e-6 $vds $source] vgs]
+        set vds [expr {min(max($vgs, $bottom), $top)}]
+        set vgs [dict get [read $context nmos 2 1.0 $width 50e-6 $vds $source] vgs]
     }
     return $vgs
 }
@@ -502,7 +572,11 @@ proc luzag::size::source_rows {name drain current degenerated} {
     variable source_length
     variable degeneration_drop
     set density [expr {$degenerated ? $degenerated_density : $source_density}]
-    set count [fingers [expr {$current / $density}] 10.0]
+    # Whole fingers are rounded down. Rounded to the nearest, the first stage of the first attempt's top
+    # candidate carried 437 uA in its fixed sources against 450 uA of tails, and the common-mode loop,
+    # whose trim sources then carry their least current, lost hold of the output (2.39 V at tt against
+    # its 1.87 V reference).
+    set count [expr {max(1, int(floor($current / $density / 10.0 + 1e-9)))}]
     if {!$degenerated} {
         return [list $name pmos $drain pb vdd vdd 10 $source_length $count]
     }
@@ -532,7 +606,7 @@ proc luzag::size::loop_rows {prefix node plus minus reference trim} {
 # The whole block of a two-stage candidate: bias from iref, the fixed first stage with its own loop and
 # reference, and the variable stage drawn as the first cut with its map, sources and loop. Stage two
 # keeps the first cut's names, so that the op bench's tail copies find their nodes.
-proc luzag::size::block_rows {candidate index} {
+proc luzag::size::block_rows {candidate context} {
     variable tail_density
     variable degenerated_density
     variable source_density
@@ -547,8 +621,8 @@ proc luzag::size::block_rows {candidate index} {
 
     # first stage
     set load [dict get $first load_width]
-    set count [expr {max(1, int(ceil($load / 5.0)))}]
-    set finger [format %.3g [expr {$load / $count}]]
+    set finger [load_finger $load]
+    set count [fingers $load $finger]
     set tail [fingers [expr {[dict get $first tail] / 50e-6}] 1.0]
     lappend rows \
         S1I1 nmos m1n inp s1tin vss 10 0.45 [fingers [dict get $first input_width] 10.0] \
@@ -561,8 +635,8 @@ proc luzag::size::block_rows {candidate index} {
     lappend rows {*}[source_rows S1P2 m1n [expr {0.9 * [dict get $first tail]}] $degenerated]
     lappend rows {*}[loop_rows S1 s1 m1p m1n vcmr1 1]
     lappend rows {*}[source_rows S1PV vcmr1 50e-6 $degenerated]
-    set width [reference_width $index [dict get $first vocm]]
-    lappend rows S1V1 nmos vcmr1 vcmr1 s1nv vss $width 1 1 S1V2 nmos s1nv s1nv vss vss $width 1 1
+    set count [reference_width $context [dict get $first vocm]]
+    lappend rows S1V1 nmos vcmr1 vcmr1 s1nv vss 2 1 $count S1V2 nmos s1nv s1nv vss vss 2 1 $count
 
     # second stage and its map: input tail offset + k ictrl, load tail k (I_r - ictrl)
     set sum [dict get $second sum]
@@ -573,8 +647,8 @@ proc luzag::size::block_rows {candidate index} {
     set steered [fingers [expr {4 * $span}] 1.0]
     set reference [expr {$sum * (1 - $x_min) / $span}]
     set load [dict get $second load_width]
-    set count [expr {max(1, int(ceil($load / 5.0)))}]
-    set finger [format %.3g [expr {$load / $count}]]
+    set finger [load_finger $load]
+    set count [fingers $load $finger]
     set input [fingers [dict get $second input_width] 10.0]
     lappend rows \
         MI1 nmos outn m1p tin vss 10 0.45 $input \
@@ -594,13 +668,13 @@ proc luzag::size::block_rows {candidate index} {
     lappend rows {*}[source_rows MP2 outn [expr {0.9 * $sum / 2}] $degenerated]
     lappend rows {*}[loop_rows M "" outp outn vcmr [fingers [expr {0.1 * $sum / 2 / 50e-6}] 1.0]]
     lappend rows {*}[source_rows MPV vcmr 50e-6 $degenerated]
-    set width [reference_width $index [dict get $second vocm]]
-    lappend rows MV1 nmos vcmr vcmr nv vss $width 1 1 MV2 nmos nv nv vss vss $width 1 1
+    set count [reference_width $context [dict get $second vocm]]
+    lappend rows MV1 nmos vcmr vcmr nv vss 2 1 $count MV2 nmos nv nv vss vss 2 1 $count
     return $rows
 }
 
-proc luzag::size::write_cascade {candidate index path} {
-    set rows [block_rows $candidate $index]
+proc luzag::size::write_cascade {candidate context path} {
+    set rows [block_rows $candidate $context]
     set lines [list "# generated by luzag size from its model: candidate [dict get $candidate name]; edit the generator,\
         not this file" "# name kind drain gate source bulk finger_width length fingers" "" \
         "set vga_ports {inp inn outp outn ictrl iref vdd vss}" "" "set vga_devices \{" {*}[device_rows $rows] "\}"]
@@ -624,28 +698,48 @@ proc luzag::size::with_tails {candidate} {
     return $candidate
 }
 
-# A fixed first stage of gain G1 at tt ahead of one variable stage, its load width found by halving
-# over the log of the width, 12 times, and the control map solved for both gain targets at tt.
+# The first stage's load width for a gain at tt, by secant steps on the log of the width, in which the gain
+# in dB is nearly a straight line, kept between one 2 um finger and the input width, at most 20 steps
+proc luzag::size::first_load {first context gain} {
+    set low [expr {log(2.0)}]
+    set high [expr {log([dict get $first input_width])}]
+    set target [db $gain]
+    set z0 [expr {log([dict get $first input_width] / $gain ** 2)}]
+    set z1 [expr {$z0 + 0.3}]
+    foreach z {z0 z1} {
+        set $z [expr {min(max([set $z], $low), $high)}]
+    }
+    dict set first load_width [expr {exp($z0)}]
+    set f0 [expr {[db [dict get [stage $first $context 0.5 1] gain]] - $target}]
+    for {set step 0} {$step < 20} {incr step} {
+        dict set first load_width [expr {exp($z1)}]
+        set f1 [expr {[db [dict get [stage $first $context 0.5 1] gain]] - $target}]
+        if {abs($f1) < 1e-3 || $f1 == $f0} {
+            break
+        }
+        set z2 [expr {min(max($z1 - $f1 * ($z1 - $z0) / ($f1 - $f0), $low), $high)}]
+        set z0 $z1
+        set f0 $f1
+        set z1 $z2
+    }
+    return [expr {exp($z1)}]
+}
+
+# A fixed first stage of gain G1 at tt ahead of one variable stage, and the control map solved for both
+# gain targets at the worst corners.
 proc luzag::size::two_stage {contexts g1 degenerated load_length parameters} {
     variable max_gain_target
     variable min_gain_target
     variable input_common_mode
     dict with parameters {}
     set tt [lindex $contexts 0]
+    set input1 [drawn $input1 10]
+    set input2 [drawn $input2 10]
     set first [dict create kind fixed input_length 0.45 input_width $input1 load_length 0.45 load_width $input1 \
         tail $tail1 vicm $input_common_mode vocm 1.85 degenerated $degenerated]
-    set low [expr {log(0.5)}]
-    set high [expr {log($input1)}]
-    for {set step 0} {$step < 12} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        dict set first load_width [format %.4g [expr {exp($middle)}]]
-        if {[dict get [stage $first $tt 0.5 1] gain] < $g1} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    dict set first load_width [format %.4g [expr {exp(($low + $high) / 2)}]]
+    set width [first_load $first $tt $g1]
+    dict set first load_width [drawn $width [load_finger $width]]
+    set load2 [drawn $load2 [load_finger $load2]]
     set second [dict create kind variable input_length 0.45 input_width $input2 load_length $load_length \
         load_width $load2 sum $sum2 vicm 1.85 vocm $output2 degenerated $degenerated]
     set name [format "g%d_%s_l%s_s%.2f_w%g" $g1 [expr {$degenerated ? "rppd" : "plain"}] $load_length \
@@ -653,8 +747,8 @@ proc luzag::size::two_stage {contexts g1 degenerated load_length parameters} {
     set candidate [dict create name $name \
         family "fixed first stage of gain $g1, [expr {$degenerated ? "rppd sources" : "plain sources"}], load L $load_length um" \
         stages [list $first $second] x_min 0.05 x_max 0.5 parameters $parameters]
-    dict set candidate x_max [solve_worst $candidate $contexts $max_gain_target least]
-    dict set candidate x_min [solve_worst $candidate $contexts $min_gain_target greatest]
+    dict set candidate x_max [solve_worst $candidate $contexts $max_gain_target least 0.5]
+    dict set candidate x_min [solve_worst $candidate $contexts $min_gain_target greatest 0.05]
     return [with_tails $candidate]
 }
 
@@ -857,13 +951,14 @@ proc luzag::size::main {arguments} {
         if {[dict get $candidate name] eq "reference"} {
             write_reference $candidate [dict get $options -sizes] $path
         } else {
-            write_cascade $candidate [dict get [lindex $contexts 0] nmos] $path
+            write_cascade $candidate [lindex $contexts 0] $path
         }
     }
 
     # the reference and the top candidate on their schematics
     set simulated {}
     set comparisons {}
+    set checks {}
     if {[dict get $options -simulate]} {
         set workers [dict get $options -workers]
         if {$workers eq ""} {
@@ -885,9 +980,17 @@ proc luzag::size::main {arguments} {
             dict set simulated $name $runs
             dict set comparisons $name [compare $candidate $runs $contexts]
             report $name $runs [dict get $comparisons $name] $out
+
+            # each modelled device read from the tables at its simulated bias, the trim sources being outside the model
+            set modelled [lsearch -all -inline -not -glob $devices *PT*]
+            set checked [luzag::check::run [dict get $options -kit] $name [file join $out $name.sizes.tcl] \
+                [file join $out sim $name vga.spice] $modelled [lindex $contexts 0] $out]
+            dict set checks $name $checked
+            luzag::check::write [file join $out ${name}_devices.tsv] $checked
+            check_report $name $checked
         }
     }
-    return [dict create ranked $ranked table $table simulated $simulated comparisons $comparisons]
+    return [dict create ranked $ranked table $table simulated $simulated comparisons $comparisons checks $checks]
 }
 
 # A project bench on a candidate's schematic at one corner and supply, as sign-off runs it, with the
@@ -1092,4 +1195,39 @@ proc luzag::size::report {name simulated comparisons out} {
             puts "$name run $run failed: [dict get $simulated $run failed]"
         }
     }
+}
+
+# the device check's rows and the worst device of each quantity
+proc luzag::size::check_report {name rows} {
+    foreach row $rows {
+        puts [format "%s device %-5s ictrl %3s %-3s table %-10s simulated %-10s difference %-7s %s %s" $name \
+            [dict get $row device] [dict get $row ictrl] [dict get $row quantity] [dict get $row table] \
+            [dict get $row simulated] [dict get $row difference] [dict get $row status] \
+            [expr {[dict get $row note] eq "-" ? "" : [dict get $row note]}]]
+    }
+    foreach quantity [dict keys $luzag::check::goals] {
+        set worst [luzag::check::worst $rows $quantity]
+        puts "$name worst $quantity: [dict get $worst device] at ictrl [dict get $worst ictrl] uA,\
+            [dict get $worst difference] against [dict get $worst goal]"
+    }
+}
+
+# the model's kept answers, cleared so that a timed prediction starts cold
+proc luzag::size::forget {} {
+    variable sources
+    variable fixed_results
+    variable source_results
+    array unset sources
+    array unset fixed_results
+    array unset source_results
+}
+
+# The two candidates of the speed benchmark, each built, its control map solved and every row predicted
+# at the five corners, the given control points and the headroom corner: the reference and the first
+# attempt's top family (G1 of 3, rppd sources, load L 1 um) at its grid point of 2.4 mA.
+proc luzag::size::benchmark_candidates {contexts headroom points} {
+    set reference [evaluated [reference $contexts] $contexts $headroom $points]
+    set parameters [dict create input1 40 tail1 0.4e-3 input2 40 sum2 2.4e-3 load2 40 output2 2.0]
+    set candidate [evaluated [build $contexts 3 1 1.0 $parameters] $contexts $headroom $points]
+    return [list $reference $candidate]
 }
