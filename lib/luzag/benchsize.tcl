@@ -17,8 +17,6 @@ namespace eval luzag::benchsize {
         "Cn outn 0 0.3p"
     }
 
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
     # A figure of fewer ticks than this is more than 1 % off, too coarse for a ratio of CPU times.
     variable least_ticks 100
     variable ticks_per_second ""
@@ -45,7 +43,6 @@ proc luzag::benchsize::circuit {kit candidate corner} {
 # the main deck, the side files by name and each gain line's name with its candidate, corner and point.
 proc luzag::benchsize::deck {kit sizes corners points} {
     variable ports
-    variable number
     luzag::ngspice::kit_root $kit
     foreach {list what} [list $sizes "sizing files" $corners corners $points "control points"] {
         if {[llength $list] == 0} {
@@ -57,7 +54,7 @@ proc luzag::benchsize::deck {kit sizes corners points} {
     }
     set labels {}
     foreach point $points {
-        if {![regexp $number $point]} {
+        if {![regexp $luzag::ngspice::number $point]} {
             error "control point '$point' is not a finite number of uA"
         }
         set label [format %.12g $point]
@@ -163,7 +160,6 @@ proc luzag::benchsize::read_time {folder} {
 
 # every line that starts gain_ must be one expected gain with a finite value, printed once
 proc luzag::benchsize::read_gains {text expected folder} {
-    variable number
     set values {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -176,16 +172,7 @@ proc luzag::benchsize::read_gains {text expected folder} {
         if {![dict exists $expected $name]} {
             error "ngspice printed $name in $folder, which the deck does not ask for"
         }
-        if {[regexp -nocase {^[-+]?nan} $value]} {
-            error "ngspice gave NaN for $name in $folder"
-        }
-        if {![regexp $number $value]} {
-            error "ngspice gave '$value' for $name in $folder, which is not a finite number"
-        }
-        if {[dict exists $values $name]} {
-            error "ngspice printed $name twice in $folder"
-        }
-        dict set values $name [expr {double($value)}]
+        set values [luzag::ngspice::add_value $values $name $value $folder]
     }
     set missing {}
     foreach name [dict keys $expected] {

@@ -5,6 +5,8 @@ namespace eval luzag::ngspice {
 
     variable kits {ihp-sg13g2}
 
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
     # corner name to MOS section, passive corner, temperature and vdd
     variable corners {
         tt      {mos mos_tt passive typ temp 27  vdd 3.3}
@@ -183,9 +185,24 @@ proc luzag::ngspice::read_output {folder expected} {
     return [parse $text $expected $folder]
 }
 
+# one printed value added to the values read, refused where it is not a finite number or comes twice
+proc luzag::ngspice::add_value {values name value folder} {
+    variable number
+    if {[regexp -nocase {^[-+]?nan} $value]} {
+        error "ngspice gave NaN for $name in $folder"
+    }
+    if {![regexp $number $value]} {
+        error "ngspice gave '$value' for $name in $folder, which is not a finite number"
+    }
+    if {[dict exists $values $name]} {
+        error "ngspice printed $name twice in $folder"
+    }
+    dict set values $name [expr {double($value)}]
+    return $values
+}
+
 # only "name = value" lines from print or echo are read, the rest is ngspice chatter
 proc luzag::ngspice::parse {text expected folder} {
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set expected [lmap name $expected {string tolower $name}]
     set values {}
     foreach line [split $text \n] {
@@ -199,16 +216,7 @@ proc luzag::ngspice::parse {text expected folder} {
         if {$name ni $expected} {
             continue
         }
-        if {[regexp -nocase {^[-+]?nan} $value]} {
-            error "ngspice gave NaN for $name in $folder"
-        }
-        if {![regexp $number $value]} {
-            error "ngspice gave '$value' for $name in $folder, which is not a finite number"
-        }
-        if {[dict exists $values $name]} {
-            error "ngspice printed $name twice in $folder"
-        }
-        dict set values $name [expr {double($value)}]
+        set values [add_value $values $name $value $folder]
     }
     set missing {}
     foreach name $expected {

@@ -366,19 +366,19 @@ proc luzag::size::margin {row value} {
     }
 }
 
-# The x at which the cascade's gain at one corner meets a target in dB, by secant steps on the log of
-# x / (1 - x), in which the gain in dB is nearly a straight line, kept between x of 0.002 and 0.95, at
-# most 20 steps. Gain rises with x.
-proc luzag::size::solve_x {candidate context target {guess 0.2}} {
-    set low [expr {log(0.002 / 0.998)}]
-    set high [expr {log(0.95 / 0.05)}]
-    set z0 [expr {log($guess / (1 - $guess))}]
-    set f0 [expr {[db [dict get [cascade $candidate $context $guess 1] gain]] - $target}]
-    set z1 [expr {min(max($z0 + ($f0 > 0 ? -0.3 : 0.3), $low), $high)}]
+# Secant steps on a function of one variable from two starting points, kept between two bounds, until
+# the function is within a tolerance of zero, at most 20 steps. The function is a command prefix called
+# with the variable, and its value at the first point may be given where the caller has it. The answer is
+# the last variable and the function there.
+proc luzag::size::secant {function z0 z1 low high tolerance {f0 ""}} {
+    set z1 [expr {min(max($z1, $low), $high)}]
+    if {$f0 eq ""} {
+        set z0 [expr {min(max($z0, $low), $high)}]
+        set f0 [{*}$function $z0]
+    }
     for {set step 0} {$step < 20} {incr step} {
-        set x [expr {1 / (1 + exp(-$z1))}]
-        set f1 [expr {[db [dict get [cascade $candidate $context $x 1] gain]] - $target}]
-        if {abs($f1) < 1e-4 || $f1 == $f0} {
+        set f1 [{*}$function $z1]
+        if {abs($f1) < $tolerance || $f1 == $f0} {
             break
         }
         set z2 [expr {min(max($z1 - $f1 * ($z1 - $z0) / ($f1 - $f0), $low), $high)}]
@@ -386,10 +386,26 @@ proc luzag::size::solve_x {candidate context target {guess 0.2}} {
         set f0 $f1
         set z1 $z2
     }
-    if {abs($f1) >= 1e-3} {
+    return [list $z1 $f1]
+}
+
+# the gain of the cascade in dB less a target at x = 1 / (1 + exp(-z))
+proc luzag::size::gain_miss {candidate context target z} {
+    return [expr {[db [dict get [cascade $candidate $context [expr {1 / (1 + exp(-$z))}] 1] gain]] - $target}]
+}
+
+# The x at which the cascade's gain at one corner meets a target in dB, by secant steps on the log of
+# x / (1 - x), in which the gain in dB is nearly a straight line, kept between x of 0.002 and 0.95. Gain
+# rises with x.
+proc luzag::size::solve_x {candidate context target {guess 0.2}} {
+    set z0 [expr {log($guess / (1 - $guess))}]
+    set f0 [gain_miss $candidate $context $target $z0]
+    lassign [secant [list gain_miss $candidate $context $target] $z0 [expr {$z0 + ($f0 > 0 ? -0.3 : 0.3)}] \
+        [expr {log(0.002 / 0.998)}] [expr {log(0.95 / 0.05)}] 1e-4 $f0] z miss
+    if {abs($miss) >= 1e-3} {
         error "no x between 0.002 and 0.95 gives a gain of [format %.2f $target] dB at [dict get $context corner]"
     }
-    return $x
+    return [expr {1 / (1 + exp(-$z))}]
 }
 
 # The x at which the worst corner's gain meets a target. It is solved at tt, then the tt target moved by the
@@ -698,31 +714,19 @@ proc luzag::size::with_tails {candidate} {
     return $candidate
 }
 
+# the first stage's gain in dB less a target with its load width exp(z)
+proc luzag::size::first_miss {first context target z} {
+    dict set first load_width [expr {exp($z)}]
+    return [expr {[db [dict get [stage $first $context 0.5 1] gain]] - $target}]
+}
+
 # The first stage's load width for a gain at tt, by secant steps on the log of the width, in which the gain
-# in dB is nearly a straight line, kept between one 2 um finger and the input width, at most 20 steps
+# in dB is nearly a straight line, kept between one 2 um finger and the input width
 proc luzag::size::first_load {first context gain} {
-    set low [expr {log(2.0)}]
-    set high [expr {log([dict get $first input_width])}]
-    set target [db $gain]
     set z0 [expr {log([dict get $first input_width] / $gain ** 2)}]
-    set z1 [expr {$z0 + 0.3}]
-    foreach z {z0 z1} {
-        set $z [expr {min(max([set $z], $low), $high)}]
-    }
-    dict set first load_width [expr {exp($z0)}]
-    set f0 [expr {[db [dict get [stage $first $context 0.5 1] gain]] - $target}]
-    for {set step 0} {$step < 20} {incr step} {
-        dict set first load_width [expr {exp($z1)}]
-        set f1 [expr {[db [dict get [stage $first $context 0.5 1] gain]] - $target}]
-        if {abs($f1) < 1e-3 || $f1 == $f0} {
-            break
-        }
-        set z2 [expr {min(max($z1 - $f1 * ($z1 - $z0) / ($f1 - $f0), $low), $high)}]
-        set z0 $z1
-        set f0 $f1
-        set z1 $z2
-    }
-    return [expr {exp($z1)}]
+    lassign [secant [list first_miss $first $context [db $gain]] $z0 [expr {$z0 + 0.3}] \
+        [expr {log(2.0)}] [expr {log([dict get $first input_width])}] 1e-3] z
+    return [expr {exp($z)}]
 }
 
 # A fixed first stage of gain G1 at tt ahead of one variable stage, and the control map solved for both
