@@ -203,7 +203,40 @@ step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
        on top of its own gain, so the last stage's output noise is divided by the total gain. The first
        stage's pole sits at its output conductance over its load's cgg and the second input pair's cgg.
      - built
-     - size-bandwidth-1 checks the poles' combination against its closed form. On the top candidate's schematic
-       the first stage's devices give 20 to 21 % less output noise than predicted, through a second-stage gain
-       that the model puts 1.83 dB high (size-top-noise-S1I1 to S1L2, listed misses), and its bandwidth is
-       329.5 MHz at ss, 85 C and 3.0 V.
+     - size-bandwidth-1 to 3 check the poles' combination against its closed form. On the top candidate's
+       schematic the first stage's devices lie within 0.7 % of their .noise contributions
+       (size-top-noise-S1I1 to S1L2 in the CI run of a clean clone of commit 43cf6d2).
+
+Review of the device-form and sizing revision
+---------------------------------------------
+
+A review of the plan's device form and sizing model broke the revision with runs on the kit's hv models. The
+two findings below are met by the tables per finger, the schematic's instances and the sizing model. Findings 22
+to 24 concern the second sizing attempt and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 12 30
+
+   * - #
+     - finding
+     - what the project does
+     - state
+     - test or run
+   * - 21
+     - Instances of four fingers add more than 4 % of noise at the loads' bias
+     - ``luzag netlist`` writes every MOS device as instances of at most two fingers, and the tables are of
+       one finger. ``luzag cancel`` and ``luzag kernels`` draw their comparison devices the same way.
+     - built
+     - netlist-noise-ML1 to netlist-noise-MPT2 of tests/netlist.test put the split schematic's load pair and PMOS sources within
+       1.5 % of the same devices in one-finger instances (5 % allowed). The device check of ``luzag size``
+       reads every modelled device of the reference within 1.7 % of its simulated drain noise.
+   * - 25
+     - The 100 times speed target moves with the bench's form
+     - ``make bench-size`` times the model in serial CPU time against one ngspice process running the gain
+       bench in the fixed reference form (merged instances, ``alter`` and no reset, all corners in one
+       process), both measured in the same run.
+     - built
+     - tests/benchsize.test holds the reference form's gains within 0.01 dB of benches/gain.sp at tt and
+       ff_cold. The README gives the ratio with its run.
+

@@ -33,8 +33,13 @@ Each step reads the files of the step before it and writes its own results under
      - this document
    * - ``luzag size``
      - the characterisation tables, build/kernels/choice.tsv, cells/vga.sizes.tcl
-     - build/size/ranking.tsv, NAME.sizes.tcl, the bench figures of the reference and the top candidate
+     - build/size/ranking.tsv, NAME.sizes.tcl, the bench figures of the reference and the top candidate,
+       NAME_devices.tsv of the device check
      - doc/vga.rst
+   * - ``luzag bench-size``
+     - the characterisation tables, cells/vga.sizes.tcl
+     - build/benchsize/report.tsv
+     - this document
    * - ``luzag netlist``
      - cells/vga.sizes.tcl
      - cells/vga.spice
@@ -53,15 +58,16 @@ with ngspice. The circuits are an NMOS differential pair with a current-source t
 class of section 6.6.1, and the gain cell of the vga, an input pair into a diode-connected load pair with
 separate tails.
 
-Each VCCS is one device read from the tables at its own VGS, VDS and VSB, never from the square law. Along VGS
-the tool joins the table rows by straight lines. Between VDS and VSB grid points it reads the four nearest at
-the same overdrive above their own threshold, taken as the VGS where ID reaches 100 nA times W/L, and weighs
-them bilinearly. Near threshold the body effect moves the current at fixed VGS by far more than a straight line
-between VSB grid points gives. Currents, g1, g2, g3 and Sid scale with the device's width over the table's
-10 um. A bias past the grid is refused. A device of the vga is placed at the VGS where the table device,
-scaled to its width, carries the device's own current. Its fingers of 10 um carry less current near threshold
-than the table's fingers of 2 um at the same VGS, 0.568 against 0.858 mA for the input pair's 200 um at its
-operating point (case cancel-finger-1 of tests/cancel.test).
+Each VCCS is one device read from the table of its own finger width at its own VGS, VDS and VSB, never from
+the square law. Along VGS the tool joins the table rows by straight lines. Between VDS and VSB grid points it
+reads the four nearest at the same overdrive above their own threshold, taken as the VGS where ID reaches 100 nA
+times W/L of one finger, and weighs them bilinearly. Near threshold the body effect moves the current at fixed
+VGS by far more than a straight line between VSB grid points gives. Currents, g1, g2, g3 and Sid scale with the
+finger count, since a table holds one finger. A bias past the grid is refused. A device of the vga is placed at
+the VGS where the table device, scaled to its fingers, carries the device's own current. The finger width
+matters: 200 um in fingers of 10 um carries less current near threshold than in fingers of 2 um at the same
+VGS, 0.568 against 0.858 mA for the input pair at its operating point (case cancel-finger-1 of
+tests/cancel.test).
 
 The pair's series follows from ia(va) + ib(va - vDelta) = 0, solved order by order for va with each VCCS at its
 own g1, g2 and g3. With VCCSb m copies of VCCSa it reduces to table 6-13, and at m = 1 to equation 6.47 with no
@@ -76,12 +82,12 @@ A peak input that swings any device past the table rows is refused with the devi
 Second simulation
 ^^^^^^^^^^^^^^^^^
 
-The comparison pair is sg13_hv_nmos at L = 0.45 um. VCCSa is 10 um in 5 fingers, the table's device, and
-VCCSb is m copies of it in one instance of 10 m um and 5 m fingers. Each bulk is tied to the common source and
-each drain is held 1.0 V above it by a VCVS, so each device stays at VDS = 1.0 V and VSB = 0 whatever the signal
-and is the single-voltage VCCS of chapter 6. Body effect and output conductance, which the class formulas leave
-out, are kept out of the comparison this way. VGS is 1.0 V, the ideal tail carries (1 + m) times the table's ID
-there, and the input is 0.1 V peak differential at 10 MHz.
+The comparison pair is sg13_hv_nmos at L = 0.45 um in fingers of 2 um. VCCSa is five fingers and VCCSb 5 m
+fingers, each drawn as the schematic draws a device, in instances of at most two fingers. Each bulk is tied to
+the common source and each drain is held 1.0 V above it by a VCVS, so each device stays at VDS = 1.0 V and
+VSB = 0 whatever the signal and is the single-voltage VCCS of chapter 6. Body effect and output conductance,
+which the class formulas leave out, are kept out of the comparison this way. VGS is 1.0 V, the ideal tail
+carries (1 + m) times the current of VCCSa there, and the input is 0.1 V peak differential at 10 MHz.
 
 The transient runs at 256 points a period for 3 settling and 8 measured cycles, and HD2 and HD3 are single bins
 of the discrete Fourier transform of the differential drain current over the measured cycles. The .noise run of
@@ -90,7 +96,10 @@ the same deck at tt and m = 2 refers the differential drain current noise to the
 For the gain cell ``luzag opcheck`` gives each device's bias in the vga schematic at tt and ictrl = 100 uA.
 The prediction at the input of ``benches/hd.sp`` is set beside that bench's figures on the schematic at tt. Its
 noise is compared with a .noise run of the four devices alone at the same currents, with ideal tails and
-noiseless resistors that hold the outputs, once in their own fingers and once in the table's 2 um fingers.
+noiseless resistors that hold the outputs, in instances of at most two fingers. The first cut's load pair has
+fingers of 3 um, which no table holds, so each device is predicted in the characterised finger width nearest
+its own (the load pair in 2 um) at its own total width, and the .noise run is made once in the drawn fingers
+and once in those.
 
 .. list-table:: Tolerances
    :header-rows: 1
@@ -111,7 +120,7 @@ noiseless resistors that hold the outputs, once in their own fingers and once in
 Results
 ^^^^^^^
 
-Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make characterise``.
+Figures from ``luzag cancel`` on a clean clone of commit 43cf6d2 pinned to 2 cores, after ``make characterise``.
 
 .. list-table:: The pair at 0.1 V peak differential input, HD in dBc
    :header-rows: 1
@@ -125,7 +134,7 @@ Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make c
    * - tt
      - 1
      - none, cancelled
-     - -208.99
+     - -252.24
      - -55.89
      - -55.77
    * - tt
@@ -137,7 +146,7 @@ Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make c
    * - ss_hot
      - 1
      - none, cancelled
-     - -210.43
+     - -252.53
      - -53.22
      - -53.10
    * - ss_hot
@@ -149,7 +158,7 @@ Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make c
    * - ff_cold
      - 1
      - none, cancelled
-     - -208.80
+     - -196.04
      - -60.53
      - -60.41
    * - ff_cold
@@ -159,7 +168,7 @@ Figures from ``luzag cancel`` on a clean clone of commit e0525b7, after ``make c
      - -59.83
      - -59.72
 
-HD2 of the FFT falls by 173.4 dB from m = 2 to m = 1 at tt, 176.7 dB at ss_hot and 169.6 dB at ff_cold. At m = 1
+HD2 of the FFT falls by 216.6 dB from m = 2 to m = 1 at tt, 218.8 dB at ss_hot and 156.9 dB at ff_cold. At m = 1
 what is left is the numerical floor of the transient. Every predicted HD2 and HD3 lies within 0.12 dB of the FFT.
 The worst predicted HD3 at m = 1 is -53.22 dBc at ss_hot.
 
@@ -171,23 +180,26 @@ The worst predicted HD3 at m = 1 is -53.22 dBc at ss_hot.
      - .noise (nV/rtHz)
      - difference
    * - pair at m = 2
-     - 6.418
-     - 6.498
-     - -1.2 %
-   * - gain cell, own fingers
-     - 2.515
-     - 2.899
-     - -13.3 %, a listed miss
-   * - gain cell, 2 um fingers
-     - 2.515
-     - 2.994
-     - -16.0 %, a listed miss
+     - 6.222
+     - 6.265
+     - -0.7 %
+   * - gain cell, drawn fingers
+     - 2.637
+     - 2.654
+     - -0.7 %
+   * - gain cell, fingers of the tables
+     - 2.637
+     - 2.648
+     - -0.4 %
 
-The gain cell's noise misses by more than 10 % in both drawings. The tables hold one device of 10 um and scale
-its Sid with the width, but the input pair is one instance of 200 um, and one instance of 200 um in 100 fingers
-of 2 um carries 1.63 times the drain noise at 10 MHz of twenty table instances at the same bias (case
-cancel-instance-1). No table of one width can give that, and the sizing step needs the tables at the fingers
-and instance sizes it draws. Both misses stand in tests/misses.txt.
+The gain cell's noise now lies within 1 % of .noise in both drawings. Each device is read from a table of one
+finger in its own finger width, and the .noise runs draw it in instances of at most two fingers as the
+schematic does, so tables and simulation hold the same device. The drain noise per finger grows with the
+finger count of its instance, and one instance of 200 um in 100 fingers of 2 um carries 1.63 times the drain
+noise at 10 MHz of twenty instances of 10 um in five fingers at the same bias (case cancel-instance-1). The
+earlier tables of one five-finger device scaled by width could not follow that. The first cut's load fingers of
+3 um are read in the nearest characterised width, 2 um, and the run in the drawn fingers differs from the run
+in 2 um fingers by 0.2 %.
 
 .. list-table:: The gain cell at maximum gain and tt against benches/hd.sp on the schematic
    :header-rows: 1
@@ -197,16 +209,16 @@ and instance sizes it draws. Both misses stand in tests/misses.txt.
      - hd bench
    * - HD2 (dBc)
      - none, cancelled
-     - -170.81
+     - -171.22
    * - HD3 (dBc)
-     - -49.12
-     - -54.26
+     - -50.92
+     - -54.27
    * - output (Vpp)
-     - 0.6780
+     - 0.6059
      - 0.4961
 
 The prediction leaves out the output conductances of every device on the outputs, the PMOS sources and the
-common-mode loop. It puts the gain 37 % high and HD3 5.1 dB high, and how much of each difference comes from
+common-mode loop. It puts the gain 22 % high and HD3 3.4 dB high, and how much of each difference comes from
 which omission was not traced. The difference is written down here and is not a failure of the step.
 
 Faults
@@ -222,16 +234,16 @@ missed HD2 at m = 2 at all three corners, by 9.5 dB at tt under cancel_g2_sign.
 Budget
 ^^^^^^
 
-``luzag cancel`` must end within 2 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7
-pinned to 2 cores (``taskset -c 4,5 tclsh bin/luzag cancel``, a pool of one worker, after
-``make characterise``), for 6 transients, 3 .noise runs, the operating point and the hd bench.
+``luzag cancel`` must end within 2 minutes on 2 cores. It took 14.4 s on a clean clone of commit 43cf6d2
+pinned to 2 cores (``tclsh bin/luzag cancel``, a pool of one worker, after ``make characterise``), for 6
+transients, 3 .noise runs, the operating point and the hd bench.
 
 Kernel comparison
 -----------------
 
 ``luzag kernels`` builds the four V-I kernels of section 8.4 of Transconductance Based CMOS Circuits from two
-matched sg13_hv_nmos of the tables, 10 um in 5 fingers at L = 0.45 um, compares them at all five corners and
-picks one for the sizing step by the plan's rule.
+matched sg13_hv_nmos of 10 um in five fingers of 2 um at L = 0.45 um, read from the table of the 2 um finger,
+compares them at all five corners and picks one for the sizing step by the plan's rule.
 
 .. list-table:: Kernels
    :header-rows: 1
@@ -292,35 +304,36 @@ it has no core (design-review finding 6).
 Results
 ^^^^^^^
 
-Figures from ``luzag kernels`` on a clean clone of commit 12e7fb4, after ``make characterise``.
+Figures from ``make kernels`` on a clean clone of commit 43cf6d2 pinned to 2 cores, which ran ``luzag
+characterise`` first.
 
 .. csv-table:: The four kernels at 200 uA and 0.1 V peak input
    :header: corner, kernel, Gm (mS), HD3 (dBc), noise (nV/rtHz), VIP3 (V), NDR/ISS (1/A), headroom V-I / I-V (V)
 
-   tt, constant_vsigma, 1.5129, -56.37, 4.015, 2.566, 1.021e+21, 0.814 / 1.389
-   tt, constant_vdelta, 0.4112, -46.88, 14.59, 1.486, 2.594e+19, 0.873 / 1.449
-   tt, constant_isigma, 0.3782, -45.64, 8.029, 1.383, 7.42e+19, 1.954 / 1.689
-   tt, constant_idelta, 0.5384, -67.21, 7.42, 4.788, 1.041e+21, 2.826 / 2.449
-   ss_hot, constant_vsigma, 1.2702, -60.25, 4.724, 3.209, 1.154e+21, 0.865 / 1.469
-   ss_hot, constant_vdelta, 0.3471, -49.51, 17.06, 1.728, 2.565e+19, 0.935 / 1.540
-   ss_hot, constant_isigma, 0.3176, -48.57, 9.448, 1.638, 7.515e+19, 2.084 / 1.769
-   ss_hot, constant_idelta, 0.4545, -70.40, 8.669, 5.756, 1.102e+21, 3.095 / 2.648
-   ff_cold, constant_vsigma, 1.9065, -49.37, 3.243, 1.715, 6.992e+20, 0.760 / 1.301
-   ff_cold, constant_vdelta, 0.5024, -43.44, 12.14, 1.219, 2.522e+19, 0.809 / 1.348
-   ff_cold, constant_isigma, 0.4766, -41.93, 6.485, 1.118, 7.425e+19, 1.811 / 1.601
-   ff_cold, constant_idelta, 0.6663, -62.17, 6.09, 3.582, 8.649e+20, 2.535 / 2.231
-   sf, constant_vsigma, 1.4951, -55.32, 4.061, 2.415, 8.84e+20, 0.818 / 1.427
-   sf, constant_vdelta, 0.4003, -47.13, 14.97, 1.508, 2.537e+19, 0.879 / 1.487
-   sf, constant_isigma, 0.3738, -45.94, 8.122, 1.408, 7.513e+19, 1.995 / 1.727
-   sf, constant_idelta, 0.5289, -67.00, 7.539, 4.73, 9.841e+20, 2.910 / 2.527
-   fs, constant_vsigma, 1.5324, -57.17, 3.966, 2.686, 1.147e+21, 0.811 / 1.352
-   fs, constant_vdelta, 0.4173, -46.83, 14.38, 1.482, 2.654e+19, 0.869 / 1.410
-   fs, constant_isigma, 0.3831, -45.38, 7.932, 1.363, 7.38e+19, 1.913 / 1.652
-   fs, constant_idelta, 0.5462, -67.37, 7.317, 4.834, 1.091e+21, 2.743 / 2.372
+   tt, constant_vsigma, 1.5129, -56.37, 3.903, 2.566, 1.08e+21, 0.814 / 1.389
+   tt, constant_vdelta, 0.4112, -46.88, 14.18, 1.486, 2.745e+19, 0.873 / 1.449
+   tt, constant_isigma, 0.3782, -45.64, 7.805, 1.383, 7.852e+19, 1.954 / 1.689
+   tt, constant_idelta, 0.5384, -67.21, 7.196, 4.788, 1.107e+21, 2.826 / 2.449
+   ss_hot, constant_vsigma, 1.2702, -60.25, 4.599, 3.209, 1.217e+21, 0.865 / 1.469
+   ss_hot, constant_vdelta, 0.3471, -49.51, 16.61, 1.728, 2.706e+19, 0.935 / 1.540
+   ss_hot, constant_isigma, 0.3176, -48.57, 9.199, 1.638, 7.928e+19, 2.084 / 1.769
+   ss_hot, constant_idelta, 0.4545, -70.40, 8.42, 5.756, 1.168e+21, 3.095 / 2.648
+   ff_cold, constant_vsigma, 1.9065, -49.37, 3.145, 1.715, 7.436e+20, 0.760 / 1.301
+   ff_cold, constant_vdelta, 0.5024, -43.44, 11.77, 1.219, 2.681e+19, 0.809 / 1.348
+   ff_cold, constant_isigma, 0.4766, -41.93, 6.289, 1.118, 7.896e+19, 1.811 / 1.601
+   ff_cold, constant_idelta, 0.6663, -62.17, 5.894, 3.582, 9.235e+20, 2.535 / 2.231
+   sf, constant_vsigma, 1.4951, -55.32, 3.95, 2.415, 9.344e+20, 0.818 / 1.427
+   sf, constant_vdelta, 0.4003, -47.13, 14.56, 1.508, 2.682e+19, 0.879 / 1.487
+   sf, constant_isigma, 0.3738, -45.94, 7.9, 1.408, 7.941e+19, 1.995 / 1.727
+   sf, constant_idelta, 0.5289, -67.00, 7.317, 4.73, 1.045e+21, 2.910 / 2.527
+   fs, constant_vsigma, 1.5324, -57.17, 3.853, 2.686, 1.215e+21, 0.811 / 1.352
+   fs, constant_vdelta, 0.4173, -46.83, 13.97, 1.482, 2.812e+19, 0.869 / 1.410
+   fs, constant_isigma, 0.3831, -45.38, 7.706, 1.363, 7.819e+19, 1.913 / 1.652
+   fs, constant_idelta, 0.5462, -67.37, 7.091, 4.834, 1.162e+21, 2.743 / 2.372
 
-The pick is constant_isigma, with a worst-corner NDR/ISS of 7.38e19 /A at fs. It gives up 11.7 times the
-worst-corner NDR/ISS of the best kernel overall, constant_idelta with 8.65e20 /A at ff_cold. Constant VSigma
-reaches 6.99e20 /A at ff_cold, 9.5 times the pick, which is within the 2.6 to 18.6 times that the review of
+The pick is constant_isigma, with a worst-corner NDR/ISS of 7.82e19 /A at fs. It gives up 11.8 times the
+worst-corner NDR/ISS of the best kernel overall, constant_idelta with 9.24e20 /A at ff_cold. Constant VSigma
+reaches 7.44e20 /A at ff_cold, 9.5 times the pick, which is within the 2.6 to 18.6 times that the review of
 the first plan found. All four kernels fit the headroom, the stack needing 3.095 V as V-I converter at ss_hot.
 
 .. list-table:: Kernels passed over
@@ -336,9 +349,9 @@ the first plan found. All four kernels fit the headroom, the stack needing 3.095
      - its Gm is not set by a bias current, since the DC level of the input across the stack sets its one
        current
 
-Each kernel was also run in ngspice at tt from the same devices, with a coherent transient at 10 MHz (256
-points a period, 3 settling and 8 measured cycles) and a .noise run of the output current referred to the
-input.
+Each kernel was also run in ngspice at tt from the same devices, drawn in 2 um fingers in instances of at
+most two fingers as the schematic draws a device, with a coherent transient at 10 MHz (256 points a period, 3
+settling and 8 measured cycles) and a .noise run of the output current referred to the input.
 
 .. list-table:: Tables against ngspice at tt
    :header-rows: 1
@@ -351,27 +364,266 @@ input.
    * - constant_vsigma
      - -56.37
      - -56.85
-     - 4.015
-     - 4.011
+     - 3.903
+     - 3.922
    * - constant_vdelta
      - -46.88
      - -46.38
-     - 14.59
-     - 14.58
+     - 14.18
+     - 14.25
    * - constant_isigma
      - -45.64
      - -45.41
-     - 8.029
-     - 8.021
+     - 7.805
+     - 7.842
    * - constant_idelta
      - -67.21
      - -67.57
-     - 7.42
-     - 7.42
+     - 7.196
+     - 7.241
 
-Every HD3 lies within 0.5 dB and every noise figure within 0.1 % of ngspice, against tolerances of 2 dB and
+Every HD3 lies within 0.5 dB and every noise figure within 0.6 % of ngspice, against tolerances of 2 dB and
 10 %. tests/kernels.test runs the same comparison on its own tables, and case kernels-headroom-1 gives the pick
 a kernel that fails the headroom with the best NDR/ISS (tests/cases/kernels_headroom.tsv), which is passed over.
 
 ``luzag kernels`` must end within 3 minutes on 2 cores. It took 2.08 s on a clean clone of commit 12e7fb4 pinned
 to 2 cores (``taskset -c 4,5 tclsh bin/luzag kernels``, a pool of one worker, after ``make characterise``).
+
+The sizing model
+----------------
+
+``luzag size`` predicts the binding rows of each candidate from the characterisation tables through a model of
+its stages, and ``luzag bench-size`` times that model against ngspice. The search, its candidates and their
+figures on the schematic are in doc/vga.rst. Here are the reader of the tables, the stage model, the finger
+widths the step draws, the speed benchmark and the device check.
+
+Table index
+^^^^^^^^^^^
+
+``lib/luzag/tables.tcl`` indexes each table once, and a corner's index serves every read of the search.
+``luzag::size::context`` loads one corner's tables of both devices at the three finger widths, 2, 5 and 10 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - answer
+   * - ``luzag::tables::load folder corner fingers``
+     - indexes the tables of sg13_hv_nmos and sg13_hv_pmos at that corner and those finger widths, each once,
+       and names the corner's tables for every later read
+   * - ``luzag::tables::device tables kind finger length fingers current vds vsb``
+     - VGS, g1, gds, Sid, cgg, g2, g3 and the threshold of a device of that many fingers, and the
+       derivatives of VGS in VSB and in VDS
+   * - ``luzag::tables::tailed tables kind finger length fingers current gate drain diode source``
+     - the same for a device whose source sits on a tail, followed by its source voltage and the VDS read
+   * - ``luzag::tables::vds_range tables kind finger length``
+     - the ends of the VDS grid
+
+Each group of rows of one finger width, L, VDS and VSB is kept in the order of VGS. A row holds VGS, the log
+of ID, and every other quantity per ampere of ID, since those ratios move little between two rows where g1 and
+Sid themselves change fast in weak inversion. cgg is kept per finger. gds is kept as the log of gds per ampere,
+since near the edge of saturation it falls steeply between VDS grid points and a straight line in gds read it
+too large in the device check of S1P1. Where leakage near VGS = 0 makes ID fall as VGS rises, the group starts
+above the last such row. Each group also keeps its threshold, the VGS where ID reaches 100 nA times W/L of one
+finger, and for each step of 0.1 in the log of ID the row a read starts from.
+
+A device is read at its current per finger, the device's current over its finger count. In each of the four
+groups at the corners of the VDS and VSB grid cell around its bias, the two rows around that current are
+joined by a straight line in the log of ID. The four readings are weighted bilinearly by the device's place
+in the cell, and the quantities per ampere are multiplied by the device's current and cgg by its finger count.
+
+A device of an input pair or a load pair sits on a tail, so its source voltage is an unknown. Inside one grid
+cell the shares of the way across VDS and VSB are straight lines in the source voltage, so the bilinear VGS is
+a quadratic in it, and source voltage plus VGS equal to the gate voltage is solved in closed form. Another
+cell is read only where the answer leaves the cell, at most six cells, and the search starts from the last
+source voltage of the same device. A diode above the top of the VDS grid, 2.0 V, is read at the top, since in
+saturation VDS moves its current through gds alone.
+
+A finger width that is not loaded, a current per finger outside a group's rows, a VDS or VSB outside the grid
+and a source voltage that settles in no cell are refused with the device and the bias.
+
+Stage model
+^^^^^^^^^^^
+
+``luzag::size::stage`` gives one stage's gain, output conductance, node capacitance, input-referred noise,
+third-order series and the headroom of its tails, input pair and sources at one corner and one
+x = I_in / (I_in + I_load). A fixed stage does not move with x and its sources carry half the sum at a fixed
+VSD, so the last fixed stage and source device of each corner and supply are kept between reads.
+``luzag::size::forget`` clears them with the kept source voltages.
+
+The control map and the first stage's load are solved by secant steps (``luzag::size::secant``, at most 20
+steps kept between two bounds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - solves
+     - in
+     - tolerance
+   * - ``solve_x``
+     - the x at which the cascade's gain at one corner meets a target, x from 0.002 to 0.95
+     - log(x / (1 - x)), in which the gain in dB is nearly a straight line
+     - 1e-4 dB, refused past 1e-3 dB
+   * - ``solve_worst``
+     - the x at which the worst corner meets the target, least gain for the top of the range and greatest for
+       the bottom, by ``solve_x`` at tt with the target moved by the worst corner's distance from tt, twice
+     - as ``solve_x``
+     - as ``solve_x``
+   * - ``first_load``
+     - the first stage's load width for its gain G1 at tt, from one 2 um finger to the input width
+     - the log of the width
+     - 1e-3 dB
+
+The bandwidth of a chain of one or two real poles is in closed form, where
+(1 + f^2 / p1^2)(1 + f^2 / p2^2) = 2 is a quadratic in f^2. A longer chain is halved 60 times between zero and
+the lowest pole.
+
+Drawn finger widths
+^^^^^^^^^^^^^^^^^^^
+
+The step draws each modelled device only in a finger width the tables hold, in whole fingers, so the model
+reads the finger it draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - finger width
+   * - input pairs, PMOS sources, tails
+     - 10 um
+   * - load pairs
+     - 2 um below 10 um of width, 5 um from 10 um
+   * - common-mode reference diodes
+     - 2 um
+
+The reference's load pair of 6 um is redrawn from the first cut's two fingers of 3 um into three of 2 um. The
+offset device MTI0 of the input tail and the mirror MPL of the control map are bias devices outside the model,
+drawn in fingers of the width their currents need.
+
+Speed benchmark
+^^^^^^^^^^^^^^^
+
+``make bench-size`` (``lib/luzag/benchsize.tcl``) times the model in serial CPU time against one ngspice
+process running the same candidates' gain bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - what is timed
+   * - model
+     - the reference and the two-stage candidate of G1 3, rppd sources, load L 1 um and a sum of 2.4 mA, each
+       built, its control map solved and every row predicted at the five corners, eleven control points and the
+       headroom corner, cold each time, as the mean of 40 runs. Indexing the tables is left out and printed,
+       since a search does it once.
+   * - ngspice
+     - one process running both candidates' gain bench in the reference form, merged instances, ``alter`` of
+       the control current and no reset, all five corners and the same control points
+
+The model's time is the Tcl process's own user and system ticks, and a figure of fewer than 100 ticks is
+refused. The ngspice time is the user and system time of its process. ``build/benchsize/report.tsv`` also holds
+both candidates' predicted and simulated gain ends, as a sign that both sides ran the same candidates.
+
+Figures from ``tclsh bin/luzag bench-size`` on a clean clone of commit 43cf6d2 pinned to one core, after
+``make characterise``.
+
+.. list-table:: CPU time of the benchmark
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - indexing the tables, once
+     - 9.92 s
+   * - model, both candidates
+     - 35.25 ms
+   * - ngspice, both candidates
+     - 4.149 s
+   * - ratio
+     - 117.7, goal at least 100
+
+Device check
+^^^^^^^^^^^^
+
+``lib/luzag/check.tcl`` reads every modelled device of the reference and of the top candidate from the tables
+at the bias its schematic gives it, at tt and at both ends of the control range, and writes the rows to
+``build/size/NAME_devices.tsv``. The trim sources lie outside the model and are not checked.
+
+For each device the op check gives ids, gm and gds summed over its instances, and its VDS and VSB. The check
+adds an AC current source from drain to source of each device and drives one at a time to measure the
+transfer from that device's drain current to the differential output at 10 MHz. The drain noise is the
+.noise output power of the device's instances over the square of that transfer. The table reading at the
+simulated current, VDS and VSB gives g1, gds and Sid, a diode above the VDS grid being read at its top as the
+model reads it.
+
+.. list-table:: Goals, table against simulation
+   :header-rows: 1
+
+   * - quantity
+     - goal
+   * - g1
+     - 3 %
+   * - gds
+     - 15 %
+   * - drain noise
+     - 10 %
+
+The check reports the worst device of each quantity, a missing reading counting as the worst. Case
+check-hand-1 of tests/size.test holds the transfer of ML1 of the reference at tt and ictrl = 0 within 3 % of
+1 / (gm + gds of ML1 and gds of MI2, MP1 and MPT1) from the operating point, 699.4 against 699.5 ohm in the CI
+run of commit 43cf6d2.
+
+Results
+^^^^^^^
+
+Figures from ``luzag size`` on a clean clone of commit 43cf6d2 pinned to 2 cores, after ``make kernels``. The
+top candidate is g3_rppd_l1.0_s2.76_w55.
+
+.. list-table:: Worst device of each quantity at tt
+   :header-rows: 1
+
+   * - candidate
+     - quantity
+     - device
+     - ictrl (uA)
+     - table against simulation
+   * - reference
+     - g1
+     - MI1
+     - 0
+     - -0.2 %
+   * - reference
+     - gds
+     - MP1
+     - 0
+     - +13.3 %
+   * - reference
+     - drain noise
+     - MI1
+     - 100
+     - -1.7 %
+   * - top candidate
+     - g1
+     - MI1
+     - 100
+     - -0.5 %
+   * - top candidate
+     - gds
+     - S1P1
+     - 0
+     - +16.2 %, a listed miss
+   * - top candidate
+     - drain noise
+     - MI1
+     - 100
+     - -3.5 %
+
+Every device lies within its goals but the top candidate's first-stage sources S1P1 and S1P2, whose gds
+reads 16.2 % high at both ends of the range. Both sit in the VDS cell from 0.6 to 1.0 V, where gds still
+falls steeply with VDS, and both stand in tests/misses.txt.
+
+The check separates the errors of the tables from those of the rest of the model. The reference's gain ends
+lie within 0.28 dB of the gain bench at every corner. The top candidate's maximum gain is predicted 0.81 to
+1.02 dB high, while every one of its devices lies within its g1 goal. The error comes from its schematic's
+control map, which steers x to 0.562 at ictrl = 100 uA and tt where the model solved 0.591. doc/vga.rst gives
+the gain ends of both candidates.

@@ -42,8 +42,14 @@ of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point a
 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
 bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
-10 minutes on 2 cores, and took 330 s on a clean clone of commit fe0beb2 (`taskset -c 6,7 tclsh bin/luzag size`
+10 minutes on 2 cores, and took 417 s on a clean clone of commit 43cf6d2 (`taskset -c 2,3 tclsh bin/luzag size`
 after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
+
+`make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
+control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
+sizing model). The goal is a ratio of at least 100. It is a benchmark, not a test. On a clean clone of commit
+43cf6d2 pinned to one core (`taskset -c 4 tclsh bin/luzag bench-size` after `luzag size`) the model took
+35.25 ms and ngspice 4.149 s, a ratio of 117.7.
 
 ## Layout of the repository
 
