@@ -75,7 +75,7 @@ proc luzag::size::context {tables corner {vdd ""}} {
 }
 
 # A table device as the stage model reads it, with its bias and its quantities for the whole device
-proc luzag::size::read {context kind finger length width current vds vsb} {
+proc luzag::size::table_device {context kind finger length width current vds vsb} {
     return [as_device [luzag::tables::device [dict get $context tables] $kind $finger $length \
         [expr {$width / $finger}] $current $vds $vsb] $length $finger $width $current $vds $vsb]
 }
@@ -126,7 +126,7 @@ proc luzag::size::vdsat {device} {
 # a tail's headroom, which is its VDS less its saturation voltage at its current in its drawn width
 proc luzag::size::tail_margin {context width current vds} {
     variable tail_length
-    set device [read $context nmos 10 $tail_length [drawn $width 10] $current [expr {max($vds, 0.3)}] 0]
+    set device [table_device $context nmos 10 $tail_length [drawn $width 10] $current [expr {max($vds, 0.3)}] 0]
     return [expr {$vds - [vdsat $device]}]
 }
 
@@ -230,7 +230,7 @@ proc luzag::size::source_device {context width current vsd} {
     variable source_results
     set key [list [dict get $context tables] [dict get $context vdd] $width $current $vsd]
     if {![info exists source_results($key)]} {
-        set source_results($key) [read $context pmos 10 $source_length $width $current [expr {max($vsd, 0.3)}] 0]
+        set source_results($key) [table_device $context pmos 10 $source_length $width $current [expr {max($vsd, 0.3)}] 0]
     }
     return $source_results($key)
 }
@@ -566,7 +566,7 @@ proc luzag::size::tailed_diode {context width source} {
     set vgs 1.0
     for {set pass 0} {$pass < 8} {incr pass} {
         set vds [expr {min(max($vgs, $bottom), $top)}]
-        set vgs [dict get [read $context nmos 2 1.0 $width 50e-6 $vds $source] vgs]
+        set vgs [dict get [table_device $context nmos 2 1.0 $width 50e-6 $vds $source] vgs]
     }
     return $vgs
 }
