@@ -19,9 +19,11 @@ luzag::characterise::characterise ihp-sg13g2 {sg13_hv_nmos sg13_hv_pmos} [luzag:
     $workers $tables
 luzag::kernels::main [list -tables $tables -second 0 -out [file join $scratch kernels]]
 
-# one family at the two ends of the range, and the reference on its schematic
+# One family at the two ends of the range, and the reference on its schematic. Only the gain bench runs,
+# since the cases compare gain ends, per-device noise and the device check, and the other benches' transients
+# would double the file's time.
 set run [luzag::size::main [list -tables $tables -choice [file join $scratch kernels choice.tsv] \
-    -families {{3 1 1.0}} -points {0 100} -out [file join $scratch run]]]
+    -families {{3 1 1.0}} -points {0 100} -benches gain -out [file join $scratch run]]]
 set top [dict get [lindex [dict get $run ranked] 0] name]
 
 # made-up candidates of a case file, each judged by the rules of the pick
@@ -118,6 +120,14 @@ test size-input-2 {a garbled table row is an error} -setup {
 } -body {
     luzag::size::context $folder tt
 } -returnCodes error -match glob -result {table *garbled*tt.tsv has '-', which is not a finite number}
+
+test size-input-4 {an unknown bench is refused before any run} -body {
+    luzag::size::main [list -tables $tables -benches {gain hdx} -out [file join $scratch hdx]]
+} -returnCodes error -result {unknown bench 'hdx' (benches are gain, bw, op, cmfb, noise, hd)}
+
+test size-input-5 {benches without the gain bench are refused} -body {
+    luzag::size::main [list -tables $tables -benches {noise} -out [file join $scratch nogain]]
+} -returnCodes error -result {the benches must hold gain, whose gain ends the prediction is compared with}
 
 test size-input-3 {a kit that luzag does not support is refused} -body {
     luzag::size::main [list -tables $tables -kit nokit -out [file join $scratch nokit]]

@@ -59,6 +59,9 @@ namespace eval luzag::size {
     variable source_results
     variable sources
 
+    # the project's benches the reference and the top candidate run on
+    variable benches {gain bw op cmfb noise hd}
+
     # the finger widths of the tables, and the only ones the step draws its modelled devices in
     variable finger_widths {2 5 10}
 }
@@ -891,11 +894,21 @@ proc luzag::size::main {arguments} {
     variable control_points
     variable headroom_corner
     variable headroom_vdd
+    variable benches
     set options [luzag::options [dict create -tables [luzag::ngspice::folder characterise] -simulate 1 -workers "" \
+        -benches $benches \
         -choice [luzag::ngspice::folder [file join kernels choice.tsv]] -families all -points $control_points \
         -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] \
         -kit ihp-sg13g2 -out [luzag::ngspice::folder size]] $arguments]
     luzag::ngspice::kit_root [dict get $options -kit]
+    foreach bench [dict get $options -benches] {
+        if {$bench ni $benches} {
+            error "unknown bench '$bench' (benches are [join $benches {, }])"
+        }
+    }
+    if {"gain" ni [dict get $options -benches]} {
+        error "the benches must hold gain, whose gain ends the prediction is compared with"
+    }
     kernel [dict get $options -choice]
     set tables [dict get $options -tables]
     set contexts [lmap corner [luzag::ngspice::corner_names] {context $tables $corner}]
@@ -980,7 +993,8 @@ proc luzag::size::main {arguments} {
             if {[llength [dict get $candidate stages]] == 2} {
                 lappend devices S1I1 S1I2 S1L1 S1L2 S1P1 S1P2 S1PT1 S1PT2
             }
-            set runs [simulate [dict get $options -kit] $name [file join $out $name.sizes.tcl] $out $workers $devices]
+            set runs [simulate [dict get $options -kit] $name [file join $out $name.sizes.tcl] $out $workers $devices \
+                [dict get $options -benches]]
             dict set simulated $name $runs
             dict set comparisons $name [compare $candidate $runs $contexts]
             report $name $runs [dict get $comparisons $name] $out
@@ -1075,7 +1089,7 @@ proc luzag::size::predicted_contributions {candidate context} {
 
 # The benches on one candidate's schematic at the five corners and at ss, 85 C and 3.0 V, with the
 # noise of each core device at ictrl = 0 and tt. The answer maps each run to its printed figures.
-proc luzag::size::simulate {kit name sizes out workers devices} {
+proc luzag::size::simulate {kit name sizes out workers devices benches} {
     variable headroom_corner
     variable headroom_vdd
     set folder [file join $out sim $name]
@@ -1088,7 +1102,7 @@ proc luzag::size::simulate {kit name sizes out workers devices} {
     lappend runs [list $headroom_corner $headroom_vdd]
     foreach run $runs {
         lassign $run corner vdd
-        foreach bench {gain bw op cmfb noise hd} {
+        foreach bench $benches {
             set run_folder [file join $folder $bench-$corner-[format %g $vdd]]
             lassign [bench_deck $kit $bench $corner $vdd $netlist] deck names
             lappend jobs $run_folder $deck
