@@ -43,7 +43,9 @@ minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 
 bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 417 s on a clean clone of commit 43cf6d2 (`taskset -c 2,3 tclsh bin/luzag size`
-after `make kernels`). The whole CI run must end within 60 minutes on 2 cores.
+after `make kernels`). The whole CI run must end within 60 minutes on 2 cores. It took 46 min 10 s on a clean
+clone of commit 0f49bdd pinned to 2 cores (`taskset -c 6,7 env CI=true bash .ci/run`), sign-off about 33 min of
+it.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
