@@ -61,20 +61,16 @@ namespace eval luzag::size {
 
     # the project's benches the reference and the top candidate run on
     variable benches {gain bw op cmfb noise hd}
-
-    # the finger widths of the tables, and the only ones the step draws its modelled devices in
-    variable finger_widths {2 5 10}
 }
 
 # one corner's tables and supply
 proc luzag::size::context {tables corner {vdd ""}} {
-    variable finger_widths
     set settings [luzag::ngspice::corner $corner]
     if {$vdd eq ""} {
         set vdd [dict get $settings vdd]
     }
     return [dict create corner $corner vdd $vdd temp [dict get $settings temp] \
-        tables [luzag::tables::load $tables $corner $finger_widths]]
+        tables [luzag::tables::load $tables $corner [luzag::characterise::finger_widths]]]
 }
 
 # A table device as the stage model reads it, with its bias and its quantities for the whole device
@@ -135,7 +131,7 @@ proc luzag::size::tail_margin {context width current vds} {
 
 # a width as whole fingers of one finger width, at least one finger
 proc luzag::size::drawn {width finger} {
-    return [expr {$finger * max(1, round($width / $finger))}]
+    return [expr {$finger * [fingers $width $finger]}]
 }
 
 # The finger width a load of a given width is drawn in, 2 um below 10 um and 5 um above, so that a load

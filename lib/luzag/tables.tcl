@@ -3,7 +3,8 @@ namespace eval luzag::tables {
     # its log and every other quantity divided by the current, since those ratios move little between two
     # rows where g1 and Sid themselves change by a third in weak inversion. gds is kept as its log, since
     # near the saturation edge it falls threefold between VDS grid points of 0.3 and 0.6 V, and a straight
-    # line between them reads it up to 2.4 times too large (the device check of S1P1 at 0.39 V).
+    # line between them read it 2.4 times too large (the device check of S1P1 at 0.39 V, in a drawing since
+    # mended).
     variable stride 8
     variable hint_step 0.1
     variable threshold_current 100e-9
