@@ -1,0 +1,14 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "peak_gain"
+figure = "gain.peak_gain_db"
+min = 14
+unit = "dB"
