@@ -627,3 +627,76 @@ lie within 0.28 dB of the gain bench at every corner. The top candidate's maximu
 1.02 dB high, while every one of its devices lies within its g1 goal. The error comes from its schematic's
 control map, which steers x to 0.562 at ictrl = 100 uA and tt where the model solved 0.591. doc/vga.rst gives
 the gain ends of both candidates.
+
+Limits files
+------------
+
+``lib/luzag/limits.tcl`` reads a limits file such as signoff/vga.limits.toml, so that a step can take its
+corners and rows from the file in place of its own copy. The file holds ``kind`` and ``kit`` at the top, then
+``[[corner]]`` and ``[[spec]]`` tables of the keys below. Values are double-quoted strings, integers, reals,
+true or false, and a ``#`` outside a string starts a comment.
+
+.. list-table:: Keys
+   :header-rows: 1
+
+   * - table
+     - key
+     - value
+     - when absent
+   * - corner
+     - name, process
+     - string
+     - an error
+   * - corner
+     - vdd, temp
+     - number
+     - an error
+   * - corner
+     - res, cap
+     - string
+     - typ
+   * - spec
+     - name, figure
+     - string, the figure a bench and a quantity joined by one dot
+     - an error
+   * - spec
+     - min or max
+     - number, exactly one of the two
+     - an error
+   * - spec
+     - unit, about, cell, statistic
+     - string
+     - empty
+   * - spec
+     - stretch
+     - true or false
+     - false
+   * - spec
+     - samples
+     - integer of zero or more
+     - 0
+
+Any other line, key, header or value is an error that names the file and line, as is a key given twice in
+one table, a name given to two corners or two rows, or a file without a corner or a row.
+
+.. list-table:: Procedures
+   :header-rows: 1
+
+   * - procedure
+     - answer
+   * - ``luzag::limits::read PATH``
+     - a dict of ``kind``, ``kit``, ``corners`` by name with process, vdd, temp, res and cap, and ``rows`` by
+       name with figure, bench, quantity, sense, limit, unit, stretch, samples and statistic, each in file
+       order
+   * - ``luzag::limits::binding LIMITS KNOWN``
+     - the rows other than stretch rows by the quantity that ``KNOWN`` maps their figure to, each with row,
+       sense, limit and unit
+   * - ``luzag::limits::stretch LIMITS``
+     - the names of the stretch rows
+   * - ``luzag::limits::check_corners LIMITS``
+     - the corner names, once the kit is one luzag runs on and each corner stands in luzag's corner table
+       with the same process, vdd and temp and with its passive corner for both res and cap
+
+``binding`` refuses a row whose figure ``KNOWN`` lacks and two rows on one figure, since a tool would
+otherwise size without a row it was given. Stretch rows are left to signoff, and a caller prints their names
+to say it does not size for them.
