@@ -94,10 +94,12 @@ proc luzag::ngspice::prepare {kit folder deck} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    foreach rule {{set num_threads=1} {.option seed=1}} {
-        if {[string first $rule $deck] < 0} {
-            error "deck for $folder lacks '$rule'"
-        }
+    if {[string first "set num_threads=1" $deck] < 0} {
+        error "deck for $folder lacks 'set num_threads=1'"
+    }
+    # mismatch samples run under their own seeds, so any whole seed of at least 1 is fixed
+    if {![regexp -line {^\.option seed=[1-9][0-9]*$} $deck]} {
+        error "deck for $folder lacks a fixed seed line '.option seed=N'"
     }
     set start [spiceinit $kit]
 
