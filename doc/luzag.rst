@@ -395,7 +395,7 @@ The sizing model
 ``luzag size`` predicts the binding rows of each candidate from the characterisation tables through a model of
 its stages, and ``luzag bench-size`` times that model against ngspice. The search, its candidates and their
 figures on the schematic are in doc/vga.rst. Here are the reader of the tables, the stage model, the finger
-widths the step draws, the speed benchmark and the device check.
+widths the step draws, the speed benchmark, the device check and the mismatch samples.
 
 Table index
 ^^^^^^^^^^^
@@ -627,3 +627,39 @@ lie within 0.28 dB of the gain bench at every corner. The top candidate's maximu
 1.02 dB high, while every one of its devices lies within its g1 goal. The error comes from its schematic's
 control map, which steers x to 0.562 at ictrl = 100 uA and tt where the model solved 0.591. doc/vga.rst gives
 the gain ends of both candidates.
+
+Mismatch samples
+^^^^^^^^^^^^^^^^
+
+``lib/luzag/mismatch.tcl`` runs one bench of a candidate under fixed-seed mismatch, for the hd2_mismatch row of
+signoff/vga.limits.toml. The deck is the bench as ``luzag::size::bench_deck`` gives it at 3.3 V, with the
+corner's MOS, resistor and capacitor sections in their ``_mismatch`` form and ``.option seed=N`` in place of seed
+1. These sections include the kit's ``*_mod_mismatch.lib`` files, whose subcircuits draw the threshold,
+mobility, width and length deviations of each instance while its ``mm_ok`` is 1, the default, so no parameter
+needs setting. A netlist that sets ``mm_ok`` to another value is refused. The sign-off header switches the same
+sections and draws the same devices for the same seed.
+
+ngspice draws the same devices for the same seed, also after the reset of the hd bench. It skips
+``.option seed=0`` and then draws from the clock, so a seed is a whole number of at least 1, and a run folder
+refuses a deck without such a seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - gives
+   * - ``deck kit bench corner netlist seed``
+     - the deck and the names the bench prints
+   * - ``run kit bench netlist folder workers ?seeds? ?corner?``
+     - the printed figures of each seed, by default seeds 1 to 30 at tt, each run in ``FOLDER/seedN`` through
+       ``luzag::pool::run``
+   * - ``collect folder seeds names``
+     - the reading step of ``run`` on its run folders
+   * - ``statistic values``
+     - count, mean, sample standard deviation (n - 1), mean plus three of them, least and greatest value
+
+A failed run, a seed without its folder and a missing figure are errors naming the seed. Fewer than two values
+or one that is not a finite number is an error of the statistic.
+
+One hd run on cells/vga.spice at tt under mismatch takes 4.1 to 4.4 s of CPU time, one thread pinned to one
+core over five runs at commit 5a18737. The statistic of that schematic is in doc/vga.rst.

@@ -424,9 +424,34 @@ hd2_mismatch stretch row of 0.3162 %. The same 30 samples on the schematic give 
 mismatch models (sg13g2_moshv_mod_mismatch.lib) scale the threshold and mobility terms with the gate area
 but draw the length and width errors of 3 nm once for each instance, whatever its ng. A 20-finger instance
 therefore moves all its gates together, while the extracted netlist has one instance a finger and averages
-twenty draws. The 0.236 % was taken on the schematic of one instance a device, and the schematic of two-finger
-instances has not been run since. Schematic Monte Carlo is only a bound until the schematic has one instance a
-finger.
+twenty draws. The 0.236 % was taken on the schematic of one instance a device. The schematic of two-finger
+instances, under the same seeds 1 to 30 at tt, gives the figures below (commit 5a18737). ``signoff sim
+signoff/vga.toml hd --schematic --corner tt`` and ``luzag::mismatch::run`` give the same value for every seed.
+
+.. list-table:: hd bench under mismatch on the schematic at tt, 30 samples
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean plus 3 sigma
+     - least
+     - greatest
+   * - hd2_pct (%)
+     - 0.0327
+     - 0.0218
+     - 0.0982
+     - 0.0008
+     - 0.0857
+   * - hd3_dbc (dBc)
+     - -54.27
+     - 0.63
+     - -52.39
+     - -55.39
+     - -52.36
+
+Each two-finger instance still moves both its gates together, so schematic Monte Carlo stays a bound until the
+schematic has one instance a finger.
 
 Below maximum gain the input tail is smaller than the load tail and the cancellation is lost. benches/hdrange.sp
 drives each control point for 0.5 Vpp at its own gain. At tt on the extracted netlist:
