@@ -702,7 +702,7 @@ otherwise size without a row it was given. Stretch rows are left to signoff, and
 to say it does not size for them.
 
 Mismatch samples
-^^^^^^^^^^^^^^^^
+----------------
 
 ``lib/luzag/mismatch.tcl`` runs one bench of a candidate under fixed-seed mismatch, for the hd2_mismatch row of
 signoff/vga.limits.toml. The deck is the bench as ``luzag::size::bench_deck`` gives it at 3.3 V, with the
