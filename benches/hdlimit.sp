@@ -36,9 +36,20 @@ let steps = 0
 let hd3 = 0
 let a1 = 0
 let in_vpp_mv = 0
+let below = 0
+let below_hd3 = 0
+let above = 0
+let above_hd3 = 0
+let last = 0
+let last_hd3 = 0
+let slope = 2
 
-* HD3 grows as the square of the input, so each step scales the input by the fourth root of the
-* power ratio still missing, at most four times either way, and stops within 0.2 dB of -40 dBc.
+* HD3 grows as the square of the input, so the first step scales the input by the fourth root of the
+* power ratio still missing, at most four times either way, and the run stops within 0.2 dB of -40 dBc.
+* Near the cancellation point HD3 grows as the third power or more, and a fixed square law then
+* overshoots each way and needs more than six runs to settle, or never settles. Each later step uses the slope in dB a dB of its last two runs,
+* held between 1 and 8, and falls back on interpolating in dB between the nearest runs on either side
+* of -40 dBc where that slope would leave them.
 * Each transient is one settling and one measured cycle at 16 points a cycle, where hd.sp runs 3 and 8
 * at 256. Without the settling cycle HD3 moves by up to 0.36 dB on the first cut. linearize gives 17
 * points with both ends, and the last is dropped.
@@ -61,14 +72,44 @@ while steps < 6
   if abs(hd3 + 40) < 0.2
     break
   end
-  let scale = 10^((-40 - hd3) / 40)
+  let now = $peak
+  if last > 0
+    let span = 20 * log10(now / last)
+    if abs(span) > 1e-6
+      let slope = (hd3 - last_hd3) / span
+    end
+  end
+  if slope < 1
+    let slope = 1
+  end
+  if slope > 8
+    let slope = 8
+  end
+  let last = now
+  let last_hd3 = hd3
+  if hd3 < -40
+    let below = now
+    let below_hd3 = hd3
+  else
+    let above = now
+    let above_hd3 = hd3
+  end
+  let scale = 10^((-40 - hd3) / (20 * slope))
   if scale > 4
     let scale = 4
   end
   if scale < 0.25
     let scale = 0.25
   end
-  let peak = $peak * scale
+  let peak = now * scale
+  if below > 0
+    if above > 0
+      if (peak - below) * (peak - above) >= 0
+        let share = (-40 - below_hd3) / (above_hd3 - below_hd3)
+        let peak = below * (above / below)^share
+      end
+    end
+  end
   set peak = "$&peak"
 end
 

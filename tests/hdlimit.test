@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice pool size hdlimit} {
+foreach step {ngspice pool model draw compare size hdlimit} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
@@ -71,6 +71,23 @@ test hdlimit-standin-2 {each point's HD3 and output are the closed form's at its
     }
     set answer
 } -result {1 1 1 1 1 1}
+
+# Driven by A cos, a v - e v^5 gives a fundamental of a A - 5/8 e A^5 and a third harmonic of 5/16 e A^5,
+# so HD3 grows as A^4 and a fixed square-law step would swing between the same two inputs.
+proc steep_vpp {ua} {
+    set a [standin_gain $ua]
+    set ratio [expr {10 ** (-40 / 20.0)}]
+    set peak [expr {(16 * $ratio * $a / (16.0 * (5 + 10 * $ratio))) ** 0.25}]
+    return [expr {2 * ($a * $peak - 0.625 * 16.0 * $peak ** 5)}]
+}
+
+test hdlimit-steep-1 {a stand-in whose HD3 grows as the fourth power of the input settles at both ends within 1 % of its closed form} -body {
+    set result [luzag::hdlimit::run ihp-sg13g2 [file join $cases hdlimit_steep.spice] [file join $scratch steep] $workers {0 100}]
+    lmap ua {0 100} {
+        set ratio [expr {[dict get $result $ua out_vpp] / [steep_vpp $ua]}]
+        expr {abs($ratio - 1) < 0.01 ? "pass" : "ictrl $ua uA: [dict get $result $ua out_vpp] Vpp against [steep_vpp $ua]"}
+    }
+} -result {pass pass}
 
 test hdlimit-order-1 {the order of the points changes neither the order of the answer nor any point's figures} -body {
     set forward [standin_run forward {0 50 100}]

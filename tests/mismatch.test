@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice pool size mismatch} {
+foreach step {ngspice pool model draw compare size mismatch} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]

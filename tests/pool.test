@@ -55,6 +55,36 @@ test pool-cores-1 {the core count is a whole number of at least 1} -body {
     expr {[string is integer -strict $cores] && $cores >= 1}
 } -result 1
 
+# the cores this process may run on, from its affinity list in /proc
+proc allowed_cores {} {
+    set count 0
+    foreach line [split [fileutil::cat /proc/[pid]/status] \n] {
+        if {[regexp {^Cpus_allowed_list:\s*(\S+)} $line -> list]} {
+            foreach range [split $list ,] {
+                lassign [split $range -] first last
+                if {$last eq ""} {
+                    set last $first
+                }
+                incr count [expr {$last - $first + 1}]
+            }
+        }
+    }
+    return $count
+}
+
+test pool-cores-2 {with OMP_NUM_THREADS at 1, as the Makefile sets it, the count is still the cores this process may run on} -setup {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[luzag::pool::cores] == [allowed_cores] ? "same" : "[luzag::pool::cores] against [allowed_cores]"}
+} -cleanup {
+    if {$saved eq ""} {
+        unset ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+} -result same
+
 test pool-run-1 {every folder comes back in job order} -body {
     dict keys [pool_run]
 } -result [lmap name {slow first failing second third} {file join $scratch jobs $name}]

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice options pool characterise netlist opcheck cancel kernels tables check size} {
+foreach step {ngspice options pool characterise netlist opcheck cancel kernels tables check limits mismatch hdlimit model draw compare size} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
@@ -11,19 +11,20 @@ set scratch [file join $root build tests size]
 file delete -force $scratch
 set tables [file join $scratch tables]
 
-# both devices at the two lengths of the candidates over the five corners, then the kernel pick
+# both devices at the lengths of the candidate family and the map's PMOS mirror over the five corners,
+# then the kernel pick
 set grid $luzag::characterise::grid
-dict set grid lengths {0.45 1.0}
+dict set grid lengths {0.45 1.0 2.0}
 set workers [luzag::pool::workers [luzag::pool::cores]]
 luzag::characterise::characterise ihp-sg13g2 {sg13_hv_nmos sg13_hv_pmos} [luzag::ngspice::corner_names] $grid \
     $workers $tables
 luzag::kernels::main [list -tables $tables -second 0 -out [file join $scratch kernels]]
 
-# One family at the two ends of the range, and the reference on its schematic. Only the gain bench runs,
-# since the cases compare gain ends, per-device noise and the device check, and the other benches' transients
-# would double the file's time.
+# One family at the two ends of the range, and the reference on its schematic. Only the gain and op benches
+# run, with one correction pass and no mismatch samples, since the cases compare gain ends, supply current,
+# per-device noise and the device check, and the other benches' transients would double the file's time.
 set run [luzag::size::main [list -tables $tables -choice [file join $scratch kernels choice.tsv] \
-    -families {{3 1 1.0}} -points {0 100} -benches gain -out [file join $scratch run]]]
+    -families {{3 1 1.0 2.0}} -points {0 100} -benches {gain op} -passes 1 -samples 0 -largest 0 -out [file join $scratch run]]]
 set top [dict get [lindex [dict get $run ranked] 0] name]
 
 # made-up candidates of a case file, each judged by the rules of the pick
@@ -68,13 +69,120 @@ test size-judge-2 {just out of saturation is refused, naming the device} -body {
 
 test size-judge-3 {just over 5 mA is refused, naming the corner} -body {
     luzag::size::judge {idd_max_ma {ff_cold 5.001}} {x_min:stage2:source 0.2}
-} -result {it draws 5.001 mA at ff_cold}
+} -result {it draws 5.001 mA at ff_cold, over 5.000}
 
-test size-margin-1 {a row's margin changes sign at its limit} -body {
+test size-judge-4 {a loop's trims just inside their range pass, and just past either end are refused} -body {
+    list [luzag::size::judge {idd_max_ma {tt 4.0}} {x_min:stage2:source 0.2} {tt:top:stage1 0.26 tt:top:stage2 1.74}] \
+        [luzag::size::judge {idd_max_ma {tt 4.0}} {x_min:stage2:source 0.2} {tt:top:stage1 1.0 ss_hot:bottom:stage2 0.24}] \
+        [luzag::size::judge {idd_max_ma {tt 4.0}} {x_min:stage2:source 0.2} {ff_cold:top:stage2 1.76 tt:top:stage1 1.0}]
+} -result {{} {the common-mode loop at ss_hot:bottom:stage2 needs its trims at 0.24 of their balance current}\
+    {the common-mode loop at ff_cold:top:stage2 needs its trims at 1.76 of their balance current}}
+
+test size-margin-1 {a row's margin on its own limit changes sign at the limit} -body {
     lmap {row inside outside} {max_gain_db 12.01 11.99 min_gain_db -3.01 -2.99 bw_mhz 250.1 249.9 hd3_dbc -40.01 -39.99 vn_max_nv 7.99 8.01 idd_max_ma 4.99 5.01} {
-        list [expr {[luzag::size::margin $row $inside] > 0}] [expr {[luzag::size::margin $row $outside] < 0}]
+        set limit [dict get [luzag::size::binding_rows] $row limit]
+        list [expr {[luzag::size::margin $row $inside $limit] > 0}] [expr {[luzag::size::margin $row $outside $limit] < 0}]
     }
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test size-guard-1 {each row is held inside its guard band, the gain ends by 1.02 and 0.5 dB, HD3 by 2.37 dB and noise by 3.7 %} -body {
+    lmap {row value} [dict map {row fields} [luzag::size::binding_rows] {format %.4f [dict get $fields guarded]}] {list $row $value}
+} -result {{max_gain_db 13.0200} {min_gain_db -3.5000} {bw_mhz 250.0000} {hd3_dbc -42.3700} {vn_max_nv 7.7146} {idd_max_ma 5.0000}}
+
+test size-guard-2 {a value just past its guarded limit has a negative margin, and just inside a positive one} -body {
+    lmap {row inside outside} {max_gain_db 13.03 13.01 min_gain_db -3.51 -3.49 hd3_dbc -42.38 -42.36 vn_max_nv 7.714 7.716} {
+        list [expr {[luzag::size::margin $row $inside] > 0}] [expr {[luzag::size::margin $row $outside] < 0}]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test size-pick-3 {of two feasible candidates the larger least margin wins, in both orders} -body {
+    set wide [dict create name wide evaluation [dict create feasible 1 score 0.12 reason ""]]
+    set narrow [dict create name narrow evaluation [dict create feasible 1 score 0.08 reason ""]]
+    list [dict get [luzag::size::better $wide $narrow] name] [dict get [luzag::size::better $narrow $wide] name] \
+        [lmap candidate [luzag::size::rank [list $narrow $wide]] {dict get $candidate name}]
+} -result {wide wide {wide narrow}}
+
+test size-noise-1 {the noise row at each corner is referred through that corner's own predicted minimum gain, never through -3 dB} -body {
+    set candidate [lindex [dict get $run ranked] 0]
+    set answer {}
+    foreach line [luzag::size::noise_lines $candidate] {
+        if {![regexp {at (\S+): ([0-9.]+) nV/rtHz out at ictrl = 0 through (-?[0-9.]+) dB, ([0-9.]+) nV/rtHz at the input} \
+                $line -> corner output gain input]} {
+            error "unparsed noise line '$line'"
+        }
+        set predicted [dict get $candidate evaluation figures $corner min_gain_db]
+        lappend answer [expr {abs($gain - $predicted) < 0.006 && abs($input / ($output / 10 ** ($gain / 20.0)) - 1) < 0.002 \
+            && abs($gain + 3) > 0.1}]
+    }
+    set answer
+} -result {1 1 1 1 1}
+
+# a stand-in pass that always misses the maximum gain, and a correction that always answers
+proc missing_pass {candidate pass} {
+    incr ::passes_run
+    return [dict create max_gain_db [dict create holds 0 margin [expr {-0.1 + 0.01 * $pass}] reason "" worst {x 11.9}] \
+        min_gain_db [dict create holds 1 margin 0.05 reason "" worst {x -3.2}]]
+}
+proc always_correct {candidate rows} {
+    return [dict incr candidate corrected]
+}
+
+test size-closure-1 {a gain end that keeps missing stops after the third correction pass} -body {
+    set ::passes_run 0
+    set closed [luzag::size::closure {corrected 0} 3 missing_pass always_correct]
+    list $::passes_run [llength [dict get $closed history]] [dict get [lindex [dict get $closed history] end 0] corrected] \
+        [dict get $closed kept]
+} -result {4 4 3 3}
+
+test size-closure-2 {no pass follows a first run that needs no correction} -body {
+    set ::passes_run 0
+    set closed [luzag::size::closure {corrected 0} 3 missing_pass {apply {{candidate rows} {return ""}}}]
+    list $::passes_run [dict get $closed kept]
+} -result {1 0}
+
+test size-closure-3 {a pass that loses a row the kept pass holds is not kept, whatever its least margin} -body {
+    set kept [dict create max_gain_db {holds 1 margin 0.01} min_gain_db {holds 0 margin -0.2}]
+    set worse [dict create max_gain_db {holds 0 margin -0.01} min_gain_db {holds 1 margin 0.3}]
+    set better [dict create max_gain_db {holds 1 margin 0.02} min_gain_db {holds 0 margin -0.1}]
+    list [luzag::size::keeps $kept $worse] [luzag::size::keeps $kept $better] [luzag::size::keeps $better $kept]
+} -result {0 1 0}
+
+test size-map-1 {the drawn map steps the offset in at most 0.25 dB and keeps the sum within a step of the target} -body {
+    set map [luzag::size::map_draw 3e-3 0.03 0.5]
+    set fingers [dict get $map offset_fingers]
+    list [expr {20 * log10(($fingers + 1.0) / $fingers) <= 0.25}] \
+        [expr {abs([dict get $map sum] / 3e-3 - 1) < 0.05}] [expr {[dict get $map x_min] <= 0.03}] \
+        [expr {[dict get $map steered] == 2 * [dict get $map control]}]
+} -result {1 1 1 1}
+
+test size-map-2 {ends in the wrong order are refused} -body {
+    luzag::size::map_draw 3e-3 0.5 0.03
+} -returnCodes error -result {no map gives x from 0.5000 to 0.0300}
+
+test size-limits-1 {a missing limits file is refused before any run} -body {
+    luzag::size::main [list -tables $tables -limits [file join $scratch absent.toml] -out [file join $scratch absent]]
+} -returnCodes error -match glob -result {*absent.toml*}
+
+test size-limits-2 {a garbled limits file is refused} -body {
+    luzag::size::main [list -tables $tables -limits [file join $cases limits_unterminated.toml] -out [file join $scratch garbled]]
+} -returnCodes error -match glob -result {*limits_unterminated.toml*line*}
+
+test size-limits-3 {a binding row on a figure the model does not predict is refused, naming it} -body {
+    luzag::size::main [list -tables $tables -limits [file join $cases limits_unknown_figure.toml] -out [file join $scratch unknown]]
+} -returnCodes error -match glob -result {row * names figure *, which is not one of the figures predicted*}
+
+test size-limits-4 {another block's gain rows move both gain ends of the pick and its corners} -setup {
+    set other [luzag::size::main [list -tables $tables -choice [file join $scratch kernels choice.tsv] \
+        -limits [file join $cases limits_other_gain.toml] -families {{3 1 1.0 2.0}} -points {0 100} -simulate 0 \
+        -out [file join $scratch other]]]
+} -body {
+    set candidate [lindex [dict get $other ranked] 0]
+    set worst [dict get $candidate evaluation worst]
+    list [dict keys [dict get $candidate evaluation figures]] [expr {[lindex [dict get $worst max_gain_db] 1] >= 9 + 1.02}] \
+        [expr {[lindex [dict get $worst min_gain_db] 1] <= -6.5}] [expr {[lindex [dict get $worst max_gain_db] 1] < 12}]
+} -cleanup {
+    luzag::size::use_limits [file join $root signoff vga.limits.toml]
+} -result {{tt ss_hot} 1 1 1}
 
 test size-worst-1 {the worst corner of a row is picked the same with the corners in both orders} -body {
     set values [dict create tt 12.8 ss_hot 12.4 ff_cold 12.6]
@@ -123,7 +231,7 @@ test size-input-2 {a garbled table row is an error} -setup {
 
 test size-input-4 {an unknown bench is refused before any run} -body {
     luzag::size::main [list -tables $tables -benches {gain hdx} -out [file join $scratch hdx]]
-} -returnCodes error -result {unknown bench 'hdx' (benches are gain, bw, op, cmfb, noise, hd)}
+} -returnCodes error -result {unknown bench 'hdx' (benches are gain, bw, op, cmfb, noise, hd, hdrange)}
 
 test size-input-5 {benches without the gain bench are refused} -body {
     luzag::size::main [list -tables $tables -benches {noise} -out [file join $scratch nogain]]
@@ -134,14 +242,24 @@ test size-input-3 {a kit that luzag does not support is refused} -body {
 } -returnCodes error -result {kit 'nokit' is not supported (luzag runs on ihp-sg13g2 only)}
 
 test size-ranking-0 {the top candidate of the family ranks first} -body {
-    string match "g3_rppd_l1.0_*" $top
+    string match "g3.00_rppd_l1.0-2.0_*" $top
 } -result 1
 
-test size-ranking-1 {the ranking holds the reference and the family, and a sizing file for each} -body {
+test size-ranking-1 {the ranking holds the reference and the family, and a sizing file for each and for each pass} -body {
     set names [lmap candidate [dict get $run ranked] {dict get $candidate name}]
-    list [expr {"reference" in $names}] [llength $names] \
-        [llength [glob -directory [file join $scratch run] *.sizes.tcl]]
-} -result {1 2 2}
+    set files [glob -directory [file join $scratch run] -tails *.sizes.tcl]
+    list [expr {"reference" in $names}] [llength $names] [llength [lsearch -all -inline -not $files *.pass*]] \
+        [llength [lsearch -all -inline $files *.pass*]] [expr {[llength [dict get $run passes]] >= 1}]
+} -result [list 1 2 2 [dict size [dict get $run passes]] 1]
+
+test size-behind-1 {runs in a process of their own that fail are an error naming the candidate and the cause} -body {
+    luzag::size::simulated [luzag::size::simulate_behind nokit broken [file join $scratch run reference.sizes.tcl] \
+        [file join $scratch behind] 1 {{gain tt 3.3}}]
+} -returnCodes error -match glob -result "the runs of broken failed: *kit 'nokit' is not supported*"
+
+test size-search-1 {the search counts the grid and the refinement} -body {
+    list [dict get $run search_count] [expr {[dict get $run searched] > [dict get $run search_count]}]
+} -result {64 1}
 
 test size-ranking-2 {the reference's sizing file netlists and names its generator} -body {
     set path [file join $scratch run reference.sizes.tcl]
@@ -152,8 +270,8 @@ test size-ranking-2 {the reference's sizing file netlists and names its generato
 foreach {label name devices} [list reference reference {MI1 MI2 ML1 ML2 MP1 MP2} \
         top $top {MI1 MI2 ML1 ML2 MP1 MP2 S1I1 S1I2 S1L1 S1L2 S1P1 S1P2}] {
     foreach corner [luzag::ngspice::corner_names] {
-        foreach quantity {max_gain_db min_gain_db} {
-            test size-$label-$quantity-$corner "the $label's predicted $quantity within 1 dB of the gain bench at $corner" -body {
+        foreach quantity {max_gain_db min_gain_db idd_max_ma} {
+            test size-$label-$quantity-$corner "the $label's predicted $quantity within its tolerance of its bench at $corner" -body {
                 comparison $name $corner $quantity
             } -result pass
         }

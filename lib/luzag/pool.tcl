@@ -3,9 +3,10 @@ namespace eval luzag::pool {
     variable status {}
 }
 
-# nproc honours the affinity mask, so a run pinned to two cores counts two
+# nproc honours the affinity mask, so a run pinned to two cores counts two. It also caps its answer at
+# OMP_NUM_THREADS, which the Makefile sets to 1 for ngspice, so it runs without that variable.
 proc luzag::pool::cores {} {
-    if {[catch {exec nproc} text]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} text]} {
         error "cannot count the cores of this machine: $text"
     }
     return [string trim $text]
