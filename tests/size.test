@@ -257,6 +257,11 @@ test size-behind-1 {runs in a process of their own that fail are an error naming
         [file join $scratch behind] 1 {{gain tt 3.3}}]
 } -returnCodes error -match glob -result "the runs of broken failed: *kit 'nokit' is not supported*"
 
+test size-plan-1 {the long hdrange run comes first, once at tt, and every other bench runs at each corner and at ss, 85 C and 3.0 V} -body {
+    set plan [luzag::size::run_plan {gain hdrange op}]
+    list [lindex $plan 0] [llength $plan] [llength [lsearch -all -index 0 $plan gain]] [lindex $plan end]
+} -result {{hdrange tt 3.3} 13 6 {op ss_hot 3.0}}
+
 test size-search-1 {the search counts the grid and the refinement} -body {
     list [dict get $run search_count] [expr {[dict get $run searched] > [dict get $run search_count]}]
 } -result {64 1}

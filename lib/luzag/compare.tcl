@@ -87,15 +87,18 @@ proc luzag::size::predicted_contributions {candidate context} {
 }
 
 # The runs of some benches: each at every corner of the limits file at 3.3 V and at ss, 85 C and 3.0 V,
-# but hdrange at tt alone, as {bench corner vdd}
+# but hdrange at tt alone, as {bench corner vdd}. hdrange comes first. Its eleven transients take as
+# long as six cmfb runs, and started last it ran alone for 107 s on two cores.
 proc luzag::size::run_plan {benches} {
     variable corners
     variable headroom_corner
     variable headroom_vdd
     set runs {}
+    if {"hdrange" in $benches} {
+        lappend runs [list hdrange tt 3.3]
+    }
     foreach bench $benches {
         if {$bench eq "hdrange"} {
-            lappend runs [list $bench tt 3.3]
             continue
         }
         foreach corner $corners {
