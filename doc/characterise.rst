@@ -238,7 +238,10 @@ Runs and failures
 
 Each run has its own folder ``build/characterise/run/DEVICE-CORNER-lL-fingerW`` with the kit's ``.spiceinit``,
 the deck, ``output.log``, the sweep files and ``noise.txt``. The runs go through a worker pool of the machine's
-cores less one, at least one (``-workers`` sets the count). A run that exits with an error, reports an ngspice
+cores less one, at least one (``-workers`` sets the count). The cores are those the process may run on, counted
+by nproc with OMP_NUM_THREADS left out of its environment, since nproc caps its count at that variable and the
+Makefile sets it to 1 for ngspice. Until commit a92fbbe every pool run from make had one worker for that reason.
+A run that exits with an error, reports an ngspice
 error, or leaves a sweep or noise file that is missing, short, garbled or holds a NaN is an error naming its
 folder. The tables of the devices being characterised are removed before the runs start and are written only
 once every run has been read, so a failed characterisation leaves no table.

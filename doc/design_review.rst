@@ -206,13 +206,21 @@ step (``luzag size``, doc/vga.rst under Sizing) is where each is met.
      - size-bandwidth-1 to 3 check the poles' combination against its closed form. On the top candidate's
        schematic the first stage's devices lie within 0.7 % of their .noise contributions
        (size-top-noise-S1I1 to S1L2 in the CI run of a clean clone of commit 43cf6d2).
+   * - 20
+     - Large inputs at minimum gain clip in both candidates
+     - ``luzag size`` runs benches/hdlimit.sp on the kept candidate at the eleven control points and prints
+       the largest output at HD3 = -40 dBc at each (doc/vga.rst, Largest output). No binding row holds it, and
+       the pick does not rank by it.
+     - measured, no row
+     - tests/hdlimit.test holds a cubic and a fifth-order stand-in within 1 % of their closed forms. The kept
+       candidate reaches 19.8 mVpp at ictrl = 0 and tt, against 25.8 mVpp for the first cut.
 
 Review of the device-form and sizing revision
 ---------------------------------------------
 
 A review of the plan's device form and sizing model broke the revision with runs on the kit's hv models. The
-two findings below are met by the tables per finger, the schematic's instances and the sizing model. Findings 22
-to 24 concern the second sizing attempt and are not built yet.
+findings below are met by the tables per finger, the schematic's instances and the sizing model, and findings 22
+to 24 by the second sizing attempt.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +239,31 @@ to 24 concern the second sizing attempt and are not built yet.
      - netlist-noise-ML1 to netlist-noise-MPT2 of tests/netlist.test put the split schematic's load pair and PMOS sources within
        1.5 % of the same devices in one-finger instances (5 % allowed). The device check of ``luzag size``
        reads every modelled device of the reference within 1.7 % of its simulated drain noise.
+   * - 22
+     - The fixed output-noise bound lets a noise miss through once the minimum gain is guarded
+     - The noise row is held at each corner referred to the input through that corner's own predicted
+       minimum gain, at every control point evaluated, with its guard band. A correction pass that lowers
+       the minimum gain is kept only if the noise row still holds on the schematic.
+     - built
+     - size-noise-1 of tests/size.test holds each corner's input noise at its output noise over that corner's
+       predicted minimum gain.
+       The kept candidate runs at 7.86 nV/rtHz at ss, 85 C and 3.0 V on its schematic, inside the row of 8.
+   * - 23
+     - The bias allowance decides the lead candidate's supply row
+     - The bias, control and common-mode circuits are drawn with each candidate and read from the tables, and
+       the supply current is the sum of its own branches and both ports at each corner. The first cut's own
+       bias, which the reference keeps, is modelled the same way.
+     - built
+     - size-reference-idd_max_ma and size-top-idd_max_ma of tests/size.test hold the model's supply current
+       within 3 % of the op bench at every corner. The kept candidate's supply is predicted within 0.6 %.
+   * - 24
+     - The control-map correction is continuous, the mirrors are not
+     - Each mirror of the map is drawn in whole fingers of one finger width, a correction is rounded to a
+       drawable map before it is simulated, and the offset device has at least 35 fingers of its diode, a
+       step of at most 0.24 dB. A pass replaces the kept one only if it holds every row the kept one holds.
+     - built
+     - size-map-1 and size-map-2 (drawn ratios and the offset step), size-closure-1 to 3 (the pass count at
+       its limit and the keeping rule). The kept candidate needed no correction pass.
    * - 25
      - The 100 times speed target moves with the bench's form
      - ``make bench-size`` times the model in serial CPU time against one ngspice process running the gain

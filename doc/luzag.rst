@@ -394,8 +394,8 @@ The sizing model
 
 ``luzag size`` predicts the binding rows of each candidate from the characterisation tables through a model of
 its stages, and ``luzag bench-size`` times that model against ngspice. The search, its candidates and their
-figures on the schematic are in doc/vga.rst. Here are the reader of the tables, the stage model, the finger
-widths the step draws, the speed benchmark, the device check and the mismatch samples.
+figures on the schematic are in doc/vga.rst. Here are the reader of the tables, the stage model, the drawn
+bias, the finger widths the step draws, the speed benchmark, the device check and the mismatch samples.
 
 Table index
 ^^^^^^^^^^^
@@ -479,6 +479,46 @@ The bandwidth of a chain of one or two real poles is in closed form, where
 (1 + f^2 / p1^2)(1 + f^2 / p2^2) = 2 is a quadratic in f^2. A longer chain is halved 60 times between zero and
 the lowest pole.
 
+Drawn bias
+^^^^^^^^^^
+
+The bias, control and common-mode circuits are drawn with each candidate (``luzag::size::block_rows``), and
+the model reads their mirrors from the same tables. ``luzag::size::mirror`` gives the current of a mirror's
+output finger over its reference's. The output sits at its own VDS with the reference diode's gate voltage,
+plus the drop across a degeneration where it has one, and two Newton steps on the table's VGS give its
+current. A drain above the VDS grid is read at the top and moved on by gds / g1 there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch from vdd
+     - drawn as
+     - modelled current
+   * - iref, ictrl
+     - the two 100 uA ports
+     - as driven
+   * - pb
+     - MNB from MREF into the PMOS diode MPB, degenerated as the sources are
+     - 50 uA times the MNB mirror at vdd less the diode's VSG
+   * - pa, offset feed, steered reference
+     - MNA into the 16-finger diode MPA at L = 2 um, MPF into the offset diode MRO, MPL into nl
+     - each PMOS mirror at its own drain, scaled by the MNA mirror
+   * - tails of a fixed stage
+     - fingers of MREF's 10 um at its bias unit
+     - the finger ratio times the mirror at the tail node of the nominal cascade
+   * - tails of the variable stage
+     - MTI0 from MRO, MTC from MCD, MTL from MDL
+     - offset, control and load copies at the tail nodes, ``luzag::size::map_currents``
+   * - each stage's loop and common-mode reference
+     - one finger at the bias unit each
+     - 50 uA each
+
+The supply current at each corner is the sum of these branches at the end of the range that draws more, so
+no allowance is added. The reference keeps the first cut's bias, where MNA carries 100 uA, MPL doubles it into
+nl and the load tail is eleven times what MCS leaves in MDL, and ``luzag::size::first_cut_branches`` models
+those branches the same way. An error in the MNA copy comes back eleven times in the load tail, and a model
+that took the first cut's mirrors at their ratios put its supply 12 % below the op bench.
+
 Drawn finger widths
 ^^^^^^^^^^^^^^^^^^^
 
@@ -494,12 +534,13 @@ reads the finger it draws.
      - 10 um
    * - load pairs
      - 2 um below 10 um of width, 5 um from 10 um
-   * - common-mode reference diodes
+   * - common-mode reference diodes, the offset diode MRO and the offset device MTI0
      - 2 um
+   * - bias mirrors, map mirrors and common-mode loops
+     - 10 um
 
-The reference's load pair of 6 um is redrawn from the first cut's two fingers of 3 um into three of 2 um. The
-offset device MTI0 of the input tail and the mirror MPL of the control map are bias devices outside the model,
-drawn in fingers of the width their currents need.
+The reference's load pair of 6 um is redrawn from the first cut's two fingers of 3 um into three of 2 um, and
+its offset device MTI0 is one finger of the width its offset needs.
 
 Speed benchmark
 ^^^^^^^^^^^^^^^
@@ -576,8 +617,8 @@ run of commit 43cf6d2.
 Results
 ^^^^^^^
 
-Figures from ``luzag size`` on a clean clone of commit 43cf6d2 pinned to 2 cores, after ``make kernels``. The
-top candidate is g3_rppd_l1.0_s2.76_w55.
+Figures from ``luzag size`` on a clean clone of commit 7283318 pinned to 2 cores. The kept candidate is
+g3.50_rppd_l1.0-2.0_t550_i175_s2.90_i45_w115_v1.85-1.97.
 
 .. list-table:: Worst device of each quantity at tt
    :header-rows: 1
@@ -596,37 +637,37 @@ top candidate is g3_rppd_l1.0_s2.76_w55.
      - gds
      - MP1
      - 0
-     - +13.3 %
+     - +13.5 %
    * - reference
      - drain noise
      - MI1
      - 100
      - -1.7 %
-   * - top candidate
+   * - kept candidate
      - g1
      - MI1
      - 100
-     - -0.5 %
-   * - top candidate
+     - -0.1 %
+   * - kept candidate
      - gds
-     - S1P1
+     - MP1
      - 0
-     - +16.2 %, a listed miss
-   * - top candidate
+     - +10.3 %
+   * - kept candidate
      - drain noise
      - MI1
      - 100
-     - -3.5 %
+     - -3.3 %
 
-Every device lies within its goals but the top candidate's first-stage sources S1P1 and S1P2, whose gds
-reads 16.2 % high at both ends of the range. Both sit in the VDS cell from 0.6 to 1.0 V, where gds still
-falls steeply with VDS, and both stand in tests/misses.txt.
+Every device lies within its goals. The first attempt's top candidate read its first-stage sources S1P1 and
+S1P2 with gds 16.2 % high, at a VDS of 0.70 V inside the grid cell from 0.6 to 1.0 V where gds still falls
+steeply. The kept candidate's sit at 0.93 V, near the grid point of 1.0 V, and read 8.8 % high, so the
+cell itself is not yet refined.
 
-The check separates the errors of the tables from those of the rest of the model. The reference's gain ends
-lie within 0.28 dB of the gain bench at every corner. The top candidate's maximum gain is predicted 0.81 to
-1.02 dB high, while every one of its devices lies within its g1 goal. The error comes from its schematic's
-control map, which steers x to 0.562 at ictrl = 100 uA and tt where the model solved 0.591. doc/vga.rst gives
-the gain ends of both candidates.
+With the map drawn and modelled, the check no longer separates a large gain error from the tables. Both gain
+ends of the kept candidate lie within 0.09 dB of the gain bench, and its HD3, predicted 6.8 to 7.4 dB low while
+every device's g1 lies within 0.1 %, is an error of the distortion model rather than of the tables. doc/vga.rst
+gives the figures of both candidates.
 
 Limits files
 ------------

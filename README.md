@@ -12,7 +12,7 @@ in doc/design_review.rst.
 
 | command | what it does |
 |---|---|
-| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, ranks the sizing candidates in `luzag size`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, searches the sizing candidates and closes the top one on its schematic in `luzag size`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -42,10 +42,11 @@ of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point a
 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
 bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
-10 minutes on 2 cores, and took 417 s on a clean clone of commit 43cf6d2 (`taskset -c 2,3 tclsh bin/luzag size`
-after `make kernels`). The whole CI run must end within 60 minutes on 2 cores. It took 46 min 10 s on a clean
-clone of commit 0f49bdd pinned to 2 cores (`taskset -c 6,7 env CI=true bash .ci/run`), sign-off about 33 min of
-it.
+10 minutes on 2 cores, and took 628 s on a clean clone of commit 7283318 (`taskset -c 2,3 tclsh bin/luzag size`
+after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
+two workers. That is 28 s over the limit, and the overrun stands in signoff/pending under luzag:size. The whole
+CI run must end within 60 minutes on 2 cores. It took 46 min 10 s on a clean clone of commit 0f49bdd pinned to 2
+cores (`taskset -c 6,7 env CI=true bash .ci/run`), sign-off about 33 min of it.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
