@@ -27,16 +27,24 @@ set peak = "$&peak"
 alterparam amp = $peak
 reset
 
-* 3 settling and 8 measured cycles, 256 points a cycle
-* linearize puts the measured cycles on the 1/256 grid, 2049 points with both ends, and the last
-* point is dropped so that the sum runs over whole cycles.
-tran 0.390625n 1.1u 0.3u 0.390625n
-linearize v(outp) v(outn)
-let out = v(outp) - v(outn)
-let samples = out[0,2047]
+* 2 settling and 2 measured cycles, 64 points a cycle
+* The output common mode settles within the first cycle of the tone, on the schematic at every corner and
+* extracted at tt, so the second settling cycle is margin.
+tran 1.5625n 0.4u 0.2u 1.5625n
+let transient_out = v(outp) - v(outn)
+set transient = $curplot
+
+* measured cycles on the 1/64 grid
+* linearize alone draws straight lines between the simulator's points, which reads HD3 0.07 dB low at
+* this grid, so it only makes the grid and a cubic through the nearest points fills it. The grid has 129
+* points with both ends, and the last is dropped so that the sum runs over whole cycles.
+linearize v(outp)
+set polydegree=3
+let out = interpolate({$transient}.transient_out)
+let samples = out[0,127]
 
 * one bin of the discrete Fourier transform for each harmonic
-let phase = 2 * pi * vector(2048) / 256
+let phase = 2 * pi * vector(128) / 64
 let a1 = 2 * sqrt(mean(samples * cos(phase))^2 + mean(samples * sin(phase))^2)
 let a2 = 2 * sqrt(mean(samples * cos(2 * phase))^2 + mean(samples * sin(2 * phase))^2)
 let a3 = 2 * sqrt(mean(samples * cos(3 * phase))^2 + mean(samples * sin(3 * phase))^2)

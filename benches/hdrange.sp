@@ -38,11 +38,15 @@ foreach ua 0 10 20 30 40 50 60 70 80 90 100
   alterparam amp = $peak
   reset
 
-  tran 0.390625n 1.1u 0.3u 0.390625n
-  linearize v(outp) v(outn)
-  let out = v(outp) - v(outn)
-  let samples = out[0,2047]
-  let phase = 2 * pi * vector(2048) / 256
+  * 2 settling and 2 measured cycles on the 1/64 grid, filled by a cubic as in hd.sp
+  tran 1.5625n 0.4u 0.2u 1.5625n
+  let transient_out = v(outp) - v(outn)
+  set transient = $curplot
+  linearize v(outp)
+  set polydegree=3
+  let out = interpolate({$transient}.transient_out)
+  let samples = out[0,127]
+  let phase = 2 * pi * vector(128) / 64
   let a1 = 2 * sqrt(mean(samples * cos(phase))^2 + mean(samples * sin(phase))^2)
   let a3 = 2 * sqrt(mean(samples * cos(3 * phase))^2 + mean(samples * sin(3 * phase))^2)
   let const.hd3[const.k] = 20 * log10(a3 / a1)

@@ -209,10 +209,10 @@ in 2 um fingers by 0.2 %.
      - hd bench
    * - HD2 (dBc)
      - none, cancelled
-     - -171.22
+     - -148.28
    * - HD3 (dBc)
      - -50.92
-     - -54.27
+     - -54.28
    * - output (Vpp)
      - 0.6059
      - 0.4961

@@ -1,9 +1,14 @@
-# a bench as signoff would run it, with the kit at tt unless another corner is named and cell in place of
-# the schematic
-proc bench {name cell expected {corner tt}} {
-    set text [fileutil::cat [file join $::root benches $name.sp]]
+# A bench as signoff would run it, with the kit at tt unless another corner is named and cell in place of
+# the schematic. The bench is a name under benches/ or the path of a deck that has the same two lines to
+# replace.
+proc bench_deck {name cell {corner tt}} {
+    if {[file extension $name] eq ".sp"} {
+        set path $name
+    } else {
+        set path [file join $::root benches $name.sp]
+    }
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         if {[string match ".lib cornerMOShv.lib *" $line]} {
             lappend lines ".option seed=1" {*}[luzag::ngspice::corner_lines ihp-sg13g2 $corner]
         } elseif {$line eq ".include ../cells/vga.spice"} {
@@ -12,11 +17,20 @@ proc bench {name cell expected {corner tt}} {
             lappend lines $line
         }
     }
-    set folder [file join $::scratch $name-[file rootname [file tail $cell]]]
+    return [join $lines \n]
+}
+
+proc bench_folder {name cell {corner tt}} {
+    set folder [file join $::scratch [file rootname [file tail $name]]-[file rootname [file tail $cell]]]
     if {$corner ne "tt"} {
         append folder -$corner
     }
-    return [luzag::ngspice::run ihp-sg13g2 $folder [join $lines \n] $expected]
+    return $folder
+}
+
+proc bench {name cell expected {corner tt}} {
+    return [luzag::ngspice::run ihp-sg13g2 [bench_folder $name $cell $corner] [bench_deck $name $cell $corner] \
+        $expected]
 }
 
 # run script with one environment variable set, or unset for an empty value, then restore it

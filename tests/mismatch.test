@@ -32,7 +32,7 @@ proc sample_log {folder seed case} {
     file copy -force [file join $::cases $case] [file join $run output.log]
 }
 
-# Two seeds in one pool, and the first seed again in its own folder. Each hd run takes about 5 s of one core.
+# Two seeds in one pool, and the first seed again in its own folder. Each hd run takes under a second of one core.
 proc real_runs {} {
     if {![info exists ::real]} {
         set workers [luzag::pool::workers [luzag::pool::cores]]

@@ -386,8 +386,8 @@ proc luzag::cancel::pair_deck {kit corner m amplitude tail analysis} {
 }
 
 # Harmonics of a node over the measured cycles of a coherent transient, one bin of the discrete Fourier
-# transform for each, as benches/hd.sp takes them. ngspice steps at a quarter of the grid, so linearize
-# only interpolates between close points.
+# transform for each, on this step's own grid of cycles and points. ngspice steps at a quarter of the
+# grid, so linearize only interpolates between close points.
 proc luzag::cancel::fft_control {vector} {
     variable frequency
     variable points

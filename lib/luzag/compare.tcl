@@ -87,8 +87,8 @@ proc luzag::size::predicted_contributions {candidate context} {
 }
 
 # The runs of some benches: each at every corner of the limits file at 3.3 V and at ss, 85 C and 3.0 V,
-# but hdrange at tt alone, as {bench corner vdd}. hdrange comes first. Its eleven transients take as
-# long as six cmfb runs, and started last it ran alone for 107 s on two cores.
+# but hdrange at tt alone, as {bench corner vdd}. hdrange comes first, since its eleven transients are the
+# longest single run and, started last, would run alone.
 proc luzag::size::run_plan {benches} {
     variable corners
     variable headroom_corner
