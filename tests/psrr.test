@@ -137,9 +137,10 @@ test psrr-open {a block with outn left open is refused} -body {
     refusal standin_psrr_open.spice
 } -result {1 {{error: an output carries under a quarter of the differential gain}}}
 
+# ngspice either stops on the broken expression or crashes in its parser, run by run
 test psrr-garbled {a cell that ngspice cannot parse fails the run} -body {
     bench psrr [file join $cases standin_psrr_garbled.spice] $names
-} -returnCodes error -match glob -result "ngspice exited with status 1 *"
+} -returnCodes error -match regexp -result {^ngspice (exited with status 1 |did not run: child killed)}
 
 test psrr-absent {a cell file that is not there fails the run} -body {
     bench psrr [file join $cases standin_psrr_absent.spice] $names
