@@ -4,9 +4,9 @@ export OMP_NUM_THREADS = 1
 
 magicrc = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all characterise cancel kernels size bench-size graphs prove views netlist layout signoff test clean
+.PHONY: all characterise cancel kernels size predict bench-size graphs prove views netlist layout signoff test clean
 
-all: characterise cancel kernels size prove signoff
+all: characterise cancel kernels size predict prove signoff
 
 characterise:
 	tclsh bin/luzag characterise
@@ -19,6 +19,9 @@ kernels: characterise
 
 size: kernels
 	tclsh bin/luzag size
+
+predict: kernels
+	tclsh bin/luzag predict
 
 bench-size: characterise
 	tclsh bin/luzag bench-size

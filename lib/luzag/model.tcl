@@ -467,9 +467,12 @@ proc luzag::size::drawn_bias {candidate} {
 
 # The cascade at one end of the range with its drawn bias: each stage's output common mode at its drawn
 # reference's voltage at the corner, and then its tails and fixed sources as the mirrors give them at the
-# tail nodes of that cascade. The answer is the cascade and the supply current.
-proc luzag::size::drawn_cascade {candidate context ictrl} {
-    set x [expr {$ictrl > 0 ? [dict get $candidate x_max] : [dict get $candidate x_min]}]
+# tail nodes of that cascade. The answer is the cascade and the supply current. An x given with a control
+# current between the ends places that point of the range.
+proc luzag::size::drawn_cascade {candidate context ictrl {x ""}} {
+    if {$x eq ""} {
+        set x [expr {$ictrl > 0 ? [dict get $candidate x_max] : [dict get $candidate x_min]}]
+    }
     set stages {}
     set input [dict get [lindex [dict get $candidate stages] 0] vicm]
     foreach stage [dict get $candidate stages] {

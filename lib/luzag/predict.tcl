@@ -1,0 +1,829 @@
+package require fileutil
+
+namespace eval luzag::predict {
+    variable points {0 10 20 30 40 50 60 70 80 90 100}
+    variable tolerance 1.0
+    variable goal 0.9
+
+    # the draw gives up after this many draws for each sizing asked for
+    variable draws_per_sizing 25
+
+    variable one_stage_share 0.25
+    variable lengths {0.45 1.0 2.0}
+
+    # Each range is drawn uniformly. The one-stage input is counted in 10 um fingers and its ratio is the
+    # map's k, the input tail being offset + k ictrl and the load tail k (200 uA - ictrl). The second
+    # stage's load is a multiple of 20 um times its L, as in the grid of luzag size.
+    variable ranges {
+        max_gain {6 18}
+        min_gain {-6 0}
+        input {10 30}
+        ratio {8 14}
+        output {2.0 2.5}
+        g1 {2 4}
+        tail1 {0.3e-3 0.6e-3}
+        input1 {50 150}
+        output1 {1.8 2.0}
+        sum2 {2.0e-3 3.0e-3}
+        input2 {20 50}
+        load2 {1.0 3.0}
+        output2 {1.8 2.2}
+    }
+
+    # the first cut's loop puts 50 uA into each trim finger at balance
+    variable first_cut_balance 50e-6
+
+    variable columns {sizing corner ictrl_ua quantity value note}
+    variable report_columns {sizing corner ictrl_ua quantity predicted simulated difference status note}
+}
+
+# Knuth's MMIX multiplier and increment on 64 bits. The seed is first scrambled by the finaliser of
+# SplitMix64, since the states of nearby seeds would otherwise step in line and their first values climb
+# by a fixed amount from one seed to the next.
+proc luzag::predict::generator {seed} {
+    if {![string is entier -strict $seed] || $seed < 0} {
+        error "seed '$seed' is not a whole number of at least 0"
+    }
+    set mask 0xFFFFFFFFFFFFFFFF
+    set state [expr {($seed + 0x9E3779B97F4A7C15) & $mask}]
+    set state [expr {(($state ^ ($state >> 30)) * 0xBF58476D1CE4E5B9) & $mask}]
+    set state [expr {(($state ^ ($state >> 27)) * 0x94D049BB133111EB) & $mask}]
+    return [expr {$state ^ ($state >> 31)}]
+}
+
+proc luzag::predict::step {state} {
+    return [expr {(6364136223846793005 * $state + 1442695040888963407) & 0xFFFFFFFFFFFFFFFF}]
+}
+
+# The low bits of a generator of this kind repeat with short periods, so a value takes the upper 53.
+proc luzag::predict::uniform {name low high} {
+    upvar 1 $name state
+    set state [step $state]
+    return [expr {$low + ($high - $low) * double($state >> 11) / 9007199254740992.0}]
+}
+
+proc luzag::predict::pick {name values} {
+    upvar 1 $name state
+    set index [expr {min(int([uniform state 0.0 1.0] * [llength $values]), [llength $values] - 1)}]
+    return [lindex $values $index]
+}
+
+proc luzag::predict::within {name range} {
+    upvar 1 $name state
+    return [uniform state {*}$range]
+}
+
+# one sizing's parameters from the generator whose state is named
+proc luzag::predict::draw {name} {
+    upvar 1 $name state
+    variable ranges
+    variable lengths
+    variable one_stage_share
+    set family [expr {[uniform state 0.0 1.0] < $one_stage_share ? "one" : "two"}]
+    set drawn [dict create family $family \
+        max_gain [format %.2f [within state [dict get $ranges max_gain]]] \
+        min_gain [format %.2f [within state [dict get $ranges min_gain]]]]
+    if {$family eq "one"} {
+        dict set drawn input [expr {10 * int(round([within state [dict get $ranges input]]))}]
+        dict set drawn load_length [pick state $lengths]
+        dict set drawn ratio [expr {int(round([within state [dict get $ranges ratio]]))}]
+        dict set drawn output [format %.2f [within state [dict get $ranges output]]]
+        return $drawn
+    }
+    set load2_length [pick state $lengths]
+    dict set drawn key [list [format %.2f [within state [dict get $ranges g1]]] [pick state {0 1}] \
+        [pick state $lengths] $load2_length]
+    dict set drawn parameters [dict create \
+        tail1 [format %.3g [within state [dict get $ranges tail1]]] \
+        input1 [format %.0f [within state [dict get $ranges input1]]] \
+        output1 [format %.2f [within state [dict get $ranges output1]]] \
+        sum2 [format %.3g [within state [dict get $ranges sum2]]] \
+        input2 [format %.0f [within state [dict get $ranges input2]]] \
+        load2 [format %.3g [expr {[within state [dict get $ranges load2]] * 20.0 * $load2_length}]] \
+        output2 [format %.2f [within state [dict get $ranges output2]]]]
+    return $drawn
+}
+
+# the parameters of the first count draws from a seed, before any is built or judged
+proc luzag::predict::draws {seed count} {
+    set state [generator $seed]
+    set answer {}
+    for {set number 0} {$number < $count} {incr number} {
+        lappend answer [draw state]
+    }
+    return $answer
+}
+
+proc luzag::predict::family_text {drawn} {
+    if {[dict get $drawn family] eq "one"} {
+        return [format "one stage, input %g um, load L %s um, k %d, output %s V" [dict get $drawn input] \
+            [dict get $drawn load_length] [dict get $drawn ratio] [dict get $drawn output]]
+    }
+    lassign [dict get $drawn key] g1 degenerated load1 load2
+    return [format "two stage, G1 %s, %s sources, loads L %s and %s um" $g1 \
+        [expr {$degenerated ? "rppd" : "plain"}] $load1 $load2]
+}
+
+# the one-stage gain in dB less a target at one x with its load width exp(z)
+proc luzag::predict::load_miss {stage context x target z} {
+    dict set stage load_width [expr {exp($z)}]
+    return [expr {[luzag::size::db [dict get [luzag::size::stage $stage $context $x 1] gain]] - $target}]
+}
+
+# A one-stage sizing in the first cut's form. The load width is solved at tt for the top of the range and
+# drawn in whole fingers, and the offset solved for the bottom at the worst of the corners given, three
+# times, since x_max and the sum follow the offset, and the offset once more for the last drawn load.
+proc luzag::predict::one_stage {drawn contexts} {
+    variable first_cut_balance
+    set tt [lindex $contexts 0]
+    set ratio [dict get $drawn ratio]
+    set steered [expr {$ratio * 200e-6}]
+    set fingers [luzag::size::reference_width $tt [dict get $drawn output]]
+    set stage [dict create kind variable input_length 0.45 input_width [dict get $drawn input] \
+        load_length [dict get $drawn load_length] load_width [dict get $drawn input] sum $steered \
+        vicm $luzag::size::input_common_mode vocm [luzag::size::reference_voltage $tt $fingers] degenerated 0 \
+        reference_fingers $fingers]
+    set offset 50e-6
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set sum [expr {$steered + $offset}]
+        dict set stage sum $sum
+        set x_max [expr {($offset + $ratio * 100e-6) / $sum}]
+
+        # the load for the top of the range in whole fingers, kept as drawn on the last pass
+        if {$pass < 3} {
+            set z0 [expr {log([dict get $stage load_width])}]
+            if {$pass == 0} {
+                # square law, where the table reads of a load many times too wide would leave its grid
+                set z0 [expr {log([dict get $stage input_width] * [dict get $stage load_length] / 0.45 \
+                    * $x_max / (1 - $x_max) / 10 ** ([dict get $drawn max_gain] / 10.0))}]
+            }
+            lassign [luzag::size::secant [list luzag::predict::load_miss $stage $tt $x_max [dict get $drawn max_gain]] \
+                $z0 [expr {$z0 - 0.3}] [expr {log(2.0)}] [expr {log(2000.0)}] 1e-3] z miss
+            if {abs($miss) > 0.05} {
+                error "no load width from 2 to 2000 um gives [dict get $drawn max_gain] dB at tt"
+            }
+            set width [expr {exp($z)}]
+            dict set stage load_width [luzag::size::drawn $width [luzag::size::load_finger $width]]
+        }
+
+        # the offset for the bottom
+        set candidate [dict create name "" family one stages [list $stage] x_min [expr {$offset / $sum}] \
+            x_max $x_max map [dict create feed 0.0 reference 200e-6 sum $sum]]
+        set x [luzag::size::solve_worst $candidate $contexts [dict get $drawn min_gain] greatest [dict get $candidate x_min]]
+        set offset [expr {$steered * $x / (1 - $x)}]
+    }
+    set sum [expr {$steered + $offset}]
+    dict set stage sum $sum
+    set split [luzag::size::source_split [expr {$sum / 2}] 0 1]
+    dict set stage trim_fingers [luzag::size::fingers [dict get $split trim_current] $first_cut_balance]
+    set candidate [dict create name "" family one stages [list $stage] x_min [expr {$offset / $sum}] \
+        x_max [expr {($offset + $ratio * 100e-6) / $sum}] map [dict create feed 0.0 reference 200e-6 sum $sum] \
+        offset $offset ratio $ratio sources [dict get $split count]]
+    return [luzag::size::with_tails $candidate]
+}
+
+# A two-stage sizing by luzag size's own build, its map solved for the drawn gain ends at the worst of the
+# corners given and drawn, its references drawn at tt and read on its drawn bias, and each loop's trims set to
+# what the loop asks of them at both ends at tt.
+proc luzag::predict::two_stage {drawn contexts} {
+    set tt [lindex $contexts 0]
+    set candidate [luzag::size::two_stage $contexts [dict get $drawn key] [dict get $drawn parameters] {0.05 0.5}]
+    set x_max [luzag::size::solve_worst $candidate $contexts [dict get $drawn max_gain] least 0.5]
+    set x_min [luzag::size::solve_worst $candidate $contexts [dict get $drawn min_gain] greatest 0.05]
+    set candidate [luzag::size::drawn_map $candidate $x_min $x_max]
+    dict set candidate stages [lmap stage [dict get $candidate stages] {
+        dict set stage reference_fingers [luzag::size::reference_width $tt [dict get $stage vocm]]
+    }]
+    dict set candidate mirrors 1
+
+    # trims at the mean of their authority at both ends
+    set authority {}
+    foreach ictrl {0 100} {
+        set number 0
+        foreach result [dict get [point $candidate $tt $ictrl 0] results] {
+            dict lappend authority [incr number] [dict get $result authority]
+        }
+    }
+    set number 0
+    dict set candidate stages [lmap stage [dict get $candidate stages] {
+        set values [dict get $authority [incr number]]
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        dict set stage trim_fingers [expr {max(1, int(round([luzag::size::trim_fingers $stage] * $mean)))}]
+    }]
+    return $candidate
+}
+
+proc luzag::predict::build {drawn contexts} {
+    if {[dict get $drawn family] eq "one"} {
+        return [one_stage $drawn $contexts]
+    }
+    return [two_stage $drawn $contexts]
+}
+
+# The cascade at one control point of a corner. A two-stage sizing is read on its drawn bias. A one-stage
+# sizing takes its output common mode from its drawn reference at the corner and its tails at their ratios.
+proc luzag::predict::point {candidate context ictrl {light 1}} {
+    set x [luzag::size::x_at $candidate $ictrl]
+    if {[luzag::size::drawn_bias $candidate]} {
+        return [lindex [luzag::size::drawn_cascade $candidate $context [expr {$ictrl * 1e-6}] $x] 0]
+    }
+    return [luzag::size::cascade [at_corner $candidate $context] $context $x $light]
+}
+
+proc luzag::predict::at_corner {candidate context} {
+    if {[luzag::size::drawn_bias $candidate]} {
+        return $candidate
+    }
+    dict set candidate stages [lmap stage [dict get $candidate stages] {
+        dict set stage vocm [luzag::size::reference_voltage $context [dict get $stage reference_fingers]]
+    }]
+    return $candidate
+}
+
+# VDS less VDSAT of every modelled device at both ends of the range, by end and device
+proc luzag::predict::headroom {candidate context} {
+    set answer {}
+    foreach end {bottom top} ictrl {0 100} {
+        dict for {device margin} [dict get [point $candidate $context $ictrl 0] headroom] {
+            dict set answer $end:$device $margin
+        }
+    }
+    return $answer
+}
+
+# Why a sizing is out of saturation, the device of least headroom, or nothing where every margin is at
+# least 0. Ties go to the name first in sort order.
+proc luzag::predict::unsaturated {headroom corner} {
+    if {[dict size $headroom] == 0} {
+        error "no headroom to judge"
+    }
+    dict for {place margin} $headroom {
+        if {![luzag::finite $margin]} {
+            error "headroom of $place is '$margin', not a number"
+        }
+    }
+    set places [lsort -real -index 1 [lsort -index 0 [lmap {place margin} $headroom {list $place $margin}]]]
+    lassign [lindex $places 0] place least
+    if {$least < 0} {
+        return "$place is [format %.3f $least] V out of saturation at $corner"
+    }
+    return ""
+}
+
+# Sizings from a seed until count are kept, each drawn sizing built and judged at tt alone, so that the
+# corners compared do not move it. A draw that cannot be built or is out of saturation is counted and
+# passed over, and the next draw takes its place.
+proc luzag::predict::sizings {seed count contexts} {
+    variable draws_per_sizing
+    set state [generator $seed]
+    set tt [lindex $contexts 0]
+    set kept {}
+    set drawn 0
+    set unbuilt {}
+    set unsaturated {}
+    while {[llength $kept] < $count && $drawn < $draws_per_sizing * $count} {
+        set parameters [draw state]
+        incr drawn
+        if {[catch {build $parameters [list $tt]} candidate]} {
+            lappend unbuilt [list $drawn $candidate]
+            continue
+        }
+        if {[catch {unsaturated [headroom $candidate $tt] tt} reason]} {
+            lappend unbuilt [list $drawn "no headroom at tt: $reason"]
+            continue
+        }
+        if {$reason ne ""} {
+            lappend unsaturated [list $drawn $reason]
+            continue
+        }
+        set name [format s%02d [expr {[llength $kept] + 1}]]
+        dict set candidate name $name
+        dict set candidate drawn $parameters
+        dict set candidate draw $drawn
+        dict set candidate least_headroom [lindex [lsort -real [dict values [headroom $candidate $tt]]] 0]
+        lappend kept $candidate
+    }
+    return [dict create kept $kept drawn $drawn unbuilt $unbuilt unsaturated $unsaturated]
+}
+
+# The first cut's sizing file redrawn for a one-stage sizing: the input and load pairs, the map's control
+# and load tails at k, the offset device MTI0 as one finger of the width its offset needs, the sources and
+# trims for half the sum, and the common-mode reference in 2 um fingers for the output common mode.
+proc luzag::predict::write_one_stage {candidate sizes path} {
+    set cell [luzag::netlist::read_sizes $sizes]
+    set stage [lindex [dict get $candidate stages] 0]
+    set ratio [dict get $candidate ratio]
+    set load [dict get $stage load_width]
+    set finger [luzag::size::load_finger $load]
+    set changes [dict create \
+        MI1 [list 10 0.45 [luzag::size::fingers [dict get $stage input_width] 10.0]] \
+        ML1 [list $finger [dict get $stage load_length] [luzag::size::fingers $load $finger]] \
+        MTI0 [list [format %.3g [expr {10.0 * [dict get $candidate offset] / $luzag::size::bias_unit}]] 1 1] \
+        MTC [list 10 1 [expr {2 * $ratio}]] \
+        MTL [list 10 1 [expr {4 * $ratio}]] \
+        MP1 [list 10 1 [dict get $candidate sources]] \
+        MPT1 [list 10 1 [dict get $stage trim_fingers]] \
+        MV1 [list 2 1 [dict get $stage reference_fingers]]]
+    foreach {first second} {MI1 MI2 ML1 ML2 MP1 MP2 MPT1 MPT2 MV1 MV2} {
+        dict set changes $second [dict get $changes $first]
+    }
+    set devices {}
+    set found {}
+    foreach {name kind drain gate source bulk finger length fingers} [dict get $cell devices] {
+        if {[dict exists $changes $name]} {
+            lassign [dict get $changes $name] finger length fingers
+            lappend found $name
+        }
+        lappend devices $name $kind $drain $gate $source $bulk $finger $length $fingers
+    }
+    foreach name [dict keys $changes] {
+        if {$name ni $found} {
+            error "sizing file $sizes holds no $name, so it is not in the first cut's form"
+        }
+    }
+    set lines [list "# generated by luzag predict from [file tail $sizes]: sizing [dict get $candidate name],\
+        [family_text [dict get $candidate drawn]]; edit the generator, not this file" \
+        "# name kind drain gate source bulk finger_width length fingers" "" \
+        "set vga_ports {[join [dict get $cell ports]]}" "" "set vga_devices \{" {*}[luzag::size::device_rows $devices] "\}"]
+    fileutil::writeFile $path [join $lines \n]\n
+}
+
+# The gain at each control point and corner and HD3 at the top of the range at tt, as table rows. A point
+# the model cannot place is a row without a value, with the reason.
+proc luzag::predict::predicted_rows {candidate contexts corners} {
+    variable points
+    set name [dict get $candidate name]
+    set rows {}
+    foreach context $contexts {
+        set corner [dict get $context corner]
+        if {$corner ni $corners} continue
+        foreach ictrl $points {
+            if {[catch {luzag::size::db [dict get [point $candidate $context $ictrl] gain]} gain]} {
+                lappend rows [list $name $corner $ictrl gain_db - "no prediction: $gain"]
+            } else {
+                lappend rows [list $name $corner $ictrl gain_db [format %.4f $gain] -]
+            }
+        }
+    }
+    set tt [lindex $contexts 0]
+    if {[catch {dict get [luzag::size::predict [at_corner $candidate $tt] $tt {100}] hd3_dbc} hd3]
+        || ![luzag::finite $hd3]} {
+        lappend rows [list $name tt 100 hd3_dbc - "no prediction: $hd3"]
+    } else {
+        lappend rows [list $name tt 100 hd3_dbc [format %.4f $hd3] -]
+    }
+    return $rows
+}
+
+# The gain bench with the gain at each control point printed as gain_N, N in uA. The bench's own loop of
+# control points must be the eleven that are predicted.
+proc luzag::predict::gain_deck {kit corner netlist} {
+    variable points
+    lassign [luzag::size::bench_deck $kit gain $corner 3.3 $netlist] deck names
+    set stepped {}
+    foreach line [split $deck \n] {
+        if {[regexp {^\s*foreach\s+ic\s+(.*)$} $line -> values]} {
+            set stepped [lmap value $values {format %g [expr {$value * 1e6}]}]
+        }
+    }
+    if {$stepped ne $points} {
+        error "benches/gain.sp steps ictrl over '[join $stepped]' uA, not the control points [join $points] uA"
+    }
+    set printed {}
+    set index 0
+    foreach ictrl $points {
+        lappend printed "let gain_$ictrl = gains\[$index\]" "echo \"gain_$ictrl = \$&gain_$ictrl\""
+        lappend names gain_$ictrl
+        incr index
+    }
+    set at [string last "\n.endc" $deck]
+    if {$at < 0} {
+        error "benches/gain.sp has no .endc to print the gain of each control point before"
+    }
+    set deck [string range $deck 0 $at][join $printed \n][string range $deck $at end]
+    return [list $deck $names]
+}
+
+proc luzag::predict::run_folder {out name bench corner} {
+    return [file normalize [file join $out sim $name $bench-$corner]]
+}
+
+# the figures of one run, or the reason it gave none
+proc luzag::predict::outcome {status folder names} {
+    set folder [file normalize $folder]
+    if {![dict exists $status $folder]} {
+        return [dict create failed "$folder was not run"]
+    }
+    if {[dict get $status $folder] ne ""} {
+        return [dict create failed [dict get $status $folder]]
+    }
+    if {[catch {luzag::ngspice::read_output $folder $names} values]} {
+        return [dict create failed $values]
+    }
+    return $values
+}
+
+# the simulated rows of one sizing from the outcomes of its gain runs by corner and its hd run
+proc luzag::predict::simulated_rows {name gains hd} {
+    variable points
+    set rows {}
+    dict for {corner outcome} $gains {
+        foreach ictrl $points {
+            if {[dict exists $outcome failed]} {
+                lappend rows [list $name $corner $ictrl gain_db - [dict get $outcome failed]]
+            } else {
+                lappend rows [list $name $corner $ictrl gain_db [format %.4f [dict get $outcome gain_$ictrl]] -]
+            }
+        }
+    }
+    if {[dict exists $hd failed]} {
+        lappend rows [list $name tt 100 hd3_dbc - [dict get $hd failed]]
+    } else {
+        lappend rows [list $name tt 100 hd3_dbc [format %.4f [dict get $hd hd3_dbc]] -]
+    }
+    return $rows
+}
+
+proc luzag::predict::write_table {path columns rows} {
+    set lines [list [join $columns \t]]
+    foreach row $rows {
+        lappend lines [join [lmap field $row {string map {\t " " \n " "} $field}] \t]
+    }
+    fileutil::writeFile $path [join $lines \n]\n
+}
+
+# A predicted or simulated table as rows of sizing, corner, ictrl_ua, quantity, value and note. A value is
+# a number or '-' where there is none, and anything else is an error naming the line.
+proc luzag::predict::read_table {path} {
+    variable columns
+    if {![file isfile $path]} {
+        error "table $path is missing"
+    }
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    if {[lindex $lines 0] ne [join $columns \t]} {
+        error "table $path does not start with the header '[join $columns { }]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} {
+            error "table $path line $number has [llength $fields] fields, not [llength $columns]"
+        }
+        set value [lindex $fields 4]
+        if {$value ne "-" && ![luzag::finite $value]} {
+            error "table $path line $number has the value '$value', which is neither a number nor '-'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Each predicted figure against its simulated one, for every sizing, corner and control point and HD3 at
+# tt. A figure that either side lacks is a failed row. A gain passes within the tolerance, inclusive.
+proc luzag::predict::compare {predicted simulated names corners {points ""}} {
+    variable tolerance
+    if {$points eq ""} {
+        set points $luzag::predict::points
+    }
+    foreach side {predicted simulated} {
+        set $side-index {}
+        foreach row [set $side] {
+            lassign $row name corner ictrl quantity value note
+            set key [list $name $corner [format %g $ictrl] $quantity]
+            if {[dict exists [set $side-index] $key]} {
+                error "the $side table holds $key twice"
+            }
+            dict set $side-index $key [list $value $note]
+        }
+    }
+    set expected {}
+    foreach name $names {
+        foreach corner $corners {
+            foreach ictrl $points {
+                lappend expected [list $name $corner [format %g $ictrl] gain_db]
+            }
+        }
+        lappend expected [list $name tt 100 hd3_dbc]
+    }
+    foreach side {predicted simulated} {
+        foreach key [dict keys [set $side-index]] {
+            if {$key ni $expected} {
+                error "the $side table holds $key, which was not asked for"
+            }
+        }
+    }
+    set rows {}
+    foreach key $expected {
+        lassign $key name corner ictrl quantity
+        set figures {}
+        set note ""
+        foreach side {predicted simulated} {
+            if {![dict exists [set $side-index] $key]} {
+                lappend figures -
+                set note [expr {$note eq "" ? "no $side row" : $note}]
+                continue
+            }
+            lassign [dict get [set $side-index] $key] value reason
+            lappend figures $value
+            if {$value eq "-" && $note eq ""} {
+                set note "no $side figure: $reason"
+            }
+        }
+        lassign $figures guess value
+        if {$note ne ""} {
+            lappend rows [dict create sizing $name corner $corner ictrl_ua $ictrl quantity $quantity predicted $guess \
+                simulated $value difference - status failed note $note]
+            continue
+        }
+        set difference [expr {$guess - $value}]
+        if {$quantity eq "gain_db"} {
+            set status [expr {abs($difference) <= $tolerance ? "pass" : "miss"}]
+        } else {
+            set status -
+        }
+        lappend rows [dict create sizing $name corner $corner ictrl_ua $ictrl quantity $quantity \
+            predicted [format %.3f $guess] simulated [format %.3f $value] difference [format %+.3f $difference] \
+            status $status note -]
+    }
+    return $rows
+}
+
+# The median and the worst of errors by absolute value, each kept with its sign and label, the median of an
+# even count the upper of the two middle ones. The sorts are stable, by label, then signed value, then
+# absolute value, so the order of the errors given does not change either pick.
+proc luzag::predict::spread {errors} {
+    if {[llength $errors] == 0} {
+        return {}
+    }
+    foreach error $errors {
+        if {![luzag::finite [lindex $error 0]]} {
+            error "error '[lindex $error 0]' of [lindex $error 1] is not a number"
+        }
+    }
+    set sorted [lsort -index 1 $errors]
+    set sorted [lsort -real -index 0 $sorted]
+    set sorted [lsort -command luzag::predict::by_size $sorted]
+    return [dict create median [lindex $sorted [expr {[llength $sorted] / 2}]] worst [lindex $sorted end] \
+        count [llength $sorted]]
+}
+
+proc luzag::predict::by_size {a b} {
+    set x [expr {abs([lindex $a 0])}]
+    set y [expr {abs([lindex $b 0])}]
+    return [expr {$x < $y ? -1 : $x > $y ? 1 : 0}]
+}
+
+# a share of passing sizings, the spread of each quantity's error and the rows of each sizing that did not pass
+proc luzag::predict::summary {rows} {
+    set names {}
+    set failing {}
+    set errors [dict create gain_db {} hd3_dbc {}]
+    foreach row $rows {
+        set name [dict get $row sizing]
+        if {$name ni $names} {
+            lappend names $name
+        }
+        if {[dict get $row status] in {miss failed}} {
+            dict lappend failing $name $row
+        }
+        if {[dict get $row difference] ne "-"} {
+            dict lappend errors [dict get $row quantity] [list [dict get $row difference] \
+                "[dict get $row sizing] [dict get $row corner] [dict get $row ictrl_ua] uA"]
+        }
+    }
+    set passed [expr {[llength $names] - [dict size $failing]}]
+    return [dict create count [llength $names] passed $passed \
+        share [expr {[llength $names] ? double($passed) / [llength $names] : 0.0}] \
+        gain [spread [dict get $errors gain_db]] hd3 [spread [dict get $errors hd3_dbc]] \
+        gain_count [llength [dict get $errors gain_db]] hd3_count [llength [dict get $errors hd3_dbc]] misses $failing]
+}
+
+# the time since the run began, as printed beside its steps
+proc luzag::predict::elapsed {} {
+    variable started
+    if {![info exists started]} {
+        return ""
+    }
+    return [format "(%.0f s)" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# the model's least headroom at each corner and, on drawn bias, the range of each loop's trims against
+# their balance current, as a sizing's notes
+proc luzag::predict::notes {candidate contexts} {
+    set headroom {}
+    set authority {}
+    foreach context $contexts {
+        set corner [dict get $context corner]
+        if {[catch {headroom $candidate $context} margins]} {
+            lappend headroom "$corner none"
+            continue
+        }
+        lappend headroom [format "%s %.3f" $corner [tcl::mathfunc::min {*}[dict values $margins]]]
+        if {![luzag::size::drawn_bias $candidate]} continue
+        set values {}
+        foreach ictrl {0 100} {
+            foreach result [dict get [point $candidate $context $ictrl 0] results] {
+                lappend values [dict get $result authority]
+            }
+        }
+        lappend authority [format "%s %.2f to %.2f" $corner [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return [list [join $headroom {, }] [expr {[llength $authority] ? [join $authority {, }] : "-"}]]
+}
+
+proc luzag::predict::parameters_text {drawn} {
+    if {[dict get $drawn family] eq "one"} {
+        return "-"
+    }
+    return [join [lmap {name value} [dict get $drawn parameters] {format "%s %s" $name $value}] {, }]
+}
+
+proc luzag::predict::lines {summary rows} {
+    variable tolerance
+    variable goal
+    set lines [list [format "share of sizings with the gain within %g dB at every control point and corner: %d of %d,\
+        %.1f %% (goal %.0f %%)" $tolerance [dict get $summary passed] [dict get $summary count] \
+        [expr {100 * [dict get $summary share]}] [expr {100 * $goal}]]]
+    foreach {quantity label unit} {gain "gain error" dB hd3 "HD3 error" dB} {
+        set spread [dict get $summary $quantity]
+        if {$spread eq {}} {
+            lappend lines "$label, predicted less simulated: no figures to compare"
+            continue
+        }
+        lassign [dict get $spread median] median median_at
+        lassign [dict get $spread worst] worst worst_at
+        lappend lines [format "%s, predicted less simulated, over %d figures: median %+.2f %s (%s), worst %+.2f %s (%s)" \
+            $label [dict get $spread count] $median $unit $median_at $worst $unit $worst_at]
+    }
+    set misses [dict get $summary misses]
+    lappend lines "sizings that miss: [dict size $misses]"
+    dict for {name failing} $misses {
+        set hd3 {- -}
+        foreach row $rows {
+            if {[dict get $row sizing] eq $name && [dict get $row quantity] eq "hd3_dbc"} {
+                set hd3 [list [dict get $row predicted] [dict get $row simulated]]
+            }
+        }
+        lappend lines "$name misses at [llength $failing] figures, HD3 predicted [lindex $hd3 0] simulated [lindex $hd3 1] dBc"
+        foreach row $failing {
+            if {[dict get $row status] eq "failed"} {
+                lappend lines [format "  %s %s %3s uA %s failed: %s" $name [dict get $row corner] [dict get $row ictrl_ua] \
+                    [dict get $row quantity] [dict get $row note]]
+                continue
+            }
+            lappend lines [format "  %s %-7s %3s uA %s predicted %8s simulated %8s difference %s" $name [dict get $row corner] \
+                [dict get $row ictrl_ua] [dict get $row quantity] [dict get $row predicted] [dict get $row simulated] \
+                [dict get $row difference]]
+        }
+    }
+    return $lines
+}
+
+proc luzag::predict::main {arguments} {
+    variable started [clock milliseconds]
+    variable points
+    variable report_columns
+    variable columns
+    set options [luzag::options [dict create -count 40 -seed 1 -corners {tt ss_hot ff_cold} \
+        -out [luzag::ngspice::folder predict] -tables [luzag::ngspice::folder characterise] \
+        -choice [luzag::ngspice::folder [file join kernels choice.tsv]] \
+        -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] -workers "" -kit ihp-sg13g2] $arguments]
+    set count [dict get $options -count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the count of sizings must be a whole number of at least 1, not '$count'"
+    }
+    set seed [dict get $options -seed]
+    generator $seed
+    set corners [dict get $options -corners]
+    if {[llength $corners] == 0} {
+        error "no corners given"
+    }
+    foreach corner $corners {
+        luzag::ngspice::corner $corner
+    }
+    if {[llength [lsort -unique $corners]] != [llength $corners]} {
+        error "a corner is named twice in '$corners'"
+    }
+    set kit [dict get $options -kit]
+    luzag::ngspice::kit_root $kit
+    luzag::size::kernel [dict get $options -choice]
+    set workers [dict get $options -workers]
+    if {$workers eq ""} {
+        set workers [luzag::pool::cores]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "the worker count must be a whole number of at least 1, not '$workers'"
+    }
+
+    # tables, tt first since the draw is judged there and HD3 is compared there
+    set names [concat tt [lsearch -all -inline -not -exact $corners tt]]
+    set contexts [lmap corner $names {luzag::size::context [dict get $options -tables] $corner}]
+    puts "tables of [join $names {, }] indexed [elapsed]"
+
+    # draw
+    # nothing of an earlier run is left to be read as this one's
+    set out [file normalize [dict get $options -out]]
+    file delete -force [file join $out sim] {*}[glob -nocomplain -directory $out s*.sizes.tcl] \
+        {*}[lmap name {sizings predicted simulated report} {file join $out $name.tsv}]
+    file mkdir $out
+    set drawn [sizings $seed $count $contexts]
+    set kept [dict get $drawn kept]
+    puts [format "drew %d sizings from seed %s for %d kept: %d out of saturation at tt, %d not built %s" \
+        [dict get $drawn drawn] $seed [llength $kept] [llength [dict get $drawn unsaturated]] \
+        [llength [dict get $drawn unbuilt]] [elapsed]]
+    foreach {kind label} {unsaturated "out of saturation" unbuilt "not built"} {
+        foreach entry [dict get $drawn $kind] {
+            puts "draw [lindex $entry 0] $label: [lindex $entry 1]"
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "none of [dict get $drawn drawn] draws gave a sizing in saturation at tt"
+    }
+    if {[llength $kept] < $count} {
+        puts "only [llength $kept] of $count sizings were kept within [dict get $drawn drawn] draws"
+    }
+
+    # sizing files, predictions and runs
+    set tt [lindex $contexts 0]
+    set predicted {}
+    set hd_jobs {}
+    set gain_jobs {}
+    set expected {}
+    set sizing_rows {}
+    foreach candidate $kept {
+        set name [dict get $candidate name]
+        set sizes [file join $out $name.sizes.tcl]
+        if {[dict get $candidate drawn family] eq "one"} {
+            write_one_stage $candidate [dict get $options -sizes] $sizes
+        } else {
+            luzag::size::write_cascade $candidate $tt $sizes
+        }
+        set folder [file join $out sim $name]
+        file mkdir $folder
+        set netlist [file join $folder vga.spice]
+        luzag::netlist::write_vga $sizes $netlist
+        lappend predicted {*}[predicted_rows $candidate $contexts $corners]
+
+        set run [run_folder $out $name hd tt]
+        lassign [luzag::size::bench_deck $kit hd tt 3.3 $netlist] deck figures
+        lappend hd_jobs $run $deck
+        dict set expected $run $figures
+        foreach corner $corners {
+            set run [run_folder $out $name gain $corner]
+            lassign [gain_deck $kit $corner $netlist] deck figures
+            lappend gain_jobs $run $deck
+            dict set expected $run $figures
+        }
+
+        set drawn_parameters [dict get $candidate drawn]
+        lassign [notes $candidate $contexts] headroom authority
+        lappend sizing_rows [list $name [dict get $candidate draw] [family_text $drawn_parameters] \
+            [dict get $drawn_parameters max_gain] [dict get $drawn_parameters min_gain] [parameters_text $drawn_parameters] \
+            [format %.4f [dict get $candidate x_min]] [format %.4f [dict get $candidate x_max]] $headroom $authority]
+    }
+    write_table [file join $out sizings.tsv] {sizing draw family max_gain_target_db min_gain_target_db parameters \
+        x_min x_max least_headroom_v trim_authority} $sizing_rows
+    write_table [file join $out predicted.tsv] $columns $predicted
+    puts "[llength $kept] sizings predicted and written, [expr {([llength $hd_jobs] + [llength $gain_jobs]) / 2}] runs\
+        on $workers workers [elapsed]"
+    flush stdout
+
+    # the hd transients first, so that the short gain runs fill the end
+    set status [luzag::pool::run $kit [concat $hd_jobs $gain_jobs] $workers]
+    set simulated {}
+    set figures 0
+    foreach candidate $kept {
+        set name [dict get $candidate name]
+        set gains {}
+        foreach corner $corners {
+            set run [run_folder $out $name gain $corner]
+            dict set gains $corner [outcome $status $run [dict get $expected $run]]
+        }
+        set run [run_folder $out $name hd tt]
+        set hd [outcome $status $run [dict get $expected $run]]
+        foreach row [simulated_rows $name $gains $hd] {
+            lappend simulated $row
+            if {[lindex $row 4] ne "-"} {
+                incr figures
+            }
+        }
+    }
+    write_table [file join $out simulated.tsv] $columns $simulated
+    puts "runs ended [elapsed]"
+
+    # comparison
+    set rows [compare [read_table [file join $out predicted.tsv]] [read_table [file join $out simulated.tsv]] \
+        [lmap candidate $kept {dict get $candidate name}] $corners]
+    write_table [file join $out report.tsv] $report_columns \
+        [lmap row $rows {lmap column $report_columns {dict get $row $column}}]
+    set summary [summary $rows]
+    foreach line [lines $summary $rows] {
+        puts $line
+    }
+    if {$figures == 0} {
+        error "no run gave a figure, see the runs under [file join $out sim]"
+    }
+    return $summary
+}

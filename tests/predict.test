@@ -1,0 +1,301 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach step {ngspice options pool characterise netlist opcheck cancel kernels tables check limits mismatch hdlimit model draw compare size predict} {
+    source [file join $root lib luzag $step.tcl]
+}
+set cases [file join $root tests cases]
+set scratch [file join $root build tests predict]
+source [file join $root tests harness.tcl]
+file delete -force $scratch
+set tables [file join $scratch tables]
+set points $luzag::predict::points
+
+# both devices at tt at the lengths that either family draws
+set grid $luzag::characterise::grid
+dict set grid lengths {0.45 1.0 2.0}
+luzag::characterise::characterise ihp-sg13g2 {sg13_hv_nmos sg13_hv_pmos} tt $grid [luzag::pool::cores] $tables
+
+proc luzag_command {args} {
+    set code [catch {exec [info nameofexecutable] [file join $::root bin luzag] {*}$args 2>@1} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        # exec appends its own line to the output of a child that exits non-zero
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $status 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# Seed 9 keeps a one-stage sizing and then a two-stage one in its first two draws, each run at tt alone.
+set run_folder [file join $scratch run]
+lassign [luzag_command predict -count 2 -seed 9 -corners tt -tables $tables \
+    -choice [file join $cases predict_choice.tsv] -out $run_folder] run_status run_output
+puts $run_output
+
+proc table_rows {path} {
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    set columns [split [lindex $lines 0] \t]
+    return [lmap line [lrange $lines 1 end] {
+        set row {}
+        foreach column $columns value [split $line \t] {
+            dict set row $column $value
+        }
+        set row
+    }]
+}
+
+proc stand_in_rows {} {
+    return [luzag::predict::compare [luzag::predict::read_table [file join $::cases predict_predicted.tsv]] \
+        [luzag::predict::read_table [file join $::cases predict_simulated.tsv]] {inside past_low past_high} tt {0 100}]
+}
+
+# a stored gain output in a run folder, or none for the case missing, read as a run that ended with the reason
+proc stand_in_outcome {case {reason ""}} {
+    set folder [file join $::scratch outputs $case]
+    file delete -force $folder
+    file mkdir $folder
+    if {$case ne "missing"} {
+        file copy [file join $::cases predict_gain_$case.out] [file join $folder output.log]
+    }
+    set names [list max_gain_db min_gain_db db_linear_error_db {*}[lmap ictrl $::points {format gain_%s $ictrl}]]
+    return [luzag::predict::outcome [dict create [file normalize $folder] $reason] $folder $names]
+}
+
+# the stand-in outcome against a prediction equal to the good output, as the statuses of its gain rows
+proc stand_in_statuses {case {reason ""}} {
+    set good {-3.35311 -0.524354 1.39666 2.9336 4.27881 5.53547 6.77605 8.06731 9.49045 11.1738 13.383}
+    set predicted [lmap ictrl $::points value $good {list stand tt $ictrl gain_db $value -}]
+    lappend predicted {stand tt 100 hd3_dbc -50.0 -}
+    set simulated [luzag::predict::simulated_rows stand [dict create tt [stand_in_outcome $case $reason]] {hd3_dbc -50.0}]
+    set rows [luzag::predict::compare $predicted $simulated stand tt]
+    set summary [luzag::predict::summary $rows]
+    return [list [lsort -unique [lmap row $rows {if {[dict get $row quantity] ne "gain_db"} continue; dict get $row status}]] \
+        [dict get $summary passed]]
+}
+
+test predict-compare-1 {a gain 0.99 dB from its bench passes on either side, and 1.01 or 1.02 dB past it misses} -body {
+    lmap row [stand_in_rows] {list [dict get $row sizing] [dict get $row ictrl_ua] [dict get $row quantity] [dict get $row status]}
+} -result {{inside 0 gain_db pass} {inside 100 gain_db pass} {inside 100 hd3_dbc -} {past_low 0 gain_db miss}\
+    {past_low 100 gain_db pass} {past_low 100 hd3_dbc -} {past_high 0 gain_db pass} {past_high 100 gain_db miss}\
+    {past_high 100 hd3_dbc -}}
+
+test predict-compare-2 {the tables' rows in reverse order compare the same} -body {
+    set forward [stand_in_rows]
+    set reversed [luzag::predict::compare [lreverse [luzag::predict::read_table [file join $cases predict_predicted.tsv]]] \
+        [lreverse [luzag::predict::read_table [file join $cases predict_simulated.tsv]]] {inside past_low past_high} tt {0 100}]
+    expr {$forward eq $reversed}
+} -result 1
+
+test predict-summary-1 {one sizing of three holds 1 dB everywhere, and the two that miss are listed with their rows} -body {
+    set summary [luzag::predict::summary [stand_in_rows]]
+    list [dict get $summary passed] [dict get $summary count] [format %.4f [dict get $summary share]] \
+        [dict map {name rows} [dict get $summary misses] {lmap row $rows {dict get $row difference}}]
+} -result {1 3 0.3333 {past_low -1.020 past_high +1.010}}
+
+test predict-summary-2 {the gain and HD3 errors' median and worst by absolute value keep their signs, in both orders of the rows} -body {
+    set answer {}
+    foreach rows [list [stand_in_rows] [lreverse [stand_in_rows]]] {
+        set summary [luzag::predict::summary $rows]
+        lappend answer [list [dict get $summary gain median] [dict get $summary gain worst] \
+            [dict get $summary hd3 median] [dict get $summary hd3 worst]]
+    }
+    set answer
+} -result [lrepeat 2 {{+0.990 {inside tt 100 uA}} {-1.020 {past_low tt 0 uA}} {+5.000 {inside tt 100 uA}}\
+    {-6.000 {past_low tt 100 uA}}}]
+
+test predict-spread-1 {of three unequal errors the worst and the median are picked by size in both orders} -body {
+    set errors {{+0.40 a} {-1.50 b} {+1.20 c}}
+    list [luzag::predict::spread $errors] [luzag::predict::spread [lreverse $errors]]
+} -result [lrepeat 2 {median {+1.20 c} worst {-1.50 b} count 3}]
+
+test predict-spread-2 {of an even count the median is the upper middle one, in both orders} -body {
+    set errors {{0.1 a} {-0.3 b} {0.2 c} {-0.5 d}}
+    list [luzag::predict::spread $errors] [luzag::predict::spread [lreverse $errors]]
+} -result [lrepeat 2 {median {-0.3 b} worst {-0.5 d} count 4}]
+
+test predict-spread-3 {no errors give no spread, and an error that is not a number is refused} -body {
+    list [luzag::predict::spread {}] [catch {luzag::predict::spread {{0.2 a} {NaN b}}} message] $message
+} -result {{} 1 {error 'NaN' of b is not a number}}
+
+test predict-output-1 {a good gain output is read at every control point and passes} -body {
+    stand_in_statuses good
+} -result {pass 1}
+
+test predict-output-2 {a garbled gain output is a failure row and no pass} -body {
+    stand_in_statuses garbled
+} -result {failed 0}
+
+test predict-output-3 {a run folder without output is a failure row and no pass} -body {
+    stand_in_statuses missing
+} -result {failed 0}
+
+test predict-output-4 {an output that lacks one control point's gain is a failure row and no pass} -body {
+    stand_in_statuses short
+} -result {failed 0}
+
+test predict-output-5 {a run that ngspice failed is a failure row, even with a good output beside it} -body {
+    stand_in_statuses good "ngspice exited with status 1"
+} -result {failed 0}
+
+test predict-table-1 {a table value that is neither a number nor '-' is refused, naming the line} -body {
+    luzag::predict::read_table [file join $cases predict_garbled_value.tsv]
+} -returnCodes error -match glob -result {table *predict_garbled_value.tsv line 3 has the value '12.99O0'*}
+
+test predict-table-2 {a row for a sizing that was not asked for is refused} -body {
+    luzag::predict::compare [luzag::predict::read_table [file join $cases predict_predicted.tsv]] \
+        [luzag::predict::read_table [file join $cases predict_simulated.tsv]] {inside past_low} tt {0 100}
+} -returnCodes error -result {the predicted table holds past_high tt 0 gain_db, which was not asked for}
+
+test predict-deck-1 {the gain bench prints the gain of each of its eleven control points under its own name} -body {
+    set netlist [file join $scratch deck.spice]
+    lassign [luzag::predict::gain_deck ihp-sg13g2 tt $netlist] deck names
+    list [regexp -all -inline {let gain_(\d+) = gains\[(\d+)\]} $deck] [lrange $names end-10 end]
+} -result [list [concat {*}[lmap ictrl $points index {0 1 2 3 4 5 6 7 8 9 10} {list "let gain_$ictrl = gains\[$index\]" $ictrl $index}]] \
+    [lmap ictrl $points {format gain_%s $ictrl}]]
+
+test predict-draw-1 {the same seed draws the same sizings and another seed others} -body {
+    list [expr {[luzag::predict::draws 9 6] eq [luzag::predict::draws 9 6]}] \
+        [expr {[luzag::predict::draws 9 6] ne [luzag::predict::draws 10 6]}]
+} -result {1 1}
+
+test predict-draw-2 {the draw neither reads nor moves Tcl's own generator} -body {
+    expr {srand(5)}
+    set first [expr {rand()}]
+    expr {srand(5)}
+    set before [luzag::predict::draws 9 3]
+    set second [expr {rand()}]
+    expr {srand(77)}
+    list [expr {$first == $second}] [expr {$before eq [luzag::predict::draws 9 3]}]
+} -result {1 1}
+
+test predict-draw-3 {a seed that is not a whole number is refused} -body {
+    list [catch {luzag::predict::generator -1} message] $message [catch {luzag::predict::generator 1.5}]
+} -result {1 {seed '-1' is not a whole number of at least 0} 1}
+
+set tt [luzag::size::context $tables tt]
+
+test predict-draw-4 {a sizing once kept stays as the count grows, and draws out of saturation are counted and passed over} -body {
+    set two [luzag::predict::sizings 7 2 [list $tt]]
+    set three [luzag::predict::sizings 7 3 [list $tt]]
+    set kept [lmap candidate [dict get $two kept] {list [dict get $candidate draw] [dict get $candidate drawn]}]
+    set grown [lmap candidate [lrange [dict get $three kept] 0 1] {list [dict get $candidate draw] [dict get $candidate drawn]}]
+    set rejected [concat [dict get $two unsaturated] [dict get $two unbuilt]]
+    list [expr {$kept eq $grown}] [dict get $two drawn] [expr {[llength $rejected] + 2 == [dict get $two drawn]}] \
+        [lsort -unique [lmap entry [dict get $two unsaturated] {regexp {V out of saturation at tt$} [lindex $entry 1]}]]
+} -result {1 5 1 1}
+
+test predict-draw-5 {every kept sizing is in saturation at tt at both ends of its range} -body {
+    set kept [dict get [luzag::predict::sizings 7 3 [list $tt]] kept]
+    lmap candidate $kept {
+        expr {[tcl::mathfunc::min {*}[dict values [luzag::predict::headroom $candidate $tt]]] >= 0}
+    }
+} -result {1 1 1}
+
+test predict-saturation-1 {a device exactly at its saturation edge is kept} -body {
+    luzag::predict::unsaturated {bottom:stage1:source 0.0 top:stage2:load_tail 0.2} tt
+} -result {}
+
+test predict-saturation-2 {a device just past its saturation edge is refused, naming it, whichever order the devices come in} -body {
+    set headroom {bottom:stage1:source 0.3 top:stage2:load_tail -0.001 bottom:stage2:input_pair 0.05}
+    set reversed [concat {*}[lreverse [lmap {place margin} $headroom {list $place $margin}]]]
+    list [luzag::predict::unsaturated $headroom tt] [luzag::predict::unsaturated $reversed tt]
+} -result [lrepeat 2 {top:stage2:load_tail is -0.001 V out of saturation at tt}]
+
+test predict-saturation-3 {a headroom that is not a number is refused} -body {
+    luzag::predict::unsaturated {bottom:stage1:source NaN} tt
+} -returnCodes error -result {headroom of bottom:stage1:source is 'NaN', not a number}
+
+test predict-input-1 {missing tables stop the command with a non-zero exit} -body {
+    lassign [luzag_command predict -count 1 -corners tt -tables [file join $scratch absent] \
+        -choice [file join $cases predict_choice.tsv] -out [file join $scratch absent-run]] status output
+    list $status [string match "luzag predict: *absent*" $output]
+} -result {2 1}
+
+test predict-input-2 {a count of none, an unknown corner and a kit that luzag does not support are refused} -body {
+    set answer {}
+    foreach options {{-count 0} {-corners {tt hot}} {-kit nokit}} {
+        lappend answer [catch {luzag::predict::main [list -tables $tables -choice [file join $cases predict_choice.tsv] \
+            -out [file join $scratch refused] {*}$options]} message] $message
+    }
+    set answer
+} -result {1 {the count of sizings must be a whole number of at least 1, not '0'} 1 {unknown corner 'hot' (corners are tt, ss_hot, ff_cold, sf, fs)} 1 {kit 'nokit' is not supported (luzag runs on ihp-sg13g2 only)}}
+
+test predict-run-1 {the command exits 0 and prints the share, both spreads and the misses} -body {
+    list $run_status [regexp {share of sizings with the gain within 1 dB at every control point and corner: \d+ of 2} $run_output] \
+        [regexp {gain error, predicted less simulated, over 22 figures: median} $run_output] \
+        [regexp {HD3 error, predicted less simulated, over 2 figures: median} $run_output] \
+        [regexp {sizings that miss: \d+} $run_output]
+} -result {0 1 1 1 1}
+
+test predict-run-4 {a run whose every sizing misses still exits 0, with the share at none and both sizings listed} -body {
+    with_env PATH [stand_in predict_ngspice] {
+        lassign [luzag_command predict -count 2 -seed 9 -corners tt -tables $tables \
+            -choice [file join $cases predict_choice.tsv] -out [file join $scratch standin]] status output
+    }
+    list $status [regexp {corner: 0 of 2, 0.0 %} $output] [regexp {sizings that miss: 2\n} $output]
+} -result {0 1 1}
+
+test predict-run-5 {a run whose every ngspice run fails exits non-zero, its report holding only failure rows} -body {
+    with_env LUZAG_STANDIN failing {
+        with_env PATH [stand_in predict_ngspice] {
+            lassign [luzag_command predict -count 2 -seed 9 -corners tt -tables $tables \
+                -choice [file join $cases predict_choice.tsv] -out [file join $scratch failing]] status output
+        }
+    }
+    list $status [regexp {luzag predict: no run gave a figure} $output] \
+        [lsort -unique [lmap row [table_rows [file join $scratch failing report.tsv]] {dict get $row status}]]
+} -result {2 1 failed}
+
+test predict-run-2 {the report holds both sizings at every control point with a simulated figure, and HD3 of each} -body {
+    set rows [table_rows [file join $run_folder report.tsv]]
+    list [llength $rows] [lsort -unique [lmap row $rows {dict get $row sizing}]] \
+        [lsort -unique [lmap row $rows {expr {[dict get $row simulated] ne "-" && [dict get $row predicted] ne "-"}}]] \
+        [lmap row $rows {if {[dict get $row quantity] ne "hd3_dbc"} continue; dict get $row ictrl_ua}]
+} -result {24 {s01 s02} 1 {100 100}}
+
+test predict-run-3 {the one-stage sizing is drawn in the first cut's form with its map at k and no m=} -body {
+    set sizing [lindex [table_rows [file join $run_folder sizings.tsv]] 0]
+    regexp {input (\d+) um, load L \S+ um, k (\d+)} [dict get $sizing family] -> input ratio
+    set devices [dict get [luzag::netlist::read_sizes [file join $run_folder s01.sizes.tcl]] devices]
+    set fingers {}
+    foreach {name kind drain gate source bulk finger length count} $devices {
+        dict set fingers $name $count
+    }
+    set netlist [fileutil::cat [file join $run_folder sim s01 vga.spice]]
+    list [expr {[dict get $fingers MI1] * 10 == $input}] [expr {[dict get $fingers MTC] == 2 * $ratio}] \
+        [expr {[dict get $fingers MTL] == 4 * $ratio}] [regexp -nocase {\sm=} $netlist]
+} -result {1 1 1 0}
+
+# The one-stage gain from the operating point, gm of the input device over gm and gds of the load and gds
+# of the input device, the source and the trim on the output (doc/vga.rst, Hand calculation).
+test predict-hand-1 {the report's simulated gain of the one-stage sizing at 50 uA lies within 10 % of the hand figure} -body {
+    set op [luzag::opcheck::run ihp-sg13g2 tt 50 [file join $run_folder sim s01 vga.spice] [file join $scratch hand]]
+    set conductance 0.0
+    foreach row [dict get $op rows] {
+        switch -- [dict get $row name] {
+            XMI2 {
+                set gm [dict get $row gm]
+                set conductance [expr {$conductance + abs([dict get $row gds])}]
+            }
+            XML1 { set conductance [expr {$conductance + [dict get $row gm] + [dict get $row gds]}] }
+            XMP1 - XMPT1 { set conductance [expr {$conductance + abs([dict get $row gds])}] }
+        }
+    }
+    set hand [expr {$gm / $conductance}]
+    foreach row [table_rows [file join $run_folder report.tsv]] {
+        if {[dict get $row sizing] eq "s01" && [dict get $row ictrl_ua] eq "50" && [dict get $row quantity] eq "gain_db"} {
+            set simulated [expr {10 ** ([dict get $row simulated] / 20.0)}]
+            set predicted [expr {10 ** ([dict get $row predicted] / 20.0)}]
+        }
+    }
+    puts [format "s01 at 50 uA: hand %.4f, report simulated %.4f, predicted %.4f" $hand $simulated $predicted]
+    expr {abs($simulated / $hand - 1) < 0.1 ? "pass" : "simulated [format %.4f $simulated] against hand [format %.4f $hand]"}
+} -result pass
+
+cleanupTests
