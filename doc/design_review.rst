@@ -96,8 +96,10 @@ yet says so, and its item stands in signoff/pending.
      - degrades a stretch row
      - The locked row is on the linear figure hd.hd2_pct.
      - benches/hd.sp prints hd2_pct, and sign-off takes the locked hd2_mismatch row over 30 fixed-seed samples
-       at tt on the extracted netlist (0.065 %, met). The comparison with HD2 from the 3-sigma offset is not
-       built yet.
+       at tt on the extracted netlist (0.065 %, met). tests/hd2offset.test sets the HD2 that the 3-sigma
+       offset of benches/offset.sp predicts beside it. HD2 follows the offset only loosely on this block, and
+       the offset overstates it, 0.167 % against 0.098 % on the schematic and 0.158 % against 0.065 %
+       after extraction (doc/vga.rst, HD2 and the offset).
    * - 10
      - CI cannot finish with per-finger extraction
      - A first cut with 2 um fingers had 585 devices, and one extracted hd run took 251 s.
@@ -111,8 +113,10 @@ yet says so, and its item stands in signoff/pending.
      - signoff runs only benches that some row uses, so cmrr, psrr and offset would never run.
      - degrades figures
      - Own stretch rows with no limit.
-     - The own stretch row noise_max_gain makes sign-off print vn_maxgain_nv at every corner. The cmrr,
-       psrr and offset benches are not built yet and stand in signoff/pending.
+     - The own stretch row noise_max_gain makes sign-off print vn_maxgain_nv at every corner. benches/offset.sp,
+       cmrr.sp and psrr.sp run under own rows with the design's own limits (offset_max_gain, offset_min_gain,
+       cmrr, psrr_dm and psrr_cm) and stretch rows that print cmrr_db, psrr_dm_db and psrr_cm_db
+       (doc/vga.rst, Offset and rejection).
 
 Second review of the plan
 -------------------------
@@ -273,3 +277,11 @@ to 24 by the second sizing attempt.
      - tests/benchsize.test holds the reference form's gains within 0.01 dB of benches/gain.sp at tt and
        ff_cold. The README gives the ratio with its run.
 
+
+The same review found the hd transient's HD3 within 0.3 dB of a 1024-point reference down to 32 points a cycle
+on a differential pair, without testing the settling of a real common-mode loop. The sign-off benches now run
+a short form. benches/hd.sp and hdrange.sp take 64 points a cycle over 2 settling and 2 measured cycles, since
+on the schematic at every corner the output common mode is 2 to 4 uV off in the second cycle of the tone and
+settled in the third. benches/cmfb.sp keeps both ends of the range on a 0.95 us transient. tests/shortform.test
+holds each short form against its long form in tests/cases on the schematic at tt and ss_hot, HD3 and HD2
+within 0.5 dB and the common-mode figures within 10 % (doc/vga.rst, Sign-off budget).

@@ -413,9 +413,10 @@ carries 1.15 mA and the load tail 1.1 mA, so x = 0.51 and the load pair sees nea
 the input pair, as in the linear gain cell of Transconductance Based CMOS Circuits, section 8.3. The load
 overdrive is not raised for it. benches/hd.sp sets the input from the small-signal gain at 10 MHz for
 0.5 Vpp of differential output, about 103 mVpp of input, and reads the harmonics from one DFT bin each over
-8 cycles after 3 cycles of settling. HD3 at maximum gain is -50.98 dBc at ff_cold, the worst corner, and
--56.25 dBc at ss_hot, so the row holds with 9 dB to spare. The compression leaves 0.494 to 0.497 Vpp of
-output.
+2 cycles after 2 cycles of settling at 64 points a cycle. In the run of commit ec28ac5 HD3 at maximum gain is
+-50.97 dBc at ff_cold, the worst corner, and -56.24 dBc at ss_hot, so the row holds with 9 dB to spare. The
+long form of 8 cycles after 3 at 256 points a cycle gave -50.98 and -56.25 dBc in the run of commit abd33ef.
+The compression leaves 0.494 to 0.497 Vpp of output.
 
 HD2 of the nominal layout is -76.6 to -84.3 dBc, set by the asymmetry of the wiring. Under mismatch, 30
 fixed-seed samples at tt give a mean of 0.022 % and a 3-sigma figure of 0.065 %, which meets the
@@ -543,6 +544,141 @@ ictrl = 0 and tt than the schematic of one instance a device (26.76 against 28.0
 two-finger instances gives 26.78 nV/rtHz and the same cell in one-finger instances 26.62, so the difference
 was the finger count of the wide instances.
 
+Offset and rejection
+~~~~~~~~~~~~~~~~~~~~
+
+benches/offset.sp reads the differential output at zero input from an operating point at each end of the
+control range and refers it to the input through the gain of a 1 Hz ac run. benches/cmrr.sp drives the input
+once differentially and once in common mode at 10 MHz, and benches/psrr.sp puts a ripple on vdd at 1 and 10 MHz,
+each at both ends of the range. Each prints its figure on a linear scale, in percent of the differential gain,
+and in dB for the datasheet. A perfectly matched block gives no differential output for a common-mode input or
+a supply ripple, so cmrr and the differential part of psrr mean something only under mismatch, and their rows
+take 30 fixed-seed samples at tt. The common-mode part of psrr is a nominal figure held at every corner.
+
+The specification sets no limit on these figures, so each row's limit is the design's own. It comes from the
+hd2_mismatch row, which holds the block's even-order products at -50 dBc, and from the PA driver's input,
+which the block drives DC coupled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - reason
+   * - offset_max_gain
+     - offset_max_gain_mv, mean minus and plus three sigma
+     - -14 to 14 mV
+     - An input offset vos shifts the block's odd transfer and gives HD2 = 6 HD3 vos / A at input peak A.
+       At maximum gain HD3 is -54.3 dBc and A is 51 mV, so each mV gives 0.0226 % of HD2, and 14 mV gives
+       the 0.3162 % of hd2_mismatch.
+   * - offset_min_gain
+     - offset_min_gain_mv, mean minus and plus three sigma
+     - -78 to 78 mV
+     - The PA driver takes the output offset as its own input offset. 14 mV at the least maximum gain of the
+       specification, 12 dB, is 56 mV at the output, and the same output offset through the greatest minimum
+       gain, -3 dB, is 78 mV at the input.
+   * - cmrr
+     - cmrr_pct, the worse end, mean plus three sigma
+     - 0.3162 %
+     - A common-mode input as large as the differential one becomes a differential error no larger than the
+       second harmonic that hd2_mismatch allows.
+   * - psrr_dm
+     - psrr_dm_pct, the worst end and frequency, mean plus three sigma
+     - 0.3162 %
+     - The same for a supply ripple as large as the differential input.
+   * - psrr_cm
+     - psrr_cm_pct, the worst end and frequency, at every corner
+     - 100 %
+     - The PA driver takes a common-mode ripple on the outputs as common mode and, held to the same 50 dB as
+       cmrr, rejects it. At 100 % the ripple on the outputs is no larger than the output that the same ripple
+       would give as a differential input, so it ends at least 50 dB below the signal.
+
+The offset rows take the larger of mean plus and minus three sigma, since the offset has either sign. cmrr_db,
+psrr_dm_db and psrr_cm_db are stretch rows that print the dB figures without a limit. After R+C extraction
+(``bash .ci/run`` on a clean clone of commit ec28ac5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - status
+   * - offset_max_gain
+     - -6.29 to 6.99 mV (sigma 2.21 mV)
+     - -14 to 14 mV
+     - met
+   * - offset_min_gain
+     - -55.9 to 64.1 mV (sigma 20.0 mV)
+     - -78 to 78 mV
+     - met
+   * - cmrr
+     - 0.094 % (samples from 0.009 to 0.089 %)
+     - 0.3162 %
+     - met
+   * - cmrr_db
+     - 61.0 to 80.9 dB over the samples
+     - none
+     - printed
+   * - psrr_dm
+     - 0.652 % (samples from 0.072 to 0.868 %)
+     - 0.3162 %
+     - missed, stretch
+   * - psrr_dm_db
+     - 41.2 to 62.8 dB over the samples
+     - none
+     - printed
+   * - psrr_cm
+     - 69.9 % at ss_hot, 39.3 % at ff_cold, 48.5 % at tt
+     - 100 %
+     - met
+   * - psrr_cm_db
+     - 3.1 dB at ss_hot to 8.1 dB at ff_cold
+     - none
+     - printed
+
+psrr_dm misses. It stays a stretch row, printed with its limit, until the block meets it, and the miss stands
+in signoff/pending under luzag:bench:psrr. Its worst point is minimum gain, where the common-mode part is
+largest (48.5 % of the differential gain at tt and 69.9 % at ss_hot at 10 MHz, against 4.7 to 6.1 % at
+maximum gain).
+The mismatch of the load pair and the PMOS sources turns part of that common-mode ripple into a differential
+output, and the differential gain it is held against is smallest there. The PMOS sources are mirrored 40 times
+from the gate line pb, whose reference branch lets vdd through the output conductance of MNB, so a ripple moves
+their current. The common-mode loop, kept to a low loop gain for its phase margin (Common-mode feedback),
+removes only part of it. tests/psrr.test follows this path by hand from the operating point at ictrl = 0 and
+tt, 16.5 % against the bench's 17.9 % at 1 MHz.
+
+HD2 and the offset
+^^^^^^^^^^^^^^^^^^
+
+Design-review finding 9 took HD2 under mismatch to follow the offset. tests/hd2offset.test checks the slope
+above against 6 HD3 vos / A within 10 % for an applied offset of 2 mV of either sign, and sets the HD2 that the
+offset predicts beside the hd bench under the same seeds 1 to 30 on the schematic at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - offset at maximum gain, larger of mean plus and minus three sigma
+     - 7.39 mV
+     - 6.99 mV
+   * - HD2 that this offset gives at 0.0226 % per mV
+     - 0.167 %
+     - 0.158 %
+   * - HD2 of the hd bench, mean plus three sigma
+     - 0.098 %
+     - 0.065 %
+
+The extracted column comes from the offset_max_gain and hd2_mismatch rows of the run above. The offset
+overstates HD2 by 1.7 times on the schematic and 2.4 times after extraction. The input-referred offset sums
+the offsets of the input pair, the load pair and the PMOS sources, while HD2 depends on where each pair sits on
+its own curve, so samples of equal offset differ in HD2. Seed 4 has an offset of 0.03 mV and HD2 of 0.068 %,
+seed 13 has 6.2 mV and 0.033 %. An offset row drawn from HD2 through the slope is therefore conservative, and
+the hd2_mismatch row remains the one that holds HD2.
+
 Benches against known answers
 -----------------------------
 
@@ -579,6 +715,21 @@ closed form, and compares what the bench prints:
      - a gain of 2 g R into two noisy 1 kohm loads, g rising or falling with ictrl
      - 2.879 nV/rtHz at g = 1 mS and 1.439 at 2 mS within 1 %, the worse end as vn_max_nv either way round,
        and an error for a cell without gain or without its vss port
+   * - offset
+     - a planted current of 2 uA into outp, and a larger load resistor on outp
+     - plus 2 uA over gm and minus 10 mV over the gain at each end, and no figure for a gain below 0.001, open
+       outputs, a missing vss port or a missing cell file (tests/offset.test)
+   * - cmrr
+     - a pair whose imbalance is larger at maximum gain, and one whose negative imbalance is larger at minimum
+       gain
+     - the worse end either way round in percent and dB, 200 dB for a common-mode gain under the floor of 1e-10
+       and 199.83 dB just above it, and no figure for a gain below 0.001 or open outputs (tests/offset.test)
+   * - psrr
+     - outputs that carry vdd through a 1 kohm and 50 pF high-pass or low-pass, worst at maximum gain and
+       10 MHz in one and at minimum gain and 1 MHz in the other
+     - each of the twelve figures within 1e-4 of the closed form, the 200 dB floor on both sides, and no figure
+       for a gain below 1e-3, an output under a quarter of the gain, an open output or a cell ngspice cannot
+       read (tests/psrr.test)
 
 The same file compares the load-tail copy of benches/op.sp on the schematic with ``luzag opcheck`` on MTL
 itself, within 5 mV.
@@ -591,6 +742,23 @@ harmonic would show. tests/noise.test takes the plan's formula 2 4kT NEF (1 + gm
 / gm_in at ictrl = 100 uA, with the gm of the operating point and NEF = 1.24 of MI1 from a .noise run of that
 device alone, 3.19 nV/rtHz against 3.44 from the bench (within 20 %). The single NEF reads low because the
 load's own NEF is near 3. The same file holds the per-device sum at ictrl = 0 and ss_hot given under Noise.
+
+The offset, cmrr and psrr benches are compared with hand calculations on the schematic at tt. The kit's
+mismatch terms for the hv devices are in sg13g2_moshv_mismatch.lib (threshold 7 mV um for sg13_hv_nmos and
+4.5 mV um for sg13_hv_pmos, mobility 0.5 and 0.4 % um, width and length errors of 3 nm), and
+sg13g2_moshv_mod_mismatch.lib scales the threshold and mobility terms with the gate area of an instance and
+draws the width and length errors once an instance. The process specification (SG13G2_os_process_spec.pdf,
+section A.am) describes the matching measurement but gives no values for the hv devices. tests/offset.test sums
+each output device's current error from these terms at its operating point, with the current's sensitivity to
+3 nm of length and width from one-instance copies at the same bias, and gets an offset sigma of 2.48 mV at
+maximum gain and 24.26 mV at minimum gain, against 2.44 and 24.32 mV from 30 samples of the bench (within 35 %,
+which 30 samples need). The length error is as large as the threshold term at L = 0.45 um, and a form that
+takes the current as 1/L reads 27 % low. The same file computes each of three samples' cmrr from that
+sample's own gm, gmb and gds differences and the swings they see. The tail follows 0.83 of the common-mode
+input through the body effect, whatever its admittance, so the drain-source swing of the input pair and its gds
+mismatch count as much as its gm mismatch. The six figures lie within 18 % of the bench, inside the test's band
+of 35 %, and half or twice the hand figure falls outside it. tests/psrr.test takes the common-mode part at 1 MHz and ictrl = 0 by hand through
+the path given under Offset and rejection.
 
 Sizing
 ------
@@ -1107,10 +1275,13 @@ issue.
 Budget
 ~~~~~~
 
-``luzag size`` took 628 s on a clean clone of commit 7283318 (``taskset -c 2,3 tclsh bin/luzag size`` after
-``make kernels``), 28 s over the README's limit. The search took 143 s and the kept candidate's benches at
-every corner a further 125 s. The 30 mismatch samples of the hd bench, at 256 points a cycle, the largest-output
-search and the device check took the last 329 s, and the hd bench's short form is the way to bring them down.
+``luzag size`` took 385 s on a clean clone of commit fbd37f9 (``taskset -c 2,3 tclsh bin/luzag size`` after
+``make kernels``). The search took 150 s and the kept candidate's benches at every corner a further 87 s, and
+the 30 mismatch samples of the hd bench, the largest-output search and the device check took the rest. On
+commit 7283318, with the long forms of the hd and cmfb benches, it took 628 s, over the README's limit, of
+which the mismatch samples, the largest-output search and the device check took 329 s. The short forms
+(Sign-off budget) change the kept candidate's HD3 by at most 0.01 dB, its hd2_mismatch figure from 0.752 to
+0.753 % and its common-mode overshoot at ss_hot to 28.2 %.
 
 Known misses
 ------------
@@ -1125,43 +1296,129 @@ by 5.6 dB with the affine control map.
 Sign-off budget
 ---------------
 
-``bash .ci/run`` on a clean clone of commit abd33ef, held to two cores with taskset, took 1738 s in all. The
-tests took 7 s and the build of the schematic and layout 10 s. Of sign-off, the spec check took 1640 s and
-the four faults 87 s. The run times of the extracted benches in that run were:
+Sign-off runs the hd, hdrange and cmfb benches in a short form. benches/hd.sp and hdrange.sp take 64 points a
+cycle over 2 settling and 2 measured cycles, where the long form took 256 points over 3 and 8. On the schematic
+at every corner and under two mismatch seeds the output common mode is 0.5 to 0.9 mV off in the first cycle of
+the tone, 2 to 4 uV off in the second and settled in the third, so HD2 and HD3 are settled from the second
+cycle on. At 64 points ``linearize`` alone reads HD3 0.07 dB low against a known polynomial, so it only makes
+the grid and a cubic ``interpolate`` fills it. benches/cmfb.sp keeps both ends of the range and its step and
+supply events, on a transient of 0.95 us in place of 2.5 us, with each final value the mean of the last 100 ns
+before the next event. tests/shortform.test holds each short form against its long form (tests/cases/hd_long.sp,
+hdrange_long.sp and cmfb_long.sp) on the schematic at tt and ss_hot. The figures below come from its runs on
+the benches of commit fbd37f9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, long
+     - tt, short
+     - ss_hot, long
+     - ss_hot, short
+   * - hd3_dbc
+     - -54.2733
+     - -54.2772
+     - -56.5346
+     - -56.5266
+   * - hd2_dbc, mismatch seed 1
+     - -70.232
+     - -70.232
+     - -72.793
+     - -72.776
+   * - hd3_worst_dbc of hdrange
+     - -10.1938
+     - -10.1874
+     - not run
+     - not run
+   * - cm_settle_ns
+     - 77.285
+     - 77.285
+     - 84.110
+     - 84.091
+   * - cm_supply_shift_mv
+     - 37.376
+     - 37.376
+     - 91.001
+     - 91.001
+   * - cm_supply_peak_mv
+     - 74.783
+     - 74.784
+     - 110.12
+     - 110.12
+   * - cm_supply_settle_ns
+     - 114.33
+     - 114.26
+     - 100.59
+     - 100.56
+
+The first cut's common-mode step does not overshoot and its loop does not peak, so cm_overshoot_pct and
+cm_peaking_db read 0 in both forms. Where the long form's figure lies below a tenth of its row's limit, the test
+compares within a hundredth of the limit, 0.2 points and 0.03 dB, and elsewhere within 10 %.
+
+``bash .ci/run`` on a clean clone of commit ec28ac5, held to two cores with taskset, took 1604 s (26 min 44 s) in all. The
+spec check of sign-off took 622 s and the eight faults 86 s. Before the short forms, on a clean clone of commit
+f4a6d80 and without the offset, cmrr and psrr benches, the whole run took 2779 s and the spec check 1620 s.
+The run times of the extracted benches, as core seconds from each run's deck to its log, were:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - each
-     - in all
+     - each, ec28ac5
+     - in all, ec28ac5
+     - in all, f4a6d80
    * - hd
-     - 35 (five corners and 30 Monte Carlo samples at tt)
-     - 42 s on average, 106 s at the longest
-     - 1461 s
+     - 35
+     - 5.9 s, 14 s at the longest
+     - 207 s
+     - 1471 s
    * - cmfb
      - 5
-     - 114 s
-     - 568 s
+     - 47 s
+     - 236 s
+     - 536 s
    * - hdrange
      - 1 (tt)
-     - 446 s
-     - 446 s
+     - 61 s
+     - 61 s
+     - 439 s
    * - gain
      - 15
      - 12 s
-     - 183 s
+     - 178 s
+     - 179 s
    * - noise
      - 5
-     - 20 s
-     - 101 s
+     - 19 s
+     - 95 s
+     - 98 s
    * - op and bw
      - 25
-     - 3 s
-     - 64 s
+     - 2.5 s
+     - 62 s
+     - 63 s
+   * - offset
+     - 30 (tt)
+     - 3.4 s
+     - 103 s
+     - not built
+   * - cmrr
+     - 30 (tt)
+     - 3.6 s
+     - 108 s
+     - not built
+   * - psrr
+     - 35 (five corners and 30 samples at tt)
+     - 4.8 s
+     - 168 s
+     - not built
+   * - all
+     - 211
+     - 
+     - 1218 s
+     - 2786 s
 
-The hd bench runs 11 cycles of 256 steps on a netlist of 200 transistors, one a finger with the dummies, and
-2283 resistors. The 30 Monte Carlo samples of the hd2_mismatch row are already part of this run, so CI ends
-in 29 minutes on two cores against the limit of 60. hdrange is the longest single run, and it runs at tt only
-because eleven transients at each of five corners would add about 30 minutes of core time.
+The 30 Monte Carlo samples of hd2_mismatch, offset_max_gain, offset_min_gain, cmrr and psrr_dm run at tt, and
+every other row at the five corners. hdrange runs at tt only, because no row holds HD3 below maximum gain and
+the datasheet prints it as a typical curve.

@@ -42,11 +42,10 @@ of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point a
 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
 bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
-10 minutes on 2 cores, and took 628 s on a clean clone of commit 7283318 (`taskset -c 2,3 tclsh bin/luzag size`
+10 minutes on 2 cores, and took 385 s on a clean clone of commit fbd37f9 (`taskset -c 2,3 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. That is 28 s over the limit, and the overrun stands in signoff/pending under luzag:size. The whole
-CI run must end within 60 minutes on 2 cores. It took 46 min 10 s on a clean clone of commit 0f49bdd pinned to 2
-cores (`taskset -c 6,7 env CI=true bash .ci/run`), sign-off about 33 min of it.
+two workers. The whole CI run must end within 60 minutes on 2 cores. It took 26 min 44 s on a clean clone of commit ec28ac5 pinned to 2
+cores (`taskset -c 2,3 env CI=true bash .ci/run`), sign-off about 12 min of it.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
