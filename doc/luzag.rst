@@ -36,6 +36,10 @@ Each step reads the files of the step before it and writes its own results under
      - build/size/ranking.tsv, NAME.sizes.tcl, the bench figures of the reference and the top candidate,
        NAME_devices.tsv of the device check
      - doc/vga.rst
+   * - ``luzag predict``
+     - the characterisation tables, build/kernels/choice.tsv, cells/vga.sizes.tcl
+     - build/predict/report.tsv, predicted.tsv, simulated.tsv, sizings.tsv, sN.sizes.tcl
+     - this document
    * - ``luzag bench-size``
      - the characterisation tables, cells/vga.sizes.tcl
      - build/benchsize/report.tsv
@@ -777,3 +781,101 @@ or one that is not a finite number is an error of the statistic.
 
 One hd run on cells/vga.spice at tt under mismatch takes 4.1 to 4.4 s of CPU time, one thread pinned to one
 core over five runs at commit 5a18737. The statistic of that schematic is in doc/vga.rst.
+
+Prediction
+----------
+
+``luzag predict ?-count N? ?-seed S? ?-corners LIST? ?-out FOLDER?`` measures how well the sizing model
+predicts ngspice on sizings that nobody chose. It draws N sizings (default 40, seed 1) across the design space
+of ``luzag size``, predicts each from the tables, simulates each schematic and compares the two. The
+specification's goal is the gain within 1 dB of simulation on 90 % of the sizings. The share is a score and
+gates nothing. The command fails only when it cannot run, for instance without tables or with a bench that
+prints no control points.
+
+Draw
+^^^^
+
+``lib/luzag/predict.tcl`` steps its own 64-bit linear congruential generator from the seed, so the draw
+depends on the seed and the count only. A quarter of the draws are one-stage sizings in the first cut's form
+and the rest two-stage sizings built by ``luzag size``'s own ``two_stage``. Every range is drawn uniformly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - maximum gain target
+     - 6 to 18 dB
+   * - minimum gain target
+     - -6 to 0 dB
+   * - one stage: input pair, load L, map ratio k, output common mode
+     - 100 to 300 um in 10 um fingers, 0.45, 1 or 2 um, 8 to 14, 2.0 to 2.5 V
+   * - two stages: G1, sources, load L of each stage
+     - 2 to 4, plain or rppd, 0.45, 1 or 2 um
+   * - two stages: first tail, first input, first output common mode
+     - 0.3 to 0.6 mA, 50 to 150 um, 1.8 to 2.0 V
+   * - two stages: second sum, second input, second load, second output common mode
+     - 2.0 to 3.0 mA, 20 to 50 um, 1 to 3 times 20 um times its L, 1.8 to 2.2 V
+
+Finger widths follow the rules of ``luzag size`` (input pairs in 10 um fingers, loads in 2 um fingers below
+10 um of width and in 5 um fingers above), so they are not drawn on their own. Each sizing's map is solved
+for its drawn gain ends at the worst of the corners compared. A sizing is kept only if every modelled device
+has VDS at least VDSAT at both ends of the range at tt. A draw that cannot be built or is out of saturation is
+counted and printed, and the next draw takes its place. A kept sizing is never dropped or redrawn.
+
+Comparison
+^^^^^^^^^^
+
+For each sizing the tool predicts the gain at the eleven control points at each corner and HD3 at maximum gain
+at 0.5 Vpp of output at tt. It writes the schematic, runs benches/gain.sp at each corner with a line added that
+prints the gain at every control point, and benches/hd.sp at tt, through the worker pool. A run that fails, or
+an output without a figure, is a failed row in the report and counts against the share. The share counts the
+sizings whose gain is within 1 dB, inclusive, at every control point and corner. The spread of each error is
+its median and its worst by absolute value, each printed with its sign and place.
+
+Results
+^^^^^^^
+
+Figures from ``tclsh bin/luzag predict`` on a clean clone of commit b3019f9 pinned to two cores
+(``taskset -c 0,1``, after ``make kernels``), seed 1, 40 sizings at tt, ss_hot and ff_cold. 48 draws gave the
+40 sizings, 32 of two stages and 8 of one. Six draws were out of saturation at tt, each with a load tail at the
+bottom of the range, and two could not be built because they read outside the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - this run
+     - the thesis (section 8.5.2 and the conclusions of chapter 8)
+   * - share of sizings with the gain within 1 dB
+     - 39 of 40, 97.5 % (goal 90 %)
+     -
+   * - gain error, predicted less simulated, 1320 figures
+     - median +0.05 dB, worst +1.06 dB, 1260 of them within 0.5 dB
+     - within 1 to 2 dB for gain and noise
+   * - HD3 error at maximum gain, 40 figures
+     - median -2.46 dB, worst -17.68 dB
+     - usually within 6 dB for HD3 between -30 and -70 dBc
+   * - HD3 error where the simulated HD3 lies between -30 and -70 dBc
+     - 22 of 31 within 6 dB
+     -
+
+The one sizing that misses the gain is s32, two stages with G1 3.50, plain sources and loads of L 0.45 and
+1 um, predicted 1.06, 1.04 and 1.01 dB high at ss_hot at 0, 10 and 20 uA and within 1 dB elsewhere. Its model
+headroom is the least of the run, 0.030 to 0.047 V, and its common-mode loops ask their trims for a negative
+current at one end, which the trim rule of ``luzag size`` would refuse. s18 has such trims too and passes, so
+the report does not settle the cause.
+
+Nine HD3 figures lie more than 6 dB from simulation. Seven of them belong to the eight one-stage sizings
+(s08, s12, s13, s15, s16, s28 and s38), and eight of the nine are predicted too low, at -57 to -72 dBc, where the
+model expects the square-law terms of near-equal tails to cancel (s25: -70.82 predicted against -53.14 dBc
+simulated). The output conductances and the common-mode loop, which the HD3 prediction leaves out, then set
+HD3, as for the gain cell under Distortion and noise of two-VCCS circuits. Below about -55 dBc the model's HD3
+is therefore no safe bound, and the guard of 2.37 dB that ``luzag size`` holds on its HD3 row does not cover
+it (its kept candidate reads 6.8 to 7.4 dB low, doc/vga.rst, Model error).
+
+The run took 398 s, of which the 160 ngspice runs took 389 s on two workers. ``tests/predict.test`` holds the
+comparison on a stand-in pair of tables (0.99 dB passing and 1.01 dB missing on either side), the worst and the median in both
+orders of unequal errors, a garbled and a missing bench output as failed rows, the same draw from the same seed
+and another from another seed, the saturation rule just past 0 V, and the report's gain at one one-stage
+sizing at 50 uA against gm_in / (gm_load + the output conductances) from its operating point.

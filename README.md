@@ -12,7 +12,7 @@ in doc/design_review.rst.
 
 | command | what it does |
 |---|---|
-| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, searches the sizing candidates and closes the top one on its schematic in `luzag size`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, searches the sizing candidates and closes the top one on its schematic in `luzag size`, compares the model with ngspice on 40 drawn sizings in `luzag predict`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -44,7 +44,9 @@ bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kerne
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 385 s on a clean clone of commit fbd37f9 (`taskset -c 2,3 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. The whole CI run must end within 60 minutes on 2 cores. It took 26 min 44 s on a clean clone of commit ec28ac5 pinned to 2
+two workers. `luzag predict` (40 sizings, 160 ngspice runs) must end within 10 minutes on 2 cores, and took 398 s
+on a clean clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`). The whole CI
+run must end within 60 minutes on 2 cores. It took 26 min 44 s on a clean clone of commit ec28ac5 pinned to 2
 cores (`taskset -c 2,3 env CI=true bash .ci/run`), sign-off about 12 min of it.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
