@@ -29,7 +29,7 @@ the sweep files and the noise file, forms the derivatives and writes the table.
    * - finger width
      - 2, 5 and 10 um, one finger (ng = 1) a run
    * - VDS
-     - 0.3, 0.6, 1.0, 1.5, 2.0 V
+     - 0.3, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0 V
    * - VSB
      - 0, 0.4, 0.8, 1.2 V
    * - VGS
@@ -39,12 +39,70 @@ the sweep files and the noise file, forms the derivatives and writes the table.
 Near VGS = 0 junction and gate-induced leakage can make ID fall as VGS rises. There g1 is not positive and
 the NEF has no meaning, so the rows of each sweep start above the last row with g1 <= 0. This cuts only
 PMOS rows, at most those up to 0.6 V of VGS at ff_cold, L 2 um, VDS 2 V and VSB 1.2 V, at every finger width.
-The PMOS tables hold from 8081 rows (ff_cold, 5 and 10 um fingers) to 8530 (ss_hot) against 8560 for every
+The PMOS tables hold from 11440 rows (ff_cold, 5 and 10 um fingers) to 11954 (ss_hot) against 11984 for every
 NMOS table.
 
 The grid reaches VSB = 1.2 V because the load pair of the core sits near 0.9 V, so the sizing step
 interpolates there rather than extrapolates (design-review finding 3). The PMOS is driven with every voltage
 reversed, and its table holds the magnitudes of VGS, VDS, VSB and ID, so both tables read alike.
+
+VDS grid
+~~~~~~~~
+
+The VDS grid is closest just above saturation, where the sources and load tails of the two-stage block sit.
+There gds falls steeply with VDS, and the table reader takes it between two grid points on a straight line in
+its log (``lib/luzag/tables.tcl``), which reads it high wherever that fall bends. The device check of a sizing
+candidate (G1 3, rppd sources, load L 1 um) read its first-stage sources S1P1 and S1P2 with gds 16.2 % high. An
+``.op`` of one 10 um finger of sg13_hv_pmos at that bias, L = 1 um, tt, VGS 1.2814 V and VSB 0.5156 V
+(25.6 uA), gives
+
+.. list-table:: gds of the first-stage source against VDS
+   :header-rows: 1
+
+   * - VDS (V)
+     - 0.60
+     - 0.65
+     - 0.70
+     - 0.75
+     - 1.0
+   * - gds (uS)
+     - 0.928
+     - 0.746
+     - 0.624
+     - 0.539
+     - 0.344
+
+gds falls 2.7 times across the cell from 0.6 to 1.0 V of the earlier grid of 0.3, 0.6, 1.0, 1.5 and 2.0 V. The
+grid points at 0.45 and 0.8 V halve the two cells above 0.3 V. A row at a point that both grids hold is the
+same to the last digit in the tables of both, so the change moves only the reads between grid points.
+
+``tests/gds.test`` reads gds at two points between grid points, the PMOS source above and a 50 uA NMOS tail
+finger 39 mV above its saturation voltage of 0.336 V (VGS less the constant-current threshold), in the middle
+of the cell from 0.3 to 0.45 V where gds falls threefold. The readings of the run of this change, with the
+same test on tables of the earlier grid, are
+
+.. list-table:: gds read from the tables against an .op of one 10 um finger at L = 1 um and tt
+   :header-rows: 1
+
+   * - device
+     - bias
+     - .op
+     - earlier grid
+     - this grid
+   * - sg13_hv_pmos
+     - VGS 1.2814 V, VDS 0.70 V, VSB 0.5156 V, 25.6 uA
+     - 0.6245 uS
+     - 0.7255 uS (+16.2 %)
+     - 0.6662 uS (+6.7 %)
+   * - sg13_hv_nmos
+     - VGS 0.9408 V, VDS 0.375 V, VSB 0, 50.0 uA
+     - 12.89 uS
+     - 16.74 uS (+29.9 %)
+     - 14.39 uS (+11.7 %)
+
+Both readings of this grid still lie outside the limit of the test, so both cases fail and stand in
+tests/misses.txt. A trial run of the same test on a grid with 0.375, 0.525 and 0.7 V added read both points
+within 2.9 %, and its full characterisation took 249 s on two cores.
 
 Device form
 -----------
@@ -256,8 +314,15 @@ with a small gate tone, HD3 = g3 v^2 / (4 g1), within 1 dB. g1 is compared with 
 operating point within 1 %. The NEF is compared with a value worked out in the test from a separate ``.noise``
 run that senses the drain noise across a noiseless resistor, at ss_hot, within 3 %.
 
+``tests/gds.test`` compares gds read through ``luzag::size::table_device``, as the sizing model reads a device,
+with the model's gds from one ``.op`` of a 10 um finger drawn as the runs draw it, within 5 %, at the two
+points under VDS grid. Like ``tests/size.test`` it writes its own tables with the tool's grid, here at L = 1 um
+and tt for both devices and every finger width, so it needs no earlier ``luzag characterise``, and a case
+fails when they cannot be written. A missing table and one with a garbled or zero gds fail the read.
+
 Budget
 ------
 
-The full characterisation is 120 runs, two devices at five corners, four lengths and three finger widths.
+The full characterisation is 120 runs, two devices at five corners, four lengths and three finger widths, each
+run stepping 28 drain and bulk biases.
 Its time on two cores is given in the README with the run that measured it.

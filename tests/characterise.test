@@ -98,6 +98,16 @@ test characterise-limit-7 {a VDS and VSB 1 mV beyond 3.3 V together are refused}
 } -returnCodes error -match glob -result "VDS of 3.0 V at VSB of 0.301 V puts the drain 3.30* V from the bulk,\
     beyond the 3.3 V rating"
 
+test characterise-limit-16 {every bias of the tool's grid passes the checks, the drain reaching 3.2 V from the bulk} -body {
+    set grid $luzag::characterise::grid
+    foreach name {sg13_hv_nmos sg13_hv_pmos} {
+        foreach length [dict get $grid lengths] {
+            luzag::characterise::deck ihp-sg13g2 $name tt $length 2 [dict get $grid vds] [dict get $grid vsb]
+        }
+    }
+    format %g [expr {[tcl::mathfunc::max {*}[dict get $grid vds]] + [tcl::mathfunc::max {*}[dict get $grid vsb]]}]
+} -result 3.2
+
 # a NaN compares false both ways, so it would slip past every limit
 test characterise-limit-14 {an L of NaN is refused} -body {
     one_deck sg13_hv_nmos NaN 2 1.0 0

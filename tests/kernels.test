@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {ngspice options pool characterise netlist opcheck cancel kernels} {
+foreach step {ngspice options pool characterise netlist opcheck cancel kernels size} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
@@ -22,23 +22,45 @@ luzag::characterise::characterise ihp-sg13g2 sg13_hv_nmos [luzag::ngspice::corne
 
 set run [luzag::kernels::main [list -tables $tables -out [file join $scratch run]]]
 
-# kernel records of a case file with name, the three rule flags and NDR/ISS at each corner
+# kernel records of a case file with name, the three rule flags, at times the headroom margin, and
+# NDR/ISS at each corner
 proc records {path} {
     set lines [split [string trim [fileutil::cat $path]] \n]
     set header [split [lindex $lines 0] \t]
     set records {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line \t]
-        set record [dict create name [lindex $fields 0] settable [lindex $fields 1] rejects [lindex $fields 2] \
-            fits [lindex $fields 3] settable_reason "case" rejects_reason "case" fits_reason "case"]
+        set record [dict create settable_reason "case" rejects_reason "case" fits_reason "case"]
         set ndr {}
-        foreach corner [lrange $header 4 end] value [lrange $fields 4 end] {
-            dict set ndr $corner $value
+        foreach column $header value [split $line \t] {
+            if {$column in {name settable rejects fits headroom_margin}} {
+                dict set record $column $value
+            } else {
+                dict set ndr $column $value
+            }
         }
         dict set record ndr $ndr
         lappend records $record
     }
     return $records
+}
+
+# the columns of a choice file by its header, one list a kernel
+proc choice_columns {path columns} {
+    set lines [split [string trim [fileutil::cat $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    lmap line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        lmap column $columns {lindex $fields [lsearch -exact $header $column]}
+    }
+}
+
+# a dict with its keys in reverse order
+proc reversed {values} {
+    set answer {}
+    foreach key [lreverse [dict keys $values]] {
+        dict set answer $key [dict get $values $key]
+    }
+    return $answer
 }
 
 proc comparison {kernel quantity} {
@@ -105,6 +127,111 @@ test kernels-order-3 {of two kernels passing every rule the one with the better 
     }]
     list [dict get [luzag::kernels::pick $swapped] kernel] [dict get [luzag::kernels::pick [lreverse $swapped]] kernel]
 } -result {constant_vdelta constant_vdelta}
+
+test kernels-rules-1 {a kernel that fails two rules lists both in the order of the pick} -body {
+    set choice [luzag::kernels::pick [records [file join $cases kernels_two_rules.tsv]]]
+    list [dict get $choice kernel] [dict get $choice failed constant_vsigma] [dict get $choice failed constant_vdelta] \
+        [dict get $choice failed constant_idelta]
+} -result {constant_isigma {{its Gm is not set by a bias current: case} {it does not fit the headroom: case}}\
+    {{it does not reject the input common mode: case} {its worst-corner NDR/ISS is below that of constant_isigma}}\
+    {{its Gm is not set by a bias current: case} {it does not reject the input common mode: case}\
+    {it does not fit the headroom: case} {its worst-corner NDR/ISS is below that of constant_isigma}}}
+
+test kernels-rules-2 {choice.tsv gives each rule's verdict, the margin and all reasons, with records and corners reversed} -body {
+    set records [records [file join $cases kernels_two_rules.tsv]]
+    set reversed [lmap record [lreverse $records] {
+        dict set record ndr [reversed [dict get $record ndr]]
+    }]
+    set answer {}
+    foreach given [list $records $reversed] {
+        set path [file join $scratch two_rules choice.tsv]
+        luzag::kernels::write $path $luzag::kernels::choice_columns \
+            [luzag::kernels::choice_rows [luzag::kernels::pick $given] $given]
+        lappend answer [choice_columns $path {kernel status worst_corner bias_rule common_mode_rule headroom_rule \
+            ndr_iss_rule headroom_margin_v}]
+    }
+    list [expr {[lindex $answer 0] eq [lindex $answer 1]}] {*}[lindex $answer 0]
+} -result {1 {constant_vsigma {passed over} ss_hot fail pass fail pass -0.012}\
+    {constant_vdelta {passed over} ff_cold pass fail pass fail 0.400}\
+    {constant_isigma picked ss_hot pass pass pass pass 1.216}\
+    {constant_idelta {passed over} ss_hot fail fail fail fail -0.300}}
+
+test kernels-rules-3 {the reasons column and the printed lines name the same failed rules in the same order} -body {
+    set records [records [file join $cases kernels_two_rules.tsv]]
+    set choice [luzag::kernels::pick $records]
+    set path [file join $scratch two_rules choice.tsv]
+    luzag::kernels::write $path $luzag::kernels::choice_columns [luzag::kernels::choice_rows $choice $records]
+    set column [lmap row [choice_columns $path {kernel reasons}] {
+        lassign $row kernel reasons
+        if {$reasons eq "-"} continue
+        lmap reason [split [string map {"; " \x00} $reasons] \x00] {string cat "passed over: $kernel, " $reason}
+    }]
+    list [expr {[concat {*}$column] eq [luzag::kernels::passed_over $choice]}] [llength [luzag::kernels::passed_over $choice]]
+} -result {1 8}
+
+test kernels-rules-4 {a kernel that passes the first three rules and loses on NDR/ISS says so} -body {
+    set choice [luzag::kernels::pick [records [file join $cases kernels_headroom.tsv]]]
+    list [dict get $choice verdicts constant_vdelta] [dict get $choice failed constant_vdelta] \
+        [lsearch -inline -all [luzag::kernels::passed_over $choice] "*constant_vdelta*"]
+} -result {{bias pass common_mode pass headroom pass ndr_iss fail} {{its worst-corner NDR/ISS is below that of constant_vsigma}}\
+    {{passed over: constant_vdelta, its worst-corner NDR/ISS is below that of constant_vsigma}}}
+
+test kernels-rules-5 {a tie on NDR/ISS goes to the kernel first in table 8-3 and a hair below or above is told apart} -body {
+    set records [records [file join $cases kernels_tie.tsv]]
+    lmap given [list $records [lreverse $records]] {
+        set choice [luzag::kernels::pick $given]
+        list [dict get $choice kernel] [dict get $choice failed constant_isigma] [dict get $choice failed constant_vdelta] \
+            [dict get $choice verdicts constant_idelta ndr_iss]
+    }
+} -result [lrepeat 2 {constant_vsigma {{its worst-corner NDR/ISS equals that of constant_vsigma, which comes first in table 8-3}}\
+    {{its worst-corner NDR/ISS is below that of constant_vsigma}} pass}]
+
+test kernels-rules-6 {on the kit's tables the pick and each rule's verdict are those of the plan} -body {
+    choice_columns [file join $scratch run choice.tsv] {kernel status bias_rule common_mode_rule headroom_rule ndr_iss_rule}
+} -result {{constant_vsigma {passed over} fail fail pass pass} {constant_vdelta {passed over} fail fail pass fail}\
+    {constant_isigma picked pass pass pass pass} {constant_idelta {passed over} fail fail pass pass}}
+
+test kernels-rules-7 {luzag size reads the pick from the new choice.tsv} -body {
+    luzag::size::kernel [file join $scratch run choice.tsv]
+} -result constant_isigma
+
+test kernels-headroom-2 {a need at the supply fits and one just past it fails, as V-I and as I-V converter} -body {
+    lmap needs {{tt {headroom_vi 3.3 headroom_iv 2.0}} {tt {headroom_vi 3.301 headroom_iv 2.0}}
+            {tt {headroom_vi 2.0 headroom_iv 3.3}} {tt {headroom_vi 2.0 headroom_iv 3.301}}} {
+        set headroom [luzag::kernels::headroom $needs]
+        list [dict get $headroom fits] [dict get $headroom reason]
+    }
+} -result {{1 {it needs 3.300 V as V-I converter at tt against 3.3 V}} {0 {it needs 3.301 V as V-I converter at tt against 3.3 V}}\
+    {1 {it needs 3.300 V as I-V converter at tt against 3.3 V}} {0 {it needs 3.301 V as I-V converter at tt against 3.3 V}}}
+
+test kernels-headroom-3 {the least margin is found whatever the order of the corners, and a tie goes to the first corner} -body {
+    lmap needs {{ss_hot {headroom_vi 3.2 headroom_iv 2.9} tt {headroom_vi 2.8 headroom_iv 3.25}}
+            {ss_hot {headroom_vi 3.26 headroom_iv 2.9} tt {headroom_vi 2.8 headroom_iv 3.25}}
+            {ss_hot {headroom_vi 3.25 headroom_iv 2.9} tt {headroom_vi 2.8 headroom_iv 3.25}}} {
+        lmap given [list $needs [reversed $needs]] {
+            set headroom [luzag::kernels::headroom $given]
+            list [dict get $headroom corner] [dict get $headroom side] [format %.3f [dict get $headroom margin]]
+        }
+    }
+} -result {{{tt I-V 0.050} {tt I-V 0.050}} {{ss_hot V-I 0.040} {ss_hot V-I 0.040}} {{tt I-V 0.050} {tt I-V 0.050}}}
+
+test kernels-headroom-4 {a garbled, missing or unknown headroom is an error} -body {
+    lmap needs {{tt {headroom_vi nan headroom_iv 2.0}} {tt {headroom_vi 2.0}} {} {hot_wet {headroom_vi 2.0 headroom_iv 2.0}}} {
+        list [catch {luzag::kernels::headroom $needs} message] $message
+    }
+} -result {{1 {headroom_vi 'nan' at tt is not a number}} {1 {no headroom_iv at tt}} {1 {no headroom to judge}}\
+    {1 {unknown corner 'hot_wet' (corners are tt, ss_hot, ff_cold, sf, fs)}}}
+
+test kernels-input-5 {a garbled flag, a missing NDR/ISS or a kernel named twice is refused} -body {
+    set records [records [file join $cases kernels_headroom.tsv]]
+    set garbled [lreplace $records 0 0 [dict replace [lindex $records 0] settable x]]
+    set missing [lreplace $records 1 1 [dict remove [lindex $records 1] ndr]]
+    set twice [list {*}$records [lindex $records 2]]
+    lmap given [list $garbled $missing $twice] {
+        list [catch {luzag::kernels::pick $given} message] $message
+    }
+} -result {{1 {settable 'x' of constant_vsigma is neither 1 nor 0}} {1 {the record of constant_vdelta has no ndr}}\
+    {1 {kernel 'constant_isigma' is named twice among the records}}}
 
 test kernels-figures-1 {NDR/ISS of equation 8.6 against its hand value} -body {
     set kernel [dict create series {2e-3 0 -1e-4} noise 1e-23]

@@ -7,10 +7,11 @@ namespace eval luzag::characterise {
         sg13_hv_pmos {polarity -1 lmin 0.40}
     }
 
+    # VDS points lie closest just above saturation, where gds falls fastest
     variable grid {
         lengths {0.45 0.6 1.0 2.0}
         fingers {2 5 10}
-        vds {0.3 0.6 1.0 1.5 2.0}
+        vds {0.3 0.45 0.6 0.8 1.0 1.5 2.0}
         vsb {0 0.4 0.8 1.2}
     }
 

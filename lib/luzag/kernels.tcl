@@ -50,6 +50,12 @@ namespace eval luzag::kernels {
     variable noise_tolerance 0.10
 
     variable columns {kernel corner gm_s hd3_dbc noise_nv vip3_v ndr_iss_per_a headroom_vi_v headroom_iv_v}
+
+    # The rules of the pick in their order. The first seven columns of choice.tsv are those of the file
+    # before it carried a verdict for each rule, so a reader that takes them by place still finds them.
+    variable rules {bias common_mode headroom ndr_iss}
+    variable choice_columns {kernel class status worst_ndr_iss_per_a worst_corner given_up reasons
+        bias_rule common_mode_rule headroom_rule ndr_iss_rule headroom_margin_v}
 }
 
 proc luzag::kernels::names {} {
@@ -167,28 +173,85 @@ proc luzag::kernels::figures {kernel} {
         ndr [expr {0.5 * ($c1 * $vip3) ** 2 / ($noise * $total)}]]
 }
 
+# Whether a kernel fits the supply at every corner, from the voltage it needs as V-I and as I-V
+# converter at each corner (a dict of corner and a dict of headroom_vi and headroom_iv). Each need is
+# held against its own corner's supply, and the least margin is found with corners in the order of the
+# specification table and V-I before I-V, so a tie goes to the first of them whatever the order given.
+proc luzag::kernels::headroom {needs} {
+    if {[dict size $needs] == 0} {
+        error "no headroom to judge"
+    }
+    set order [luzag::ngspice::corner_names]
+    foreach corner [dict keys $needs] {
+        luzag::ngspice::corner $corner
+    }
+    set worst {}
+    foreach corner $order {
+        if {![dict exists $needs $corner]} continue
+        set supply [dict get [luzag::ngspice::corner $corner] vdd]
+        foreach {key side} {headroom_vi V-I headroom_iv I-V} {
+            if {![dict exists $needs $corner $key]} {
+                error "no $key at $corner"
+            }
+            set needed [dict get $needs $corner $key]
+            if {![luzag::finite $needed]} {
+                error "$key '$needed' at $corner is not a number"
+            }
+            set margin [expr {$supply - $needed}]
+            if {$worst eq {} || $margin < [dict get $worst margin]} {
+                set worst [dict create margin $margin needed $needed supply $supply corner $corner side $side]
+            }
+        }
+    }
+    set needed [dict get $worst needed]
+    set supply [dict get $worst supply]
+    set corner [dict get $worst corner]
+    set side [dict get $worst side]
+    return [dict create fits [expr {$needed <= $supply}] margin [dict get $worst margin] corner $corner side $side \
+        reason "it needs [format %.3f $needed] V as $side converter at $corner against [format %g $supply] V"]
+}
+
 # The pick of the plan's rule asks for a Gm set by a bias current, rejection of the input common mode, the
 # headroom at every corner, then the best worst-corner NDR/ISS. Kernels are visited in one fixed order
 # and corners in the order of the specification table, so neither the order of the records nor of
 # their corners moves the pick. Each record holds name, settable, rejects, fits and ndr (a dict of
-# corner and value).
+# corner and value), and the reason of each rule it fails. Every kernel is held against every rule, so
+# that one passed over for its bias still shows a headroom it misses, and the last rule is held against
+# the pick, a tie going to the kernel first in table 8-3 as in the pick itself.
 proc luzag::kernels::pick {records} {
     set order [names]
-    set reasons {}
+    set by_name {}
     set worst {}
     foreach record $records {
+        if {![dict exists $record name]} {
+            error "a record has no kernel name"
+        }
         set name [dict get $record name]
         if {$name ni $order} {
             error "unknown kernel '$name' among the records"
         }
+        if {[dict exists $by_name $name]} {
+            error "kernel '$name' is named twice among the records"
+        }
+        foreach key {settable rejects fits ndr} {
+            if {![dict exists $record $key]} {
+                error "the record of $name has no $key"
+            }
+        }
+        foreach flag {settable rejects fits} {
+            if {![string is boolean -strict [dict get $record $flag]]} {
+                error "$flag '[dict get $record $flag]' of $name is neither 1 nor 0"
+            }
+        }
         dict set worst $name [luzag::characterise::worst [dict get $record ndr] least]
+        dict set by_name $name $record
     }
-    set by_name {}
-    foreach record $records {
-        dict set by_name [dict get $record name] $record
-    }
-    set best_overall {}
+
+    # the first three rules
+    set failed {}
+    set verdicts {}
     set chosen {}
+    set best_overall {}
     foreach name $order {
         if {![dict exists $by_name $name]} continue
         set record [dict get $by_name $name]
@@ -196,27 +259,93 @@ proc luzag::kernels::pick {records} {
         if {$best_overall eq {} || $value > [lindex $best_overall 1]} {
             set best_overall [list $name $value]
         }
-        if {![dict get $record settable]} {
-            dict set reasons $name "its Gm is not set by a bias current: [dict get $record settable_reason]"
-        } elseif {![dict get $record rejects]} {
-            dict set reasons $name "it does not reject the input common mode: [dict get $record rejects_reason]"
-        } elseif {![dict get $record fits]} {
-            dict set reasons $name "it does not fit the headroom: [dict get $record fits_reason]"
-        } elseif {$chosen eq {} || $value > [lindex $chosen 1]} {
-            if {$chosen ne {}} {
-                dict set reasons [lindex $chosen 0] "its worst-corner NDR/ISS is below that of $name"
+        set reasons {}
+        foreach {rule flag text} {
+            bias settable "its Gm is not set by a bias current"
+            common_mode rejects "it does not reject the input common mode"
+            headroom fits "it does not fit the headroom"
+        } {
+            if {[dict get $record $flag]} {
+                dict set verdicts $name $rule pass
+            } else {
+                dict set verdicts $name $rule fail
+                if {![dict exists $record ${flag}_reason]} {
+                    error "the record of $name has no ${flag}_reason"
+                }
+                lappend reasons "$text: [dict get $record ${flag}_reason]"
             }
+        }
+        dict set failed $name $reasons
+        if {[llength $reasons] == 0 && ($chosen eq {} || $value > [lindex $chosen 1])} {
             set chosen [list $name $value]
-        } else {
-            dict set reasons $name "its worst-corner NDR/ISS is below that of [lindex $chosen 0]"
         }
     }
     if {$chosen eq {}} {
         error "no kernel passes the first three rules of the pick"
     }
-    return [dict create kernel [lindex $chosen 0] ndr [lindex $chosen 1] best [lindex $best_overall 0] \
-        best_ndr [lindex $best_overall 1] given_up [expr {[lindex $best_overall 1] / [lindex $chosen 1]}] \
-        reasons $reasons worst $worst]
+    lassign $chosen picked picked_value
+
+    # the last rule, against the pick
+    foreach name [dict keys $failed] {
+        set value [lindex [dict get $worst $name] 1]
+        if {$value < $picked_value} {
+            dict set verdicts $name ndr_iss fail
+            dict lappend failed $name "its worst-corner NDR/ISS is below that of $picked"
+        } elseif {$value == $picked_value && [lsearch $order $name] > [lsearch $order $picked]} {
+            dict set verdicts $name ndr_iss fail
+            dict lappend failed $name "its worst-corner NDR/ISS equals that of $picked, which comes first in table 8-3"
+        } else {
+            dict set verdicts $name ndr_iss pass
+        }
+    }
+
+    set reasons {}
+    dict for {name list} $failed {
+        if {[llength $list] > 0} {
+            dict set reasons $name [join $list "; "]
+        }
+    }
+    return [dict create kernel $picked ndr $picked_value best [lindex $best_overall 0] \
+        best_ndr [lindex $best_overall 1] given_up [expr {[lindex $best_overall 1] / $picked_value}] \
+        reasons $reasons failed $failed verdicts $verdicts worst $worst]
+}
+
+# the lines of choice.tsv, one a kernel in the order of table 8-3, with the headroom margin of each record
+proc luzag::kernels::choice_rows {choice records} {
+    variable kernels
+    variable rules
+    set margins {}
+    foreach record $records {
+        dict set margins [dict get $record name] [format %.3f [dict get $record headroom_margin]]
+    }
+    set lines {}
+    foreach name [names] {
+        if {![dict exists $choice worst $name]} continue
+        lassign [dict get $choice worst $name] corner value
+        set picked [expr {$name eq [dict get $choice kernel]}]
+        set line [dict create kernel $name class [dict get $kernels $name class] \
+            status [expr {$picked ? "picked" : "passed over"}] worst_ndr_iss_per_a [format %.4g $value] \
+            worst_corner $corner given_up [expr {$picked ? [format %.3f [dict get $choice given_up]] : "-"}] \
+            reasons [expr {$picked ? "-" : [dict get $choice reasons $name]}] \
+            headroom_margin_v [dict get $margins $name]]
+        foreach rule $rules {
+            dict set line ${rule}_rule [dict get $choice verdicts $name $rule]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# one printed line for each rule that a kernel fails, kernels in the order of table 8-3
+proc luzag::kernels::passed_over {choice} {
+    set lines {}
+    foreach name [names] {
+        if {![dict exists $choice failed $name]} continue
+        foreach reason [dict get $choice failed $name] {
+            lappend lines "passed over: $name, $reason"
+        }
+    }
+    return $lines
 }
 
 # One deck a kernel at one corner, with a .noise run of the output current referred to the input, then a
@@ -287,6 +416,7 @@ proc luzag::kernels::main {arguments} {
     variable model
     variable kernels
     variable columns
+    variable choice_columns
     variable hd_tolerance_db
     variable noise_tolerance
     variable finger
@@ -333,36 +463,20 @@ proc luzag::kernels::main {arguments} {
     # the pick
     set records {}
     foreach name [names] {
-        set facts [dict get $kernels $name]
-        set needed 0.0
-        set where {}
         set ndr {}
+        set needs {}
         foreach corner $corners {
             set entry [dict get $evaluated $name $corner]
             dict set ndr $corner [dict get $entry ndr]
-            foreach side {headroom_vi headroom_iv} {
-                if {[dict get $entry $side] > $needed} {
-                    set needed [dict get $entry $side]
-                    set where [list $corner [expr {$side eq "headroom_vi" ? "V-I" : "I-V"}]]
-                }
-            }
+            dict set needs $corner [dict filter $entry key headroom_vi headroom_iv]
         }
-        set supply [dict get [luzag::ngspice::corner [lindex $where 0]] vdd]
-        lappend records [dict merge $facts [dict create name $name ndr $ndr fits [expr {$needed <= $supply}] \
-            fits_reason "it needs [format %.3f $needed] V as [lindex $where 1] converter at [lindex $where 0]\
-            against [format %g $supply] V"]]
+        set headroom [headroom $needs]
+        lappend records [dict merge [dict get $kernels $name] [dict create name $name ndr $ndr \
+            fits [dict get $headroom fits] fits_reason [dict get $headroom reason] \
+            headroom_margin [dict get $headroom margin]]]
     }
     set choice [pick $records]
-    set lines {}
-    foreach name [names] {
-        lassign [dict get $choice worst $name] corner value
-        set picked [expr {$name eq [dict get $choice kernel]}]
-        lappend lines [dict create kernel $name class [dict get $kernels $name class] \
-            status [expr {$picked ? "picked" : "passed over"}] worst_ndr_iss_per_a [format %.4g $value] \
-            worst_corner $corner given_up [expr {$picked ? [format %.3f [dict get $choice given_up]] : "-"}] \
-            reason [expr {$picked ? "-" : [dict get $choice reasons $name]}]]
-    }
-    write [file join $out choice.tsv] {kernel class status worst_ndr_iss_per_a worst_corner given_up reason} $lines
+    write [file join $out choice.tsv] $choice_columns [choice_rows $choice $records]
 
     foreach corner $corners {
         puts "kernels at $corner:"
@@ -375,8 +489,8 @@ proc luzag::kernels::main {arguments} {
     }
     puts "pick: [dict get $choice kernel], worst-corner NDR/ISS [format %.4g [dict get $choice ndr]] /A, giving up\
         [format %.3f [dict get $choice given_up]] times against [dict get $choice best] ([format %.4g [dict get $choice best_ndr]] /A)"
-    dict for {name reason} [dict get $choice reasons] {
-        puts "passed over: $name, $reason"
+    foreach line [passed_over $choice] {
+        puts $line
     }
 
     # second simulation

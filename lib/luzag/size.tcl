@@ -551,14 +551,21 @@ proc luzag::size::kernel {path} {
     if {![file isfile $path]} {
         error "the kernel choice $path is missing; run luzag kernels first"
     }
+    set lines [split [string trim [fileutil::cat $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    set kernel [lsearch -exact $header kernel]
+    set status [lsearch -exact $header status]
+    if {$kernel < 0 || $status < 0} {
+        error "the kernel choice $path has no kernel and status columns in its header"
+    }
     set picked {}
-    foreach line [lrange [split [string trim [fileutil::cat $path]] \n] 1 end] {
+    foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
-        if {[llength $fields] != 7} {
+        if {[llength $fields] != [llength $header]} {
             error "the kernel choice $path has a line of [llength $fields] fields: '$line'"
         }
-        if {[lindex $fields 2] eq "picked"} {
-            lappend picked [lindex $fields 0]
+        if {[lindex $fields $status] eq "picked"} {
+            lappend picked [lindex $fields $kernel]
         }
     }
     if {[llength $picked] != 1} {

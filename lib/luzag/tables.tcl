@@ -2,9 +2,9 @@ namespace eval luzag::tables {
     # Rows of each group of (finger width, L, VDS, VSB) are kept in the order of VGS, with the current as
     # its log and every other quantity divided by the current, since those ratios move little between two
     # rows where g1 and Sid themselves change by a third in weak inversion. gds is kept as its log, since
-    # near the saturation edge it falls threefold between VDS grid points of 0.3 and 0.6 V, and a straight
-    # line between them read it 2.4 times too large (the device check of S1P1 at 0.39 V, in a drawing since
-    # mended).
+    # near the saturation edge it fell threefold between the former VDS grid points of 0.3 and 0.6 V, and a
+    # straight line between them read it 2.4 times too large (the device check of S1P1 at 0.39 V, in a
+    # drawing since mended).
     variable stride 8
     variable hint_step 0.1
     variable threshold_current 100e-9
@@ -98,7 +98,10 @@ proc luzag::tables::index {table rows} {
     }
 }
 
-# for each step of the log of the current, the last row at or below it, so a read starts next to its row
+# For each step of the log of the current, the last row at or below it, so a read starts next to its row.
+# The steps are counted by the division a read makes to find its step. A running sum of the step drifts
+# by some 1e-14 over 40 steps, and where it passed a top row that the division still put in the last
+# step, a read at that row found no hint (tests/cases/tables_hint_overshoot.tsv).
 proc luzag::tables::hint {flat} {
     variable stride
     variable hint_step
@@ -107,7 +110,9 @@ proc luzag::tables::hint {flat} {
     set answer [list $first]
     set row 0
     set count [expr {[llength $flat] / $stride}]
-    for {set level $first} {$level <= $last} {set level [expr {$level + $hint_step}]} {
+    set steps [expr {int(($last - $first) / $hint_step)}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set level [expr {$first + $step * $hint_step}]
         while {$row + 1 < $count && [lindex $flat [expr {($row + 1) * $stride + 1}]] <= $level} {
             incr row
         }
