@@ -502,7 +502,6 @@ proc luzag::size::settled {candidate contexts headroom points} {
         }]} {
             break
         }
-        if {[info exists ::env(LUZAG_DEBUG)]} { puts "settle pass $pass: worst max [dict get $evaluation worst max_gain_db] min [dict get $evaluation worst min_gain_db] targets $max_target $min_target x $x_min $x_max" }
         set next [drawn_map $candidate $x_min $x_max]
         dict set next targets [list $max_target $min_target]
         set candidate [evaluated $next $contexts $headroom {0 100}]
@@ -1073,6 +1072,6 @@ proc luzag::size::benchmark_candidates {contexts headroom points} {
     variable headroom_context $headroom
     set reference [evaluated [reference $contexts] $contexts $headroom $points]
     set parameters [dict create input1 40 tail1 0.4e-3 input2 40 sum2 2.4e-3 load2 40 output1 1.85 output2 2.0]
-    set candidate [evaluated [build $contexts {3 1 0.45 1.0} $parameters] $contexts $headroom $points]
+    set candidate [settled [build $contexts {3 1 0.45 1.0} $parameters] $contexts $headroom $points]
     return [list $reference $candidate]
 }
