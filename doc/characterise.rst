@@ -78,7 +78,7 @@ same to the last digit in the tables of both, so the change moves only the reads
 
 ``tests/gds.test`` reads gds at two points between grid points, the PMOS source above and a 50 uA NMOS tail
 finger 39 mV above its saturation voltage of 0.336 V (VGS less the constant-current threshold), in the middle
-of the cell from 0.3 to 0.45 V where gds falls threefold. The readings of the run of this change, with the
+of the cell from 0.3 to 0.45 V where gds falls threefold. The readings of tests/gds.test on the tables of commit e5a4bcf, with the
 same test on tables of the earlier grid, are
 
 .. list-table:: gds read from the tables against an .op of one 10 um finger at L = 1 um and tt
@@ -324,5 +324,4 @@ Budget
 ------
 
 The full characterisation is 120 runs, two devices at five corners, four lengths and three finger widths, each
-run stepping 28 drain and bulk biases.
-Its time on two cores is given in the README with the run that measured it.
+run stepping 28 drain and bulk biases. Its time on two cores is given in the README with the run that measured it.

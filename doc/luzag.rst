@@ -301,9 +301,34 @@ The rule of the plan is applied in this order.
 
 The first two are facts of the kernel's topology, held by the tool with their reasons. The headroom and the
 NDR/ISS are worked out from the tables. Kernels are visited in the order of table 8-3 and corners in the
-order of the specification table, so the order of the records and of their corners moves no pick. The pick and
-a reason for every other kernel go to ``build/kernels/choice.tsv``, and ``luzag size`` refuses a kernel for which
-it has no core (design-review finding 6).
+order of the specification table, so the order of the records and of their corners moves no pick. Each need
+is held against its own corner's supply. The pick and every rule each kernel fails go to
+``build/kernels/choice.tsv``, and ``luzag size`` refuses a kernel for which it has no core (design-review
+finding 6). ``luzag size`` finds the kernel and status columns by the header.
+
+.. list-table:: Columns of choice.tsv
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - kernel, class, status
+     - the kernel, its class in table 8-3, and picked or passed over
+   * - worst_ndr_iss_per_a, worst_corner
+     - its least NDR/ISS over the corners and the corner where it lies
+   * - given_up
+     - for the pick, how many times less NDR/ISS it has than the best kernel overall
+   * - reasons
+     - every rule the kernel fails, in the order of the rule, joined by semicolons, or - for the pick
+   * - bias_rule, common_mode_rule, headroom_rule, ndr_iss_rule
+     - pass or fail on each rule. ndr_iss_rule fails where the kernel's worst-corner NDR/ISS is below the
+       pick's, or equal to it and later in table 8-3.
+   * - headroom_margin_v
+     - the least of the corner's supply less the need, over every corner and both converters, negative
+       where the kernel does not fit
+
+The printed lines give one "passed over" line for each rule a kernel fails. tests/kernels.test holds a kernel
+that fails two rules and lists both in order, one that passes every rule and loses on NDR/ISS, a tie, and the
+headroom just inside and just past 3.3 V as each converter.
 
 Results
 ^^^^^^^
@@ -429,7 +454,19 @@ Sid themselves change fast in weak inversion. cgg is kept per finger. gds is kep
 since near the edge of saturation it falls steeply between VDS grid points and a straight line in gds read it
 too large in the device check of S1P1. Where leakage near VGS = 0 makes ID fall as VGS rises, the group starts
 above the last such row. Each group also keeps its threshold, the VGS where ID reaches 100 nA times W/L of one
-finger, and for each step of 0.1 in the log of ID the row a read starts from.
+finger, and for each step of 0.1 in the log of ID the row a read starts from. The steps are counted by the same
+division the read makes, since a running sum of 0.1 drifts by 3e-14 over 39 steps and left a read at the top
+row without a hint.
+
+tests/tables.test holds the index on small tables under tests/cases: levels that fall exactly on a hint step at
+the bottom and at the top, a group of exactly two rows straddling the threshold current and a group of one,
+and gds rising and falling between rows, each with a case just past it. Each case fails on a copy of
+``tables.tcl`` with the change it is written against: the bottom comparison of the hint made strict, the top
+bound of the hint loop made strict, the two-row group refused, and the gds ends of the interpolation swapped.
+Making the bottom comparison strict alone changes the hints but, by reasoning on the code, no read beyond its
+last bit, since the read's forward loop moves a low hint up. The one difference is a read exactly at a row that
+lies exactly on a step, where the low hint gives v0 + 1 (v1 - v0) in place of v1. The test catches that change
+in the hint list itself, and no test shows a read that differs.
 
 A device is read at its current per finger, the device's current over its finger count. In each of the four
 groups at the corners of the VDS and VSB grid cell around its bias, the two rows around that current are
@@ -559,8 +596,9 @@ process running the same candidates' gain bench.
      - what is timed
    * - model
      - the reference and the two-stage candidate of G1 3, rppd sources, load L 1 um and a sum of 2.4 mA, each
-       built, its control map solved and every row predicted at the five corners, eleven control points and the
-       headroom corner, cold each time, as the mean of 40 runs. Indexing the tables is left out and printed,
+       built, its control map solved and drawn, its references, bias and trims settled as ``luzag size`` keeps
+       a candidate, and every row predicted at the five corners, eleven control points and the headroom
+       corner, cold each time, as the mean of 40 runs. Indexing the tables is left out and printed,
        since a search does it once.
    * - ngspice
      - one process running both candidates' gain bench in the reference form, merged instances, ``alter`` of
@@ -570,22 +608,39 @@ The model's time is the Tcl process's own user and system ticks, and a figure of
 refused. The ngspice time is the user and system time of its process. ``build/benchsize/report.tsv`` also holds
 both candidates' predicted and simulated gain ends, as a sign that both sides ran the same candidates.
 
-Figures from ``tclsh bin/luzag bench-size`` on a clean clone of commit 43cf6d2 pinned to one core, after
-``make characterise``.
+Figures from ``tclsh bin/luzag bench-size`` on clean clones pinned to one core, after ``make characterise``.
+Commit 43cf6d2 timed the candidate of the first attempt, commit e5a4bcf the grid form of the second attempt
+(the map drawn, nothing else settled) on the refined VDS grid, and commit f7ff1ea the form that ``luzag size``
+keeps, with drawn references, bias and trims.
 
 .. list-table:: CPU time of the benchmark
    :header-rows: 1
 
    * - figure
-     - value
+     - 43cf6d2
+     - e5a4bcf
+     - f7ff1ea
    * - indexing the tables, once
      - 9.92 s
+     - not kept
+     - 11.44 s
    * - model, both candidates
      - 35.25 ms
+     - 50.50 ms
+     - 286.25 ms
    * - ngspice, both candidates
      - 4.149 s
-   * - ratio
-     - 117.7, goal at least 100
+     - 5.571 s
+     - 6.132 s
+   * - ratio, goal at least 100
+     - 117.7
+     - 110.3
+     - 21.4
+
+The drawn bias costs the model more than it costs ngspice. Each control point of the kept form solves the
+mirrors of the bias, the map and both common-mode loops from the tables, where the grid form reads the tails
+as ideal, and the settling repeats the evaluation at both ends. The goal of 100 is missed in that form, and
+the miss stands in signoff/pending under luzag:size.
 
 Device check
 ^^^^^^^^^^^^
@@ -621,8 +676,8 @@ run of commit 43cf6d2.
 Results
 ^^^^^^^
 
-Figures from ``luzag size`` on a clean clone of commit 7283318 pinned to 2 cores. The kept candidate is
-g3.50_rppd_l1.0-2.0_t550_i175_s2.90_i45_w115_v1.85-1.97.
+Figures from ``luzag size`` on a clean clone of commit e5a4bcf pinned to 2 cores, on the tables of the refined
+VDS grid. The kept candidate is g3.00_rppd_l1.0-2.0_t600_i218.8_s2.90_i45_w115_v1.9-1.97.
 
 .. list-table:: Worst device of each quantity at tt
    :header-rows: 1
@@ -640,8 +695,8 @@ g3.50_rppd_l1.0-2.0_t550_i175_s2.90_i45_w115_v1.85-1.97.
    * - reference
      - gds
      - MP1
-     - 0
-     - +13.5 %
+     - 100
+     - +7.9 %
    * - reference
      - drain noise
      - MI1
@@ -654,9 +709,9 @@ g3.50_rppd_l1.0-2.0_t550_i175_s2.90_i45_w115_v1.85-1.97.
      - -0.1 %
    * - kept candidate
      - gds
-     - MP1
-     - 0
-     - +10.3 %
+     - ML1
+     - 100
+     - +3.6 %
    * - kept candidate
      - drain noise
      - MI1
@@ -665,8 +720,9 @@ g3.50_rppd_l1.0-2.0_t550_i175_s2.90_i45_w115_v1.85-1.97.
 
 Every device lies within its goals. The first attempt's top candidate read its first-stage sources S1P1 and
 S1P2 with gds 16.2 % high, at a VDS of 0.70 V inside the grid cell from 0.6 to 1.0 V where gds still falls
-steeply. The kept candidate's sit at 0.93 V, near the grid point of 1.0 V, and read 8.8 % high, so the
-cell itself is not yet refined.
+steeply. On the refined grid the kept candidate's S1P1 reads +2.5 % and the reference's MP1, which read
++13.5 % at ictrl = 0 on the earlier grid in the run of commit 7283318, reads +3.9 % there and +7.9 % at
+100 uA. The worst gds error of the check is now that 7.9 % of the reference's MP1.
 
 With the map drawn and modelled, the check no longer separates a large gain error from the tables. Both gain
 ends of the kept candidate lie within 0.09 dB of the gain bench, and its HD3, predicted 6.8 to 7.4 dB low while

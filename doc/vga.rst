@@ -1272,10 +1272,59 @@ and 7.79 at ss_hot on its schematic, inside the row of 8, with every other bindi
 signoff/pending until the block is laid out on these sizes and signed off after extraction, which is a later
 issue.
 
+Run on the refined VDS grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables of the refined VDS grid (doc/characterise.rst, VDS grid) move the search. ``luzag size`` on a clean
+clone of commit e5a4bcf (``taskset -c 0,1``, 408 s) searched 10480 candidates, 7103 of the grid's feasible, and
+kept g3.00_rppd_l1.0-2.0_t600_i218.8_s2.90_i45_w115_v1.9-1.97 after 0 correction passes. It differs from the
+candidate above in G1 3.00 for 3.50 and a first tail of 600 uA. On its schematic it meets every binding row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+     - margin
+   * - max_gain
+     - 13.31 dB
+     - ff_cold
+     - 1.31 dB
+   * - min_gain
+     - -3.63 dB
+     - ss_hot
+     - 0.63 dB
+   * - bandwidth
+     - 270.8 MHz
+     - ss, 85 C, 3.0 V
+     - 8.3 %
+   * - hd3
+     - -40.60 dBc
+     - ff_cold
+     - 0.60 dB
+   * - noise
+     - 7.757 nV/rtHz
+     - ss, 85 C, 3.0 V
+     - 3.0 %
+   * - supply_current
+     - 4.924 mA
+     - ff_cold
+     - 1.5 %
+
+The model's error before correction, predicted less simulated over the five corners, is -0.05 to -0.06 dB on
+the maximum gain, +0.02 to +0.03 dB on the minimum gain, -11.6 to -15.2 % on the bandwidth, -3.9 to -4.5 dB on
+HD3, -2.1 to -4.3 % on the noise and +0.3 to +0.4 % on the supply current. HD3 and the noise stay past their
+guards of 2.37 dB and 3.7 % at some corner, though the HD3 error is 3 dB less than on the earlier grid. The
+device check finds every device inside its goals, the worst gds ML1 at +3.6 % and the reference's MP1 at
++7.9 %. The candidate misses the own rows cm_overshoot, 47.2 %, and cm_peaking, 5.31 dB, at ss_hot, and
+hd2_mismatch, 0.795 % as mean plus three sigma of 30 samples at tt. Its largest output at HD3 = -40 dBc runs
+from 0.023 Vpp at ictrl = 0 to 0.98 Vpp at 90 uA and 0.64 Vpp at 100 uA.
+
 Budget
 ~~~~~~
 
-``luzag size`` took 385 s on a clean clone of commit fbd37f9 (``taskset -c 2,3 tclsh bin/luzag size`` after
+``luzag size`` took 408 s on the refined grid at commit e5a4bcf and 385 s on a clean clone of commit fbd37f9 (``taskset -c 2,3 tclsh bin/luzag size`` after
 ``make kernels``). The search took 150 s and the kept candidate's benches at every corner a further 87 s, and
 the 30 mismatch samples of the hd bench, the largest-output search and the device check took the rest. On
 commit 7283318, with the long forms of the hd and cmfb benches, it took 628 s, over the README's limit, of
@@ -1289,9 +1338,10 @@ Known misses
 The noise row misses at minimum gain after extraction of the first cut, 31.86 nV/rtHz at ss_hot against 8, and
 stands in signoff/pending with that figure. Only 50 uA flows in the input tail at ictrl = 0, where the output
 also clips at 76 mVpp. The sizing step's kept candidate meets the row on its schematic (Sizing) and is not laid
-out yet. On its schematic it misses the own rows cm_overshoot and cm_peaking at ss_hot, 28.0 % and 3.52 dB,
-and the stretch row hd2_mismatch, 0.752 %, none of which the sizing step holds. The dB-linear stretch row misses
-by 5.6 dB with the affine control map.
+out yet. On its schematic the candidate kept on the refined VDS grid misses the own rows cm_overshoot and
+cm_peaking at ss_hot, 47.2 % and 5.31 dB, and the stretch row hd2_mismatch, 0.795 %, none of which the sizing
+step holds. The dB-linear stretch row misses by 5.6 dB with the affine control map. The differential part of
+psrr misses its own limit (Offset and rejection).
 
 Sign-off budget
 ---------------

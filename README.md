@@ -35,14 +35,14 @@ view, study and fault with its reason and figure.
 ## Budget
 
 The full characterisation (`make characterise`, 120 ngspice runs of one finger each) must end within 5 minutes on
-2 cores. It took 154 s on a clean clone of commit 248c98f pinned to 2 cores (`taskset -c 2,3 make characterise`, a
-pool of one worker). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on
+2 cores. It took 175 s on a clean clone of commit e5a4bcf pinned to 2 cores (`taskset -c 0,1 make characterise`, a
+pool of two workers). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on
 2 cores. It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c 4,5 make prove`, a pool
 of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within 2
 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
 bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kernels` (4 runs) must end within 3
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
-10 minutes on 2 cores, and took 385 s on a clean clone of commit fbd37f9 (`taskset -c 2,3 tclsh bin/luzag size`
+10 minutes on 2 cores, and took 408 s on a clean clone of commit e5a4bcf (`taskset -c 0,1 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
 two workers. `luzag predict` (40 sizings, 160 ngspice runs) must end within 10 minutes on 2 cores, and took 398 s
 on a clean clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`). The whole CI
@@ -52,8 +52,9 @@ cores (`taskset -c 2,3 env CI=true bash .ci/run`), sign-off about 12 min of it.
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
 sizing model). The goal is a ratio of at least 100. It is a benchmark, not a test. On a clean clone of commit
-43cf6d2 pinned to one core (`taskset -c 4 tclsh bin/luzag bench-size` after `luzag size`) the model took
-35.25 ms and ngspice 4.149 s, a ratio of 117.7.
+f7ff1ea pinned to one core (`taskset -c 4 tclsh bin/luzag bench-size` after `make characterise`), with the
+candidate in the form `luzag size` keeps, the model took 286.25 ms and ngspice 6.132 s, a ratio of 21.4, which
+misses the goal and stands in signoff/pending.
 
 ## Layout of the repository
 
