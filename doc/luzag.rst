@@ -930,7 +930,12 @@ HD3, as for the gain cell under Distortion and noise of two-VCCS circuits. Below
 is therefore no safe bound, and the guard of 2.37 dB that ``luzag size`` holds on its HD3 row does not cover
 it (its kept candidate reads 6.8 to 7.4 dB low, doc/vga.rst, Model error).
 
-The run took 398 s, of which the 160 ngspice runs took 389 s on two workers. ``tests/predict.test`` holds the
+On the tables of the refined VDS grid (doc/characterise.rst), in the CI run of commit 2ffba63, the same seed
+draws the same 40 sizings. The share is again 39 of 40, the gain error has a median of -0.03 dB and a worst of
++1.02 dB, again s32 at ss_hot and 0 uA and now the only point past 1 dB, and the HD3 error has a median of
++2.42 dB and a worst of -16.69 dB (s16), with 22 of the 31 figures between -30 and -70 dBc within 6 dB.
+
+The run on the earlier grid took 398 s, of which the 160 ngspice runs took 389 s on two workers. ``tests/predict.test`` holds the
 comparison on a stand-in pair of tables (0.99 dB passing and 1.01 dB missing on either side), the worst and the median in both
 orders of unequal errors, a garbled and a missing bench output as failed rows, the same draw from the same seed
 and another from another seed, the saturation rule just past 0 V, and the report's gain at one one-stage

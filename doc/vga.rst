@@ -1268,9 +1268,9 @@ Noise row, second recorded attempt
 
 The first attempt's best candidate ran at 9.84 nV/rtHz at ss_hot and 10.02 at ss, 85 C and 3.0 V on its
 schematic (commit 43cf6d2). The second attempt's kept candidate runs at 7.86 nV/rtHz at ss, 85 C and 3.0 V
-and 7.79 at ss_hot on its schematic, inside the row of 8, with every other binding row met. The row stays in
-signoff/pending until the block is laid out on these sizes and signed off after extraction, which is a later
-issue.
+and 7.79 at ss_hot on its schematic, inside the row of 8, with every other binding row met, and the candidate
+kept on the refined VDS grid runs at 7.76 and 7.68 (Run on the refined VDS grid). The row stays in
+signoff/pending until the block is laid out on these sizes and signed off after extraction.
 
 Run on the refined VDS grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -46,8 +46,9 @@ minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same 
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
 two workers. `luzag predict` (40 sizings, 160 ngspice runs) must end within 10 minutes on 2 cores, and took 398 s
 on a clean clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`). The whole CI
-run must end within 60 minutes on 2 cores. It took 26 min 44 s on a clean clone of commit ec28ac5 pinned to 2
-cores (`taskset -c 2,3 env CI=true bash .ci/run`), sign-off about 12 min of it.
+run must end within 60 minutes on 2 cores. It took 39 min 20 s on a clean clone of commit 2ffba63 pinned to 2
+cores (`taskset -c 2,3 env CI=true bash .ci/run`, with another CI run on two other cores for most of it), of
+which sign-off took 13 min and `luzag predict` about 7.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
