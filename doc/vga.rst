@@ -646,8 +646,8 @@ The mismatch of the load pair and the PMOS sources turns part of that common-mod
 output, and the differential gain it is held against is smallest there. The PMOS sources are mirrored 40 times
 from the gate line pb, whose reference branch lets vdd through the output conductance of MNB, so a ripple moves
 their current. The common-mode loop, kept to a low loop gain for its phase margin (Common-mode feedback),
-removes only part of it. tests/psrr.test follows this path by hand from the operating point at ictrl = 0 and
-tt, 16.5 % against the bench's 17.9 % at 1 MHz.
+removes only part of it. tests/psrr.test computes this path in closed form from the operating point at
+ictrl = 0 and tt, 16.5 % against the bench's 17.9 % at 1 MHz.
 
 HD2 and the offset
 ^^^^^^^^^^^^^^^^^^
@@ -757,8 +757,8 @@ takes the current as 1/L reads 27 % low. The same file computes each of three sa
 sample's own gm, gmb and gds differences and the swings they see. The tail follows 0.83 of the common-mode
 input through the body effect, whatever its admittance, so the drain-source swing of the input pair and its gds
 mismatch count as much as its gm mismatch. The six figures lie within 18 % of the bench, inside the test's band
-of 35 %, and half or twice the hand figure falls outside it. tests/psrr.test takes the common-mode part at 1 MHz and ictrl = 0 by hand through
-the path given under Offset and rejection.
+of 35 %, and half or twice the hand figure falls outside it. tests/psrr.test computes the common-mode part at
+1 MHz and ictrl = 0 in closed form along the path given under Offset and rejection.
 
 Sizing
 ------

@@ -600,15 +600,6 @@ proc luzag::predict::summary {rows} {
         gain_count [llength [dict get $errors gain_db]] hd3_count [llength [dict get $errors hd3_dbc]] misses $failing]
 }
 
-# the time since the run began, as printed beside its steps
-proc luzag::predict::elapsed {} {
-    variable started
-    if {![info exists started]} {
-        return ""
-    }
-    return [format "(%.0f s)" [expr {([clock milliseconds] - $started) / 1000.0}]]
-}
-
 # the model's least headroom at each corner and, on drawn bias, the range of each loop's trims against
 # their balance current, as a sizing's notes
 proc luzag::predict::notes {candidate contexts} {
@@ -682,7 +673,8 @@ proc luzag::predict::lines {summary rows} {
 }
 
 proc luzag::predict::main {arguments} {
-    variable started [clock milliseconds]
+    # the steps print their times as luzag size prints its own
+    set ::luzag::size::started [clock milliseconds]
     variable points
     variable report_columns
     variable columns
@@ -720,7 +712,7 @@ proc luzag::predict::main {arguments} {
     # tables, tt first since the draw is judged there and HD3 is compared there
     set names [concat tt [lsearch -all -inline -not -exact $corners tt]]
     set contexts [lmap corner $names {luzag::size::context [dict get $options -tables] $corner}]
-    puts "tables of [join $names {, }] indexed [elapsed]"
+    puts "tables of [join $names {, }] indexed [luzag::size::elapsed]"
 
     # draw
     # nothing of an earlier run is left to be read as this one's
@@ -732,7 +724,7 @@ proc luzag::predict::main {arguments} {
     set kept [dict get $drawn kept]
     puts [format "drew %d sizings from seed %s for %d kept: %d out of saturation at tt, %d not built %s" \
         [dict get $drawn drawn] $seed [llength $kept] [llength [dict get $drawn unsaturated]] \
-        [llength [dict get $drawn unbuilt]] [elapsed]]
+        [llength [dict get $drawn unbuilt]] [luzag::size::elapsed]]
     foreach {kind label} {unsaturated "out of saturation" unbuilt "not built"} {
         foreach entry [dict get $drawn $kind] {
             puts "draw [lindex $entry 0] $label: [lindex $entry 1]"
@@ -787,7 +779,7 @@ proc luzag::predict::main {arguments} {
         x_min x_max least_headroom_v trim_authority} $sizing_rows
     write_table [file join $out predicted.tsv] $columns $predicted
     puts "[llength $kept] sizings predicted and written, [expr {([llength $hd_jobs] + [llength $gain_jobs]) / 2}] runs\
-        on $workers workers [elapsed]"
+        on $workers workers [luzag::size::elapsed]"
     flush stdout
 
     # the hd transients first, so that the short gain runs fill the end
@@ -811,7 +803,7 @@ proc luzag::predict::main {arguments} {
         }
     }
     write_table [file join $out simulated.tsv] $columns $simulated
-    puts "runs ended [elapsed]"
+    puts "runs ended [luzag::size::elapsed]"
 
     # comparison
     set rows [compare [read_table [file join $out predicted.tsv]] [read_table [file join $out simulated.tsv]] \
