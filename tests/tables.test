@@ -7,10 +7,21 @@ foreach step {ngspice options characterise tables} {
     source [file join $root lib luzag $step.tcl]
 }
 set cases [file join $root tests cases]
+source [file join $cases tables_hint.tcl]
+set generated [file join $root build tests tables]
+file delete -force $generated
+file mkdir $generated
+case_hint_tables $generated
+
+# a case file from either folder
+proc case_path {name} {
+    set path [file join $::generated $name]
+    return [expr {[file exists $path] ? $path : [file join $::cases $name]}]
+}
 
 # a case file indexed as the table of nmos in 2 um fingers at tt, named by its path
 proc indexed {name} {
-    set path [file join $::cases $name]
+    set path [case_path $name]
     luzag::tables::index [list $path tt nmos 2] [luzag::characterise::read_table $path]
     return [list $path tt]
 }
@@ -22,7 +33,7 @@ proc hint {tables length} {
 
 # the log of the current of each row of one group of a case file, in the order of VGS
 proc levels {name length vds vsb} {
-    set rows [luzag::characterise::read_table [file join $::cases $name]]
+    set rows [luzag::characterise::read_table [case_path $name]]
     set answer {}
     foreach row [lsort -real -index 1 [lmap row $rows {list [dict get $row l_um] [dict get $row vgs_v] $row}]] {
         lassign $row l vgs row

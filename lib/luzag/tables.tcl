@@ -101,7 +101,7 @@ proc luzag::tables::index {table rows} {
 # For each step of the log of the current, the last row at or below it, so a read starts next to its row.
 # The steps are counted by the division a read makes to find its step. A running sum of the step drifts
 # by some 1e-14 over 40 steps, and where it passed a top row that the division still put in the last
-# step, a read at that row found no hint (tests/cases/tables_hint_overshoot.tsv).
+# step, a read at that row found no hint (tests/cases/tables_hint.tcl writes that case).
 proc luzag::tables::hint {flat} {
     variable stride
     variable hint_step
