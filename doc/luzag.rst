@@ -928,7 +928,8 @@ model expects the square-law terms of near-equal tails to cancel (s25: -70.82 pr
 simulated). The output conductances and the common-mode loop, which the HD3 prediction leaves out, then set
 HD3, as for the gain cell under Distortion and noise of two-VCCS circuits. Below about -55 dBc the model's HD3
 is therefore no safe bound, and the guard of 2.37 dB that ``luzag size`` holds on its HD3 row does not cover
-it (its kept candidate reads 6.8 to 7.4 dB low, doc/vga.rst, Model error).
+it. Its kept candidate read 6.8 to 7.4 dB low in the run of commit 7283318 (doc/vga.rst, Model error) and
+3.9 to 4.5 dB low on the refined grid in the run of commit e5a4bcf.
 
 On the tables of the refined VDS grid (doc/characterise.rst), in the CI run of commit 2ffba63, the same seed
 draws the same 40 sizings. The share is again 39 of 40, the gain error has a median of -0.03 dB and a worst of
