@@ -300,7 +300,6 @@ proc luzag::predict::sizings {seed count contexts} {
         dict set candidate name $name
         dict set candidate drawn $parameters
         dict set candidate draw $drawn
-        dict set candidate least_headroom [lindex [lsort -real [dict values [headroom $candidate $tt]]] 0]
         lappend kept $candidate
     }
     return [dict create kept $kept drawn $drawn unbuilt $unbuilt unsaturated $unsaturated]
@@ -502,20 +501,20 @@ proc luzag::predict::compare {predicted simulated names corners {points ""}} {
     foreach name $names {
         foreach corner $corners {
             foreach ictrl $points {
-                lappend expected [list $name $corner [format %g $ictrl] gain_db]
+                dict set expected [list $name $corner [format %g $ictrl] gain_db] {}
             }
         }
-        lappend expected [list $name tt 100 hd3_dbc]
+        dict set expected [list $name tt 100 hd3_dbc] {}
     }
     foreach side {predicted simulated} {
         foreach key [dict keys [set $side-index]] {
-            if {$key ni $expected} {
+            if {![dict exists $expected $key]} {
                 error "the $side table holds $key, which was not asked for"
             }
         }
     }
     set rows {}
-    foreach key $expected {
+    foreach key [dict keys $expected] {
         lassign $key name corner ictrl quantity
         set figures {}
         set note ""
