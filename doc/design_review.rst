@@ -121,19 +121,19 @@ yet says so, and its item stands in signoff/pending.
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification raised three cases without simulation. Each was run on the
-first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come from those runs.
+A second reading of the plan and the specification raised findings 12 to 14 without simulation. Each was run on
+the first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come from those runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 4 20 34 12 30
 
-   * - case
-     - claim
+   * - #
+     - finding
      - what the first cut does
      - state
      - test or run
-   * - 1
+   * - 12
      - At minimum gain the core clips at a few tens of mV, and nothing sees it
      - Holds. At ictrl = 0 the 50 uA input tail is fully steered at about 37 mV of differential output, so the
        output saturates at 73 mVpp at tt and 82 mVpp at ss_hot. The 103 mVpp input that gives 0.5 Vpp at
@@ -143,7 +143,7 @@ first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come 
      - benches/hdrange.sp drives each of the eleven control points for 0.5 Vpp at its own gain and prints
        HD3 and the swing reached at each. The own stretch row hd3_range prints the worst point at tt
        (-10.20 dBc at ictrl = 0, where the output reaches 76 mVpp). No binding row holds HD3 below maximum gain.
-   * - 2
+   * - 13
      - The common-mode loop can oscillate while every row passes
      - Does not hold for the first cut, whose loop gain is at most 2. A loop broken at the sense gates crosses
        unity at 6.7 MHz with 130 degrees of margin at tt and ictrl = 100 uA, and does not reach unity at
@@ -152,7 +152,7 @@ first-cut schematic at tt and ss_hot (mos_ss, 85 C), and the figures below come 
      - benches/cmfb.sp steps 20 uA into each output, ramps vdd down by 0.3 V and reads the common-mode
        transimpedance, at both ends of the control range. The own rows cm_overshoot (at most 20 %) and
        cm_peaking (at most 3 dB) hold it at every corner on the extracted netlist.
-   * - 3
+   * - 14
      - At ss, 85 C and 3.0 V the PMOS sources leave saturation
      - Does not hold for the first cut, but the margin is thin. At ictrl = 0 MP1 keeps 0.068 V and the load
        tail MTL 0.087 V over VDSAT, and both gain rows hold (13.72 and -8.06 dB). Nothing ran at 3.6 V before.

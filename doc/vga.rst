@@ -624,7 +624,7 @@ psrr_dm_db and psrr_cm_db are stretch rows that print the dB figures without a l
    * - psrr_dm
      - 0.652 % (samples from 0.072 to 0.868 %)
      - 0.3162 %
-     - missed, stretch
+     - missed
    * - psrr_dm_db
      - 41.2 to 62.8 dB over the samples
      - none
@@ -638,8 +638,9 @@ psrr_dm_db and psrr_cm_db are stretch rows that print the dB figures without a l
      - none
      - printed
 
-psrr_dm misses. It stays a stretch row, printed with its limit, until the block meets it, and the miss stands
-in signoff/pending under luzag:bench:psrr. Its worst point is minimum gain, where the common-mode part is
+The first cut misses psrr_dm, 0.652 % at tt in the CI run of ec28ac5. Like every own row with a limit it is
+gated, so sign-off fails the spec item on it, and the miss stands in signoff/pending as vga:spec:psrr_dm with
+its figure until the block meets it. Its worst point is minimum gain, where the common-mode part is
 largest (48.5 % of the differential gain at tt and 69.9 % at ss_hot at 10 MHz, against 4.7 to 6.1 % at
 maximum gain).
 The mismatch of the load pair and the PMOS sources turns part of that common-mode ripple into a differential
@@ -648,6 +649,8 @@ from the gate line pb, whose reference branch lets vdd through the output conduc
 their current. The common-mode loop, kept to a low loop gain for its phase margin (Common-mode feedback),
 removes only part of it. tests/psrr.test computes this path in closed form from the operating point at
 ictrl = 0 and tt, 16.5 % against the bench's 17.9 % at 1 MHz.
+The fix is planned on pb in the third attempt of ``luzag size``, whose sources' bias line is to hold vdd out
+of the mirror's reference branch.
 
 HD2 and the offset
 ^^^^^^^^^^^^^^^^^^

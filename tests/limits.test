@@ -106,6 +106,15 @@ test limits-number-1 {a limit in quotes is not a number} -body {
     case text_limit
 } -returnCodes error -match glob -result {*limits_text_limit.toml line 13: min is "12", which is not a number}
 
+test limits-number-2 {a limit with an exponent that holds a 0 reads as that number} -body {
+    set limit [dict get [case exponent] rows leakage limit]
+    list $limit [expr {$limit == 2.5e-10}]
+} -result {2.5e-10 1}
+
+test limits-garbled-6 {a closed string followed by one stray character is an error naming it} -body {
+    case stray_character
+} -returnCodes error -match glob -result {*limits_stray_character.toml line 16: 'x' follows the string}
+
 test limits-other-1 {the other gain block binds its own two gain rows} -body {
     set bound [luzag::limits::binding [case other_gain] $figures]
     list [dict get $bound max_gain_db] [dict get $bound min_gain_db] [dict size $bound]
