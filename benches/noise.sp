@@ -23,9 +23,10 @@ set num_threads=1
 setplot const
 let density = vector(11)
 let k = 0
+* each ac run solves its own operating point, so the control current is stepped with alter and no reset,
+* which halves the run and gives the same figures as a reset at every point
 foreach ic 0 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6
-  alterparam ictl = $ic
-  reset
+  alter Ictl dc = $ic
 
   * referred to the input through the gain of a separate ac run
   * ngspice's own inoise_spectrum stays finite when the gain is zero, whereas this division
