@@ -441,8 +441,8 @@ Table index
      - indexes the tables of sg13_hv_nmos and sg13_hv_pmos at that corner and those finger widths, each once,
        and names the corner's tables for every later read
    * - ``luzag::tables::device tables kind finger length fingers current vds vsb``
-     - VGS, g1, gds, Sid, cgg, g2, g3 and the threshold of a device of that many fingers, and the
-       derivatives of VGS in VSB and in VDS
+     - VGS, g1, gds, Sid, cgg, g2, g3 and the threshold of a device of that many fingers, the
+       derivatives of VGS in VSB and in VDS, and cgd, cdg and cjd
    * - ``luzag::tables::tailed tables kind finger length fingers current gate drain diode source``
      - the same for a device whose source sits on a tail, followed by its source voltage and the VDS read
    * - ``luzag::tables::vds_range tables kind finger length``
@@ -450,7 +450,7 @@ Table index
 
 Each group of rows of one finger width, L, VDS and VSB is kept in the order of VGS. A row holds VGS, the log
 of ID, and every other quantity per ampere of ID, since those ratios move little between two rows where g1 and
-Sid themselves change fast in weak inversion. cgg is kept per finger. gds is kept as the log of gds per ampere,
+Sid themselves change fast in weak inversion. The four capacitances are kept per finger. gds is kept as the log of gds per ampere,
 since near the edge of saturation it falls steeply between VDS grid points and a straight line in gds read it
 too large in the device check of S1P1. Where leakage near VGS = 0 makes ID fall as VGS rises, the group starts
 above the last such row. Each group also keeps its threshold, the VGS where ID reaches 100 nA times W/L of one
@@ -471,7 +471,8 @@ in the hint list itself, and no test shows a read that differs.
 A device is read at its current per finger, the device's current over its finger count. In each of the four
 groups at the corners of the VDS and VSB grid cell around its bias, the two rows around that current are
 joined by a straight line in the log of ID. The four readings are weighted bilinearly by the device's place
-in the cell, and the quantities per ampere are multiplied by the device's current and cgg by its finger count.
+in the cell, and the quantities per ampere are multiplied by the device's current and the capacitances by its
+finger count.
 
 A device of an input pair or a load pair sits on a tail, so its source voltage is an unknown. Inside one grid
 cell the shares of the way across VDS and VSB are straight lines in the source voltage, so the bilinear VGS is
@@ -519,6 +520,86 @@ steps kept between two bounds).
 The bandwidth of a chain of one or two real poles is in closed form, where
 (1 + f^2 / p1^2)(1 + f^2 / p2^2) = 2 is a quadratic in f^2. A longer chain is halved 60 times between zero and
 the lowest pole.
+
+Node capacitance
+^^^^^^^^^^^^^^^^
+
+Each stage has one pole, its output conductance over the capacitance of its output node in the differential
+half circuit, where the tails, the gate lines pb and pcm, the loop's own nodes and both supplies are at signal
+ground. Every device's capacitance comes from the tables at its own current, VDS and VSB (doc/characterise.rst,
+Tables), so it follows the bias from one candidate and corner to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device on the node
+     - counted
+   * - diode load
+     - cgg - cdg + cjd, since gate and drain are one node and the drain's share of the gate charge comes off
+       the gate's, 38 % of cgg for a 10 um NMOS finger at L = 1 um and VGS = VDS = 1 V
+   * - input pair, fixed source, trim source
+     - cgd + cjd each
+   * - sense device of the stage's common-mode loop
+     - cgg, its source and drain being common to both sides, one 10 um finger of L = 1 um at 12.5 uA in a
+       drawn loop and the first cut's 2 um of L = 2 um at 25 uA in the one-stage form
+   * - next stage's input pair
+     - cgg + A cgd, A being the next stage's gain, so that cgd carries its Miller factor 1 + A
+   * - block output
+     - the 0.3 pF load of each output
+
+The rppd of a degenerated source sits between vdd and the source's own source terminal, so it is on no output
+node, and its own capacitance to vss, about 1 fF, loads only that terminal, whose pole lies above 100 GHz.
+``luzag::size::stage_capacitance`` sums a stage's own devices and ``luzag::size::node_capacitance`` adds the
+load or the next input pair. tests/bandwidth.test holds both against hand sums of devices whose every
+capacitance differs, with the next stage's gain at both ends of the control range.
+
+tests/bandwidth.test works one node through by hand, the first stage's output m1p of the kept candidate of
+``luzag size`` (g3.00_rppd_l1.0-2.0_t600_i218.8_s2.90_i45_w115_v1.9-1.97, its sizing file in tests/cases) at
+maximum gain and tt. Each device's capacitances are the op's at the schematic's own bias, summed over its
+instances with the overlaps added as the tables add them, and counted by the rules above. The schematic's
+figure is the imaginary part of the node's admittance at 1 MHz under a differential ac current into m1p and
+m1n, with the input at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device on m1p
+     - counted as
+     - fF
+   * - S1L1, 6 fingers of 5 um at L = 1 um
+     - diode load
+     - 68.87
+   * - S1I2, 22 fingers of 10 um at L = 0.45 um
+     - input pair's drain
+     - 96.31
+   * - S1P1, 21 fingers of 10 um at L = 1 um
+     - fixed source's drain
+     - 66.18
+   * - S1PT1, 2 fingers of 10 um
+     - trim source's drain
+     - 6.09
+   * - S1C3, one finger of 10 um at L = 1 um
+     - loop's sense gate
+     - 32.45
+   * - MI1, 4 fingers of 10 um at L = 0.45 um
+     - next input pair at the second stage's gain of 1.534
+     - 93.56
+   * - hand sum
+     -
+     - 363.47
+   * - schematic
+     -
+     - 379.02
+
+The hand sum lies 4.1 % below the schematic, inside the 5 % that bandwidth-kept-1 holds it to.
+
+For the diode, the full sum cgg - cgd - cdg + cdd of a node that holds both gate and drain differs from the
+table's form by cdd - cgd - cjd, 0.3 % of the node for two 10 um fingers at L = 1 um and 1 V.
+tests/characterise_second.test ties two fingers of each width as a diode at L = 0.45 um and VGS = 1 V at tt
+and drives the node at 1 MHz. The table's form reads the 5 um fingers within 0.2 %, the 2 um fingers 7.5 %
+low and the 10 um fingers 10.2 % high, both listed misses. The op's capacitances leave out a gate-bulk fringe
+of about 0.13 fF a finger, and the node of the wide fingers falls below the op's sum as a gate resistance in
+series with cgg would make it fall, which the tables do not hold.
 
 Drawn bias
 ^^^^^^^^^^

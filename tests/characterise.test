@@ -34,13 +34,17 @@ proc reduced {name args} {
         -vds 1.0 -vsb 0 -plots 0 -workers 1 -out [file join $::scratch $name] {*}$args]]
 }
 
-# collect on a run folder made of one committed sweep file and one committed noise file
-proc collect_case {name sweep noise} {
+# collect on a run folder made of one committed sweep file, noise file and capacitance file, or none
+# of the last
+proc collect_case {name sweep noise {caps characterise_caps.txt}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     file copy [file join $::cases $sweep] [file join $folder sweep-0.txt]
     file copy [file join $::cases $noise] [file join $folder noise.txt]
+    if {$caps ne ""} {
+        file copy [file join $::cases $caps] [file join $folder caps-0.txt]
+    }
     return [luzag::characterise::collect $folder sg13_hv_nmos tt 0.45 {0.1} {3.2}]
 }
 
@@ -271,6 +275,34 @@ test characterise-read-1 {the committed sweep and noise files give a row every 2
 } -result {0.025 0.050 0.075}
 
 # the leak cases lower |ID| two steps above a row, so g1 at that row is negative
+# The committed capacitance file gives at 0.025 V cgg 4.03e-15, cgsol 6.9e-16, cgdol 6.6e-16, cgd 1.95e-16,
+# cdg 1.2e-15, cjd 5.65e-16 and cbd 4.025e-17 for the two fingers of the twin.
+test characterise-caps-1 {each row holds per finger the gate, gate-drain and drain-gate capacitances with both overlaps, and the drain junction} -body {
+    set row [lindex [collect_case caps characterise_sweep.txt characterise_noise.txt] 0]
+    lmap value [lrange $row 9 12] {format %.5g $value}
+} -result [list [format %.5g [expr {(4.03e-15 + 6.9e-16 + 6.6e-16) / 2}]] [format %.5g [expr {(1.95e-16 + 6.6e-16) / 2}]] \
+    [format %.5g [expr {(1.2e-15 + 6.6e-16) / 2}]] [format %.5g [expr {(5.65e-16 + 4.025e-17) / 2}]]]
+
+test characterise-caps-2 {a run folder without its capacitance file fails} -body {
+    collect_case caps_missing characterise_sweep.txt characterise_noise.txt ""
+} -returnCodes error -match glob -result "*/caps_missing/caps-0.txt is missing"
+
+test characterise-caps-3 {a capacitance file with cgd and cdg swapped fails} -body {
+    collect_case caps_header characterise_sweep.txt characterise_noise.txt characterise_caps_header.txt
+} -returnCodes error -match glob \
+    -result {*/caps_header/caps-0.txt has columns 'v-sweep *?cgg? *?cgsol? *?cgdol? *?cdg? *?cgd? *?cjd? *?cbd?', not '*'}
+
+test characterise-caps-4 {the deck sweeps a circuit of its own of two fingers every 25 mV for the capacitances} -body {
+    set deck [one_deck sg13_hv_nmos 0.45 5 1.0 0]
+    list [regexp -line -inline {^echo x2 .*$} $deck] [regexp -line -inline {^x2 .*$} $deck] \
+        [regexp -line -inline {^source twin.cir$} $deck] [regexp -line -inline {^dc vg 0 \S+ 0.025$} $deck] \
+        [regexp -all -line {^wrdata caps-0.txt .*nsg13_hv_nmos\[cjd\]} $deck]
+} -result {{{echo x2 drain gate 0 bulk sg13_hv_nmos w=10u l=0.45u ng=2 >> twin.cir}} {} {{source twin.cir}} {{dc vg 0 3.3 0.025}} 1}
+
+test characterise-caps-5 {a capacitance file swept at another step than the rows fails} -body {
+    collect_case caps_step characterise_sweep.txt characterise_noise.txt characterise_caps_step.txt
+} -returnCodes error -match glob -result "*/caps_step/caps-0.txt has VGS 0.005 V where the sweep has 0.025 V"
+
 test characterise-read-10 {rows before a negative g1 near VGS = 0 are left out} -body {
     lmap row [collect_case leak_first characterise_sweep_leak_first.txt characterise_noise.txt] {lindex $row 1}
 } -result {0.050 0.075}
@@ -286,11 +318,11 @@ test characterise-read-12 {a sweep whose current falls all the way fails} -body 
 test characterise-read-2 {a sweep file with its columns swapped fails} -body {
     collect_case header characterise_sweep_header.txt characterise_noise.txt
 } -returnCodes error -match glob \
-    -result {*/header/sweep-0.txt has columns 'v-sweep i(vd) *nsg13_hv_nmos?cgg?*nsg13_hv_nmos?gds?*', not '*'}
+    -result {*/header/sweep-0.txt has columns 'v-sweep *nsg13_hv_nmos?gds? i(vd)', not 'v-sweep i(vd) *'}
 
 test characterise-read-3 {a sweep file with a short row fails} -body {
     collect_case short_row characterise_sweep_short_row.txt characterise_noise.txt
-} -returnCodes error -match glob -result "*/short_row/sweep-0.txt has a row of 3 numbers: *"
+} -returnCodes error -match glob -result "*/short_row/sweep-0.txt has a row of 2 numbers: *"
 
 test characterise-read-4 {a sweep file with a NaN fails} -body {
     collect_case nan characterise_sweep_nan.txt characterise_noise.txt
@@ -321,7 +353,7 @@ test characterise-read-9 {a missing noise row fails} -body {
 test characterise-run-1 {a run that ends well but leaves a garbled sweep fails naming its folder} -body {
     lindex [failed_run garbled [stand_in characterise_garbled] sg13_hv_nmos -vds 0.1 -vsb 3.2] 0
 } -match glob -result "run in */build/tests/characterise/garbled/run/sg13_hv_nmos-tt-l0.45-finger2 gave no table\
-    rows and no table was written: */sweep-0.txt has a row of 3 numbers: *"
+    rows and no table was written: */sweep-0.txt has a row of 2 numbers: *"
 
 test characterise-run-2 {a run that leaves a garbled sweep leaves no table, not even an earlier one} -body {
     lindex [failed_run garbled [stand_in characterise_garbled] sg13_hv_nmos -vds 0.1 -vsb 3.2] 1
@@ -423,7 +455,7 @@ test characterise-worst-12 {corners with no bias point in common fail} -body {
 test characterise-table-1 {a table starts with its header row} -body {
     reduced grid -lengths {0.45 1.0} -vsb {0 0.8}
     lindex [split [read_bytes [file join $scratch grid sg13_hv_nmos finger_2um tt.tsv]] \n] 0
-} -result [join {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f sid_a2_hz nef} \t]
+} -result [join {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f cgd_f cdg_f cjd_f sid_a2_hz nef} \t]
 
 # VGS steps by 5 mV to 3.3 V less VSB, 660 steps at VSB 0 and 500 at 0.8 V. A row falls on every fifth
 # step that has two steps above it, so 131 rows at VSB 0 and 99 at 0.8 V, for each of the two lengths.
@@ -515,7 +547,27 @@ test characterise-finger-9 {a table of one finger width with a garbled header fa
     }]
     luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]
 } -returnCodes error -match glob \
-    -result "table */header_width/sg13_hv_nmos/finger_2um/tt.tsv does not start with the header l_um vgs_v *"
+    -result "table */header_width/sg13_hv_nmos/finger_2um/tt.tsv has no column g1_s, so it was written by an older luzag characterise and must be written again"
+
+test characterise-finger-10 {a table without the drain junction column fails naming it} -body {
+    set folder [changed_tables without_junction 2 {
+        set lines [lmap line [split [string trimright [read_bytes $path] \n] \n] {
+            join [lreplace [split $line \t] 12 12] \t
+        }]
+        fileutil::writeFile $path [join $lines \n]\n
+    }]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]
+} -returnCodes error -match glob \
+    -result "table */without_junction/sg13_hv_nmos/finger_2um/tt.tsv has no column cjd_f, *"
+
+test characterise-finger-11 {a table with its columns in another order fails} -body {
+    set folder [changed_tables swapped_columns 2 {
+        set text [read_bytes $path]
+        fileutil::writeFile $path [string map {cgd_f cdg_f cdg_f cgd_f} $text]
+    }]
+    luzag::characterise::read_table [luzag::characterise::table_path $folder sg13_hv_nmos tt 2]
+} -returnCodes error -match glob \
+    -result "table */swapped_columns/sg13_hv_nmos/finger_2um/tt.tsv does not start with the header l_um vgs_v *"
 
 test characterise-plot-1 {gnuplot missing from PATH is an error} -setup {
     file mkdir [file join $scratch empty]

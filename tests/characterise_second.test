@@ -50,7 +50,7 @@ proc row {device corner width} {
 }
 
 # PMOS source and bulk sit at vdd, so the test does not share the tool's bias sense
-proc sources {device corner width drain_node} {
+proc sources {device corner width drain_node {fingers 1}} {
     set sign [point $device sign]
     if {$sign > 0} {
         set source 0.0
@@ -64,7 +64,8 @@ proc sources {device corner width drain_node} {
         "Vd $drain_node 0 $drain" \
         "Vs source 0 $source" \
         "Vb bulk 0 $bulk" \
-        "X1 drain gate source bulk [point $device model] w=${width}u l=[point $device length]u ng=1"]
+        "X1 drain gate source bulk [point $device model] w=[expr {$fingers * $width}]u l=[point $device length]u\
+            ng=$fingers"]
 }
 
 proc gm_probe {device} {
@@ -134,6 +135,47 @@ proc hand_nef {device corner width} {
     return [expr {[dict get $values sid] / ([four_kt $corner] * [dict get $values [string tolower $probe]])}]
 }
 
+# The capacitances of a two-finger instance from the imaginary part of its terminal currents at 1 MHz,
+# first with the gate driven and then with the drain driven, each per finger. At 1 MHz the gate resistance
+# of some 50 ohm moves the gate current by less than 1e-6.
+proc ac_capacitances {device width} {
+    set lines [lassign [sources $device tt $width drain 2] gate]
+    set lines [lmap line $lines {
+        if {[string match "Vd *" $line]} {set line "$line ac 0"} else {set line}
+    }]
+    set netlist [list "Vg gate 0 dc $gate ac 1" {*}$lines]
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set names {gate miller transfer junction}
+
+    # the constant plot holds the answers, each made there before an ac plot can set it
+    set control [list "setplot const" {*}[lmap name $names {string cat "let " $name " = 0"}] \
+        "ac lin 1 1e6 1e6" \
+        "let const.gate = -imag(i(vg)) / $omega / 2" \
+        "let const.transfer = imag(i(vd)) / $omega / 2" \
+        "alter vg acmag = 0" \
+        "alter vd acmag = 1" \
+        "ac lin 1 1e6 1e6" \
+        "let const.miller = imag(i(vg)) / $omega / 2" \
+        "let const.junction = imag(i(vb)) / $omega / 2" \
+        "setplot const" \
+        "print [join $names]"]
+    if {![info exists ::capacitances($device,$width)]} {
+        set ::capacitances($device,$width) [simulate $device tt $width capacitance $netlist $control $names]
+    }
+    return $::capacitances($device,$width)
+}
+
+# The capacitance of two fingers tied as a diode, gate and drain one node driven at 1 MHz, per finger.
+proc diode_capacitance {device width} {
+    set sign [point $device sign]
+    set gate [expr {$sign * [point $device vgs]}]
+    set netlist [list "Vd gate 0 dc $gate ac 1" "Vs source 0 0" "Vb bulk 0 [expr {-$sign * [point $device vsb]}]" \
+        "X1 gate gate source bulk [point $device model] w=[expr {2 * $width}]u l=[point $device length]u ng=2"]
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set control [list "ac lin 1 1e6 1e6" "let node = -imag(i(vd)) / $omega / 2" "print node"]
+    return [dict get [simulate $device tt $width diode $netlist $control node] node]
+}
+
 # a failed case shows both numbers in place of the bare 0
 proc agree {passed table second} {
     return [expr {$passed ? 1 : "table $table, second run $second"}]
@@ -156,6 +198,29 @@ foreach device [dict keys $points] {
             set gm [operating_gm $device $width]
             agree [expr {abs($table / $gm - 1) < 0.01}] $table $gm
         } -result 1
+
+        # The op's capacitances leave out a gate-to-bulk fringe of some 0.13 fF a finger, 3.5 % of cgg at 2 um.
+        foreach column {cgg_f cgd_f cdg_f cjd_f} measured {gate miller transfer junction} tolerance {0.04 0.04 0.04 0.02} {
+            test characterise-second-$column-$device-finger$width "$column of the tt table is the $measured\
+                current of an ac run on two [point $device model] fingers of $width um within\
+                [expr {round(100 * $tolerance)}] %" -body {
+                set table [dict get [row $device tt $width] $column]
+                set value [dict get [ac_capacitances $device $width] $measured]
+                agree [expr {abs($table / $value - 1) < $tolerance}] $table $value
+            } -result 1
+        }
+
+        # a diode's node, the sizing model's load, needs VDS = VGS, which the NMOS point has
+        if {[point $device vgs] == [point $device vds]} {
+            test characterise-second-diode-$device-finger$width "cgg - cdg + cjd of the tt table is the node of two\
+                [point $device model] fingers of $width um tied as a diode within 3 %" -body {
+                set row [row $device tt $width]
+                set table [expr {[dict get $row cgg_f] - [dict get $row cdg_f] + [dict get $row cjd_f]}]
+                set value [diode_capacitance $device $width]
+                puts "diode $device $width um: table [format %.4g $table] F, ac run [format %.4g $value] F"
+                agree [expr {abs($table / $value - 1) < 0.03}] $table $value
+            } -result 1
+        }
 
         test characterise-second-nef-noise-$device-finger$width "NEF of the ss_hot table is Sid over 4 k T gm of\
             a separate noise run of one [point $device model] finger of $width um within 3 %" -body {

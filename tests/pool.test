@@ -120,4 +120,33 @@ test pool-run-7 {a worker count of 0 is refused} -body {
     luzag::pool::run ihp-sg13g2 [list [file join $scratch zero] [job_deck run]] 0
 } -returnCodes error -result "worker count '0' is not a whole number of at least 1"
 
+# each call of the finished command, with the runs still going at that moment
+proc note_finished {folder reason} {
+    lappend ::finished [list [file tail $folder] $reason $luzag::pool::running]
+}
+
+proc finished_run {} {
+    if {![info exists ::finished_result]} {
+        set ::finished {}
+        set jobs {}
+        foreach {name order} {slow wait failing fail last run} {
+            lappend jobs [file join $::scratch finished $name] [job_deck $order]
+        }
+        with_env PATH [stand_in pool_ngspice] {luzag::pool::run ihp-sg13g2 $jobs 1 note_finished}
+        set ::finished_result $::finished
+    }
+    return $::finished_result
+}
+
+test pool-finished-1 {the finished command hears of every run once with its reason, a failing one too} -body {
+    lmap call [finished_run] {
+        lassign $call name reason
+        list $name [expr {$reason eq "" ? "ended well" : [string match "ngspice exited with status 5 *" $reason]}]
+    }
+} -result {{slow {ended well}} {failing 1} {last {ended well}}}
+
+test pool-finished-2 {on one worker the next run has started before the finished command hears of the last} -body {
+    lmap call [finished_run] {lindex $call 2}
+} -result {1 1 0}
+
 cleanupTests

@@ -27,7 +27,14 @@ namespace eval luzag::characterise {
     variable boltzmann 1.380649e-23
     variable slack 1e-9
 
-    variable columns {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f sid_a2_hz nef}
+    variable columns {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f cgd_f cdg_f cjd_f sid_a2_hz nef}
+
+    # The capacitances come from a twin of the finger drawn as one instance of two fingers, the form of the
+    # schematic, since the shared drain of a pair of fingers has 53 % of the junction of a lone finger. The
+    # model's cgg, cgd and cdg leave out the overlaps cgsol and cgdol, which are added here, and the drain's
+    # capacitance to the bulk is the junction cjd with the channel's cbd, a tenth of it in a PMOS. The twin
+    # is swept at the rows alone, every fifth step.
+    variable capacitances {cgg cgsol cgdol cgd cdg cjd cbd}
 }
 
 proc luzag::characterise::device {name} {
@@ -159,14 +166,20 @@ proc luzag::characterise::row_points {vsb} {
     return $rows
 }
 
-proc luzag::characterise::probe {name quantity} {
-    return "@n.x1.n$name\[$quantity\]"
+proc luzag::characterise::probe {name quantity {instance x1}} {
+    return "@n.$instance.n$name\[$quantity\]"
+}
+
+proc luzag::characterise::capacitance_probes {name} {
+    variable capacitances
+    return [lmap quantity $capacitances {probe $name $quantity x2}]
 }
 
 # one finger of the given width, as the extracted netlist holds every finger
 proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} {
     variable step
     variable frequency
+    variable rows_every
     foreach vds $vds_list {
         foreach vsb $vsb_list {
             check $name $length $width $vds $vsb
@@ -203,7 +216,7 @@ proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} 
     }
 
     # device quantities are saved only now, since a save list would also drop the noise vectors
-    set probes [list i(vd) [probe $name gds] [probe $name cgg]]
+    set probes [list i(vd) [probe $name gds]]
     lappend control "save $probes"
     set index 0
     foreach {alters vsb} $biases {
@@ -214,9 +227,36 @@ proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} 
             "destroy all"
         incr index
     }
+
+    # The twin is a circuit of its own, written out by echo and sourced, so that it costs nothing in the
+    # noise runs. circbyline would do it in place, but it lowers the case of the kit's file names.
+    set twin_netlist [list "* twin of two fingers" {*}[luzag::ngspice::corner_lines $kit $corner] ".option seed=1" \
+        ".option reltol=1e-9" "vd drain 0 0" "vg gate 0 0" "vb bulk 0 0" \
+        "x2 drain gate 0 bulk $name w=[format %g [expr {2 * $width}]]u l=${length}u ng=2" .end]
+    lappend control "echo \"[lindex $twin_netlist 0]\" > twin.cir"
+    foreach line [lrange $twin_netlist 1 end] {
+        lappend control "echo $line >> twin.cir"
+    }
+    set twin [capacitance_probes $name]
+    lappend control "source twin.cir" "save $twin"
+    set index 0
+    foreach {alters vsb} $biases {
+        set stop [format %.6g [expr {$sign * [twin_points $vsb] * $step}]]
+        lappend control {*}$alters \
+            "dc vg 0 $stop [expr {$sign * $rows_every * $step}]" \
+            "wrdata caps-$index.txt $twin" \
+            "destroy all"
+        incr index
+    }
     return [luzag::ngspice::deck $kit $corner \
         "characterisation of $name at $corner, L $length um, one finger of [format %g $width] um" \
         $netlist $control]
+}
+
+# the last sweep step on which the twin has a point
+proc luzag::characterise::twin_points {vsb} {
+    variable rows_every
+    return [expr {[points $vsb] / $rows_every * $rows_every}]
 }
 
 proc luzag::characterise::read_numbers {path columns count} {
@@ -238,9 +278,14 @@ proc luzag::characterise::read_numbers {path columns count} {
         if {[llength $row] != [llength $columns]} {
             error "$path has a row of [llength $row] numbers: '$line'"
         }
+        # each value is checked by the line's one scan for nan or inf and its own test as a double, since
+        # a proc call on each of some 20000 values a run took a third of the time of characterisation
+        set bad [regexp -nocase {nan|inf} $line]
         foreach value $row {
-            if {![luzag::finite $value]} {
-                error "$path has '$value', which is not a finite number"
+            if {$bad || ![string is double -strict $value]} {
+                if {![luzag::finite $value]} {
+                    error "$path has '$value', which is not a finite number"
+                }
             }
         }
         lappend rows $row
@@ -274,9 +319,11 @@ proc luzag::characterise::read_noise {path} {
 proc luzag::characterise::collect {folder name corner length vds_list vsb_list} {
     variable step
     variable boltzmann
+    variable rows_every
     set sign [dict get [device $name] polarity]
     set four_kt [expr {4 * $boltzmann * (273.15 + [dict get [luzag::ngspice::corner $corner] temp])}]
-    set columns [list v-sweep i(vd) [probe $name gds] [probe $name cgg]]
+    set columns [list v-sweep i(vd) [probe $name gds]]
+    set twin [list v-sweep {*}[capacitance_probes $name]]
     set noise [read_noise [file join $folder noise.txt]]
 
     set rows {}
@@ -284,6 +331,7 @@ proc luzag::characterise::collect {folder name corner length vds_list vsb_list} 
     foreach vds $vds_list {
         foreach vsb $vsb_list {
             set sweep [read_numbers [file join $folder sweep-$index.txt] $columns [expr {[points $vsb] + 1}]]
+            set caps [read_numbers [file join $folder caps-$index.txt] $twin [expr {[twin_points $vsb] / $rows_every + 1}]]
             set current [lmap point $sweep {expr {-$sign * [lindex $point 1]}}]
             set kept {}
             foreach row [row_points $vsb] {
@@ -298,10 +346,16 @@ proc luzag::characterise::collect {folder name corner length vds_list vsb_list} 
                 }
                 set g2 [expr {($i1 - 2 * $i0 + $i_1) / (2 * $step ** 2)}]
                 set g3 [expr {($i2 - 2 * $i1 + 2 * $i_1 - $i_2) / (12 * $step ** 3)}]
-                lassign [lindex $sweep $row] vg - gds cgg
+                lassign [lindex $sweep $row] vg - gds
+                lassign [lindex $caps [expr {$row / $rows_every}]] twin_vg cgg cgsol cgdol cgd cdg cjd cbd
+                if {abs($twin_vg - $vg) > 1e-6} {
+                    error "[file join $folder caps-$index.txt] has VGS [format %g [expr {abs($twin_vg)}]] V where\
+                        the sweep has [format %g [expr {abs($vg)}]] V"
+                }
                 set sid [dict get $noise $index $row]
                 lappend kept [list $length [format %.3f [expr {$sign * $vg}]] $vds $vsb \
-                    $i0 $g1 $g2 $g3 $gds $cgg $sid [expr {$sid / ($four_kt * $g1)}]]
+                    $i0 $g1 $g2 $g3 $gds [expr {($cgg + $cgsol + $cgdol) / 2}] [expr {($cgd + $cgdol) / 2}] \
+                    [expr {($cdg + $cgdol) / 2}] [expr {($cjd + $cbd) / 2}] $sid [expr {$sid / ($four_kt * $g1)}]]
             }
             if {[llength $kept] == 0} {
                 error "g1 is nowhere positive at VDS $vds V, VSB $vsb V in $folder"
@@ -311,6 +365,18 @@ proc luzag::characterise::collect {folder name corner length vds_list vsb_list} 
         }
     }
     return $rows
+}
+
+# the rows of one run that ended well, or the reason it gave none, kept by its folder
+proc luzag::characterise::collect_run {readers grid folder reason} {
+    variable collected
+    if {$reason ne ""} {
+        set collected($folder) [list 1 $reason]
+        return
+    }
+    lassign [dict get $readers $folder] name - corner length
+    set failed [catch {collect $folder $name $corner $length [dict get $grid vds] [dict get $grid vsb]} rows]
+    set collected($folder) [list $failed $rows]
 }
 
 proc luzag::characterise::format_row {row} {
@@ -339,7 +405,13 @@ proc luzag::characterise::read_table {path} {
         error "table $path is missing"
     }
     set lines [split [string trim [fileutil::cat $path]] \n]
-    if {[split [lindex $lines 0] \t] ne $columns} {
+    set header [split [lindex $lines 0] \t]
+    if {$header ne $columns} {
+        set missing [lmap column $columns {if {$column in $header} continue; set column}]
+        if {[llength $missing] > 0} {
+            error "table $path has no column [join $missing {, }], so it was written by an older luzag\
+                characterise and must be written again"
+        }
         error "table $path does not start with the header [join $columns { }]"
     }
     set rows {}
@@ -486,7 +558,15 @@ proc luzag::characterise::characterise {kit names corners grid workers out} {
     foreach name $names {
         file delete -force [file join $out $name]
     }
-    set status [luzag::pool::run $kit $jobs $workers]
+
+    # each run is read as it ends, while the next ones go on
+    variable collected
+    array unset collected
+    set readers {}
+    foreach run $runs {
+        dict set readers [lindex $run end] $run
+    }
+    set status [luzag::pool::run $kit $jobs $workers [list luzag::characterise::collect_run $readers $grid]]
     set failures {}
     dict for {folder reason} $status {
         if {$reason ne ""} {
@@ -501,11 +581,13 @@ proc luzag::characterise::characterise {kit names corners grid workers out} {
     set tables {}
     foreach run $runs {
         lassign $run name width corner length folder
-        if {[catch {collect $folder $name $corner $length [dict get $grid vds] [dict get $grid vsb]} rows]} {
+        lassign $collected($folder) failed rows
+        if {$failed} {
             error "run in $folder gave no table rows and no table was written: $rows"
         }
         dict lappend tables [list $name $width $corner] {*}$rows
     }
+    array unset collected
 
     set written {}
     foreach name $names {

@@ -15,11 +15,6 @@ namespace eval luzag::size {
     # the length of the map's PMOS mirror, MPA, MPF and MPL
     variable map_length 2.0
 
-    # Output node capacitance is the load's cgg plus this share of the input pair's and source's cgg,
-    # standing in for drain junctions. It gives the first cut's node 0.235 pF of devices at tt, against
-    # the 0.21 pF that its simulated bandwidth gives (doc/vga.rst).
-    variable drain_share 0.25
-
     variable boltzmann 1.380649e-23
 
     # answers kept between reads: the fixed stages and sources at each corner, and the last source
@@ -48,9 +43,56 @@ proc luzag::size::table_device {context kind finger length width current vds vsb
 }
 
 proc luzag::size::as_device {values length finger width current vds vsb} {
-    lassign $values vgs g1 gds sid cgg g2 g3 vt
+    lassign $values vgs g1 gds sid cgg g2 g3 vt - - cgd cdg cjd
     return [dict create vgs $vgs vds $vds vsb $vsb length $length finger $finger width $width id $current \
-        g1 $g1 gds $gds sid $sid cgg $cgg g2 $g2 g3 $g3 vt $vt]
+        g1 $g1 gds $gds sid $sid cgg $cgg g2 $g2 g3 $g3 vt $vt cgd $cgd cdg $cdg cjd $cjd]
+}
+
+# What a device puts on the node of its drain in the differential half circuit, where its source and
+# every other node but its gate are at signal ground. A diode's gate is that node, so its cgg counts
+# less the drain's own share of the gate charge, cdg. A device whose gate is elsewhere adds its drain
+# junction and cgd, the latter's other end carried by the gate node (miller).
+proc luzag::size::drain_capacitance {device diode} {
+    if {$diode} {
+        return [expr {[dict get $device cgg] - [dict get $device cdg] + [dict get $device cjd]}]
+    }
+    return [expr {[dict get $device cgd] + [dict get $device cjd]}]
+}
+
+# The sense device of a stage's common-mode loop, whose gate sits on the output and whose source and drain
+# are common to both sides. A drawn loop senses with one 10 um finger of L = 1 um at a quarter of its
+# tail, and a stage may name another finger, length and current as sense. It is read as a diode, since
+# its drain sits well above its gate less VDSAT and its cgg hardly moves with VDS in saturation.
+proc luzag::size::sense_device {context stage output} {
+    variable bias_unit
+    if {[dict exists $stage sense]} {
+        lassign [dict get $stage sense] finger length current
+    } else {
+        lassign [list 10 1.0 [expr {$bias_unit / 4}]] finger length current
+    }
+    return [tailed $context $finger $length $finger $current $output $output 1]
+}
+
+# The capacitance that a stage's input pair puts on the node that drives its gates, its cgd multiplied
+# by one plus the stage's gain from gate to drain.
+proc luzag::size::miller {device gain} {
+    return [expr {[dict get $device cgg] + $gain * [dict get $device cgd]}]
+}
+
+# what the devices of one stage put on each of its outputs
+proc luzag::size::stage_capacitance {input load source trim sense} {
+    return [expr {[drain_capacitance $load 1] + [drain_capacitance $input 0] + [drain_capacitance $source 0] \
+        + [drain_capacitance $trim 0] + [dict get $sense cgg]}]
+}
+
+# A stage's output node, its own devices and then either the block's load or the next stage's input pair
+# at that stage's gain. The next stage is a result of stage, or nothing for the last.
+proc luzag::size::node_capacitance {result next} {
+    variable load_capacitance
+    if {$next eq ""} {
+        return [expr {[dict get $result capacitance] + $load_capacitance}]
+    }
+    return [expr {[dict get $result capacitance] + [miller [dict get $next input] [dict get $next gain]]}]
 }
 
 # A device of the pair or the load, placed by its current, with its VSB on its tail node. The search
@@ -270,7 +312,6 @@ proc luzag::size::map_currents {candidate context ictrl input_tail load_tail} {
 # capacitance, input-referred noise, third-order series and the headroom of each device.
 proc luzag::size::stage {stage context x {light 0}} {
     variable tail_density
-    variable drain_share
     variable boltzmann
     set vdd [dict get $context vdd]
     if {[dict get $stage kind] eq "variable"} {
@@ -322,7 +363,7 @@ proc luzag::size::stage {stage context x {light 0}} {
 
     set conductance [expr {[dict get $load g1] + [dict get $load gds] + [dict get $input gds] + $source_gds}]
     set gain [expr {[dict get $input g1] / $conductance}]
-    set capacitance [expr {[dict get $load cgg] + $drain_share * ([dict get $input cgg] + [dict get $source cgg])}]
+    set capacitance [stage_capacitance $input $load $source $trim [sense_device $context $stage $output]]
     set noise [expr {2 * ([dict get $input sid] + [dict get $load sid] + $source_noise) / [dict get $input g1] ** 2}]
     if {$light} {
         return [dict create gain $gain conductance $conductance capacitance $capacitance noise $noise \
@@ -376,7 +417,6 @@ proc luzag::size::db {value} {
 # The cascade at one corner and one x of its variable stage, giving gain, input noise in V^2/Hz, each stage's
 # output pole, the series of the output in the input, and the headroom of every device.
 proc luzag::size::cascade {candidate context x {light 0}} {
-    variable load_capacitance
     set gain 1.0
     set noise 0.0
     set poles {}
@@ -393,13 +433,7 @@ proc luzag::size::cascade {candidate context x {light 0}} {
     foreach stage $stages result $results number [lrange {1 2 3 4} 0 [llength $stages]-1] next [lrange $results 1 end] {
         set noise [expr {$noise + [dict get $result noise] / $gain ** 2}]
         set gain [expr {$gain * [dict get $result gain]}]
-        set node [dict get $result capacitance]
-        if {$next eq ""} {
-            set node [expr {$node + $load_capacitance}]
-        } else {
-            set node [expr {$node + [dict get $next input cgg]}]
-        }
-        lappend poles [expr {[dict get $result conductance] / (2 * acos(-1) * $node)}]
+        lappend poles [expr {[dict get $result conductance] / (2 * acos(-1) * [node_capacitance $result $next])}]
         if {$light} continue
         lassign $series a1 a2 a3
         lassign [dict get $result series] b1 b2 b3

@@ -1,6 +1,7 @@
 namespace eval luzag::pool {
     variable running 0
     variable status {}
+    variable ended {}
 }
 
 # nproc honours the affinity mask, so a run pinned to two cores counts two. It also caps its answer at
@@ -20,10 +21,13 @@ proc luzag::pool::workers {cores} {
 }
 
 # jobs is a flat list of run folders and decks; the answer maps each normalised folder to an empty
-# string for a run that ended well or to the reason it failed, in the order of the jobs
-proc luzag::pool::run {kit jobs workers} {
+# string for a run that ended well or to the reason it failed, in the order of the jobs. A command given
+# as finished is called with each folder and its reason as the run ends, after the next runs have started,
+# so that its work overlaps theirs.
+proc luzag::pool::run {kit jobs workers {finished ""}} {
     variable running
     variable status
+    variable ended
     if {![string is integer -strict $workers] || $workers < 1} {
         error "worker count '$workers' is not a whole number of at least 1"
     }
@@ -41,12 +45,20 @@ proc luzag::pool::run {kit jobs workers} {
 
     set running 0
     set status {}
+    set ended {}
     luzag::ngspice::with_environment $kit {
         set next 0
-        while {$next < [llength $queue] || $running > 0} {
+        while {$next < [llength $queue] || $running > 0 || [llength $ended] > 0} {
             while {$running < $workers && $next < [llength $queue]} {
                 start [lindex $queue $next]
                 incr next
+            }
+            if {[llength $ended] > 0} {
+                set ended [lassign $ended folder]
+                if {$finished ne ""} {
+                    {*}$finished $folder [dict get $status $folder]
+                }
+                continue
             }
             if {$running > 0} {
                 vwait luzag::pool::running
@@ -64,12 +76,14 @@ proc luzag::pool::run {kit jobs workers} {
 proc luzag::pool::start {folder} {
     variable running
     variable status
+    variable ended
     set here [pwd]
     cd $folder
     set failed [catch {open "|ngspice -b deck.sp 2>@1" r} channel]
     cd $here
     if {$failed} {
         dict set status $folder "ngspice did not start in $folder: $channel"
+        lappend ended $folder
         return
     }
     set log [open [file join $folder output.log] w]
@@ -82,6 +96,7 @@ proc luzag::pool::start {folder} {
 proc luzag::pool::drain {folder channel log} {
     variable running
     variable status
+    variable ended
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
@@ -100,5 +115,6 @@ proc luzag::pool::drain {folder channel log} {
             dict set status $folder "ngspice reported an error in $folder: $first"
         }
     }
+    lappend ended $folder
     incr running -1
 }

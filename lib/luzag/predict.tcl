@@ -142,7 +142,7 @@ proc luzag::predict::one_stage {drawn contexts} {
     set stage [dict create kind variable input_length 0.45 input_width [dict get $drawn input] \
         load_length [dict get $drawn load_length] load_width [dict get $drawn input] sum $steered \
         vicm $luzag::size::input_common_mode vocm [luzag::size::reference_voltage $tt $fingers] degenerated 0 \
-        reference_fingers $fingers]
+        reference_fingers $fingers sense {2 2.0 25e-6}]
     set offset 50e-6
     for {set pass 0} {$pass < 4} {incr pass} {
         set sum [expr {$steered + $offset}]

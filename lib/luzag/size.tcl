@@ -263,7 +263,7 @@ proc luzag::size::reference {contexts} {
     for {set pass 0} {$pass < 3} {incr pass} {
         set sum [expr {2.2e-3 + $offset}]
         set stage [dict create kind variable input_length 0.45 input_width 200 load_length 0.45 load_width 6 \
-            sum $sum vicm $input_common_mode vocm 2.35 degenerated 0]
+            sum $sum vicm $input_common_mode vocm 2.35 degenerated 0 sense {2 2.0 25e-6}]
         set candidate [dict create name reference family "one stage, first cut" stages [list $stage] \
             x_min [expr {$offset / $sum}] x_max [expr {($offset + 1.1e-3) / $sum}] \
             map [dict create feed 0.0 reference 200e-6 sum $sum]]

@@ -4,8 +4,8 @@ namespace eval luzag::tables {
     # rows where g1 and Sid themselves change by a third in weak inversion. gds is kept as its log, since
     # near the saturation edge it fell threefold between the former VDS grid points of 0.3 and 0.6 V, and a
     # straight line between them read it 2.4 times too large (the device check of S1P1 at 0.39 V, in a
-    # drawing since mended).
-    variable stride 8
+    # drawing since mended). The capacitances are kept per finger.
+    variable stride 11
     variable hint_step 0.1
     variable threshold_current 100e-9
 
@@ -83,9 +83,10 @@ proc luzag::tables::index {table rows} {
                     lappend flat [dict get $row vgs_v] $previous \
                         [expr {[dict get $row g1_s] / $current}] [expr {log([dict get $row gds_s] / $current)}] \
                         [expr {[dict get $row sid_a2_hz] / $current}] [dict get $row cgg_f] \
-                        [expr {[dict get $row g2_a_v2] / $current}] [expr {[dict get $row g3_a_v3] / $current}]
+                        [expr {[dict get $row g2_a_v2] / $current}] [expr {[dict get $row g3_a_v3] / $current}] \
+                        [dict get $row cgd_f] [dict get $row cdg_f] [dict get $row cjd_f]
                 }
-                if {[llength $flat] < 16} {
+                if {[llength $flat] < 22} {
                     error "fewer than two rows $where"
                 }
                 set groups($base,$di,$si) $flat
@@ -176,9 +177,9 @@ proc luzag::tables::cell {grid value} {
 }
 
 # The four grid groups of one cell of VDS and VSB read at one current per finger, each by a straight line
-# between its two rows around that current in the log of the current. Each answer is the list vgs, and
-# g1, log gds, Sid, cgg, g2 and g3 per ampere, and the threshold. The body is written out for speed,
-# since the sizing search reads the tables some million times.
+# between its two rows around that current in the log of the current. Each answer is the list vgs, g1,
+# log gds and Sid per ampere, cgg, g2 and g3 per ampere, the threshold, and cgd, cdg and cjd. The body is
+# written out for speed, since the sizing search reads the tables some million times.
 proc luzag::tables::corners {base d0 s0 current fingers} {
     variable groups
     variable hints
@@ -192,8 +193,8 @@ proc luzag::tables::corners {base d0 s0 current fingers} {
         set flat $groups($key)
         set hint $hints($key)
         set first [lindex $hint 0]
-        set count [expr {[llength $flat] / 8}]
-        if {$level < $first || $level > [lindex $flat end-6]} {
+        set count [expr {[llength $flat] / 11}]
+        if {$level < $first || $level > [lindex $flat end-9]} {
             lassign [split $base ,] - - kind finger length
             lassign $grids($base) vds_grid vsb_grid
             error "a drain current of [format %.4g $current] A in [format %g $fingers] fingers lies outside the\
@@ -201,24 +202,25 @@ proc luzag::tables::corners {base d0 s0 current fingers} {
                 [lindex $vsb_grid $s] V"
         }
         set row [lindex $hint [expr {int(($level - $first) / $hint_step) + 1}]]
-        while {$row + 2 < $count && [lindex $flat [expr {$row * 8 + 9}]] < $level} {
+        while {$row + 2 < $count && [lindex $flat [expr {$row * 11 + 12}]] < $level} {
             incr row
         }
         if {$row + 1 >= $count} {
             set row [expr {$count - 2}]
         }
-        set at [expr {$row * 8}]
-        lassign [lrange $flat $at [expr {$at + 15}]] v0 l0 a0 b0 c0 e0 f0 h0 v1 l1 a1 b1 c1 e1 f1 h1
+        set at [expr {$row * 11}]
+        lassign [lrange $flat $at [expr {$at + 21}]] v0 l0 a0 b0 c0 e0 f0 h0 i0 j0 k0 v1 l1 a1 b1 c1 e1 f1 h1 i1 j1 k1
         set t [expr {($level - $l0) / ($l1 - $l0)}]
         lappend answer [list [expr {$v0 + $t * ($v1 - $v0)}] [expr {$a0 + $t * ($a1 - $a0)}] \
             [expr {$b0 + $t * ($b1 - $b0)}] [expr {$c0 + $t * ($c1 - $c0)}] [expr {$e0 + $t * ($e1 - $e0)}] \
-            [expr {$f0 + $t * ($f1 - $f0)}] [expr {$h0 + $t * ($h1 - $h0)}] $thresholds($key)]
+            [expr {$f0 + $t * ($f1 - $f0)}] [expr {$h0 + $t * ($h1 - $h0)}] $thresholds($key) \
+            [expr {$i0 + $t * ($i1 - $i0)}] [expr {$j0 + $t * ($j1 - $j0)}] [expr {$k0 + $t * ($k1 - $k0)}]]
     }
     return $answer
 }
 
 # The four corners weighted bilinearly at shares u of VDS and w of VSB, giving the list vgs g1 gds sid
-# cgg g2 g3 vt dvgs/dvsb dvgs/dvds for the whole device.
+# cgg g2 g3 vt dvgs/dvsb dvgs/dvds cgd cdg cjd for the whole device.
 proc luzag::tables::combine {corners u w vds_spacing vsb_spacing current fingers} {
     lassign $corners p00 p01 p10 p11
     set a [expr {(1 - $u) * (1 - $w)}]
@@ -226,7 +228,7 @@ proc luzag::tables::combine {corners u w vds_spacing vsb_spacing current fingers
     set c [expr {$u * (1 - $w)}]
     set d [expr {$u * $w}]
     set answer [lmap x $p00 y $p01 z $p10 v $p11 {expr {$a * $x + $b * $y + $c * $z + $d * $v}}]
-    lassign $answer vgs g1 gds sid cgg g2 g3 vt
+    lassign $answer vgs g1 gds sid cgg g2 g3 vt cgd cdg cjd
     set v00 [lindex $p00 0]
     set v01 [lindex $p01 0]
     set v10 [lindex $p10 0]
@@ -234,12 +236,13 @@ proc luzag::tables::combine {corners u w vds_spacing vsb_spacing current fingers
     return [list $vgs [expr {$g1 * $current}] [expr {exp($gds) * $current}] [expr {$sid * $current}] \
         [expr {$cgg * $fingers}] [expr {$g2 * $current}] [expr {$g3 * $current}] $vt \
         [expr {((1 - $u) * ($v01 - $v00) + $u * ($v11 - $v10)) / $vsb_spacing}] \
-        [expr {((1 - $w) * ($v10 - $v00) + $w * ($v11 - $v01)) / $vds_spacing}]]
+        [expr {((1 - $w) * ($v10 - $v00) + $w * ($v11 - $v01)) / $vds_spacing}] \
+        [expr {$cgd * $fingers}] [expr {$cdg * $fingers}] [expr {$cjd * $fingers}]]
 }
 
 # A device of a number of fingers of one width at its drain current, VDS and VSB, read in the four grid
 # groups around VDS and VSB at the same current per finger. The answer is the list vgs g1 gds sid cgg g2
-# g3 vt dvgs/dvsb dvgs/dvds, every quantity for the whole device.
+# g3 vt dvgs/dvsb dvgs/dvds cgd cdg cjd, every quantity for the whole device.
 proc luzag::tables::device {tables kind finger length fingers current vds vsb} {
     variable grids
     set base [base $tables $kind $finger $length]

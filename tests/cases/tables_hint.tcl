@@ -14,7 +14,8 @@ proc case_row {length vgs vds vsb current} {
     foreach ratio {20 150 900 0.05} {
         lappend fields [format %.6e [expr {$current * $ratio}]]
     }
-    lappend fields [format %.6e 2e-14] [format %.6e [expr {$current * 2.2e-15}]] [format %.6e 1.1]
+    lappend fields [format %.6e 2e-14] [format %.6e 2e-15] [format %.6e 7e-15] [format %.6e 1e-15] \
+        [format %.6e [expr {$current * 2.2e-15}]] [format %.6e 1.1]
     return [join $fields \t]
 }
 
@@ -32,7 +33,7 @@ proc case_groups {length vds_values vsb_values rows} {
 }
 
 proc case_write {path lines} {
-    set header {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f sid_a2_hz nef}
+    set header {l_um vgs_v vds_v vsb_v id_a g1_s g2_a_v2 g3_a_v3 gds_s cgg_f cgd_f cdg_f cjd_f sid_a2_hz nef}
     set channel [open $path w]
     puts $channel [join [concat [list [join $header \t]] $lines] \n]
     close $channel
