@@ -843,10 +843,12 @@ Prediction
 
 ``luzag predict ?-count N? ?-seed S? ?-corners LIST? ?-out FOLDER?`` measures how well the sizing model
 predicts ngspice on sizings that nobody chose. It draws N sizings (default 40, seed 1) across the design space
-of ``luzag size``, predicts each from the tables, simulates each schematic and compares the two. The
-specification's goal is the gain within 1 dB of simulation on 90 % of the sizings. The share is a score and
-gates nothing. The command fails only when it cannot run, for instance without tables or with a bench that
-prints no control points.
+of ``luzag size``, predicts each from the tables, simulates each schematic and compares the two. From the same
+comparison it takes the guard band of each binding row of ``luzag size``. The specification's goal is the gain
+within 1 dB of simulation on 90 % of the sizings, and the project's own goals are the bandwidth and the noise
+within 5 % on as many. The shares are scores and gate nothing. The command fails only when it cannot run, for
+instance without tables, with a bench that prints no control points, or with a binding row that no sizing gave
+a figure for.
 
 Draw
 ^^^^
@@ -882,12 +884,137 @@ counted and printed, and the next draw takes its place. A kept sizing is never d
 Comparison
 ^^^^^^^^^^
 
-For each sizing the tool predicts the gain at the eleven control points at each corner and HD3 at maximum gain
-at 0.5 Vpp of output at tt. It writes the schematic, runs benches/gain.sp at each corner with a line added that
-prints the gain at every control point, and benches/hd.sp at tt, through the worker pool. A run that fails, or
-an output without a figure, is a failed row in the report and counts against the share. The share counts the
-sizings whose gain is within 1 dB, inclusive, at every control point and corner. The spread of each error is
-its median and its worst by absolute value, each printed with its sign and place.
+For each sizing and each corner the tool takes the gain at the eleven control points from the cascade at each
+point, and the bandwidth at maximum gain, the worst input noise density at 10 MHz over the eleven points and
+the supply current, the greater of both ends, from ``luzag::size::predict``, the model of ``luzag size``. HD3 at
+maximum gain at 0.5 Vpp of output comes from the same call at tt. It writes the schematic and runs the benches
+through ``luzag::size::bench_deck`` in the worker pool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners
+     - figure
+     - ictrl_ua in the tables
+   * - hd
+     - tt
+     - hd3_dbc
+     - 100
+   * - gain, with a line that prints the gain of each control point as gain_N
+     - each corner given
+     - gain_0 to gain_100
+     - 0 to 100
+   * - bw
+     - each corner given
+     - bw_mhz
+     - 100
+   * - noise
+     - each corner given
+     - vn_max_nv
+     - 0-100, the whole range
+   * - op
+     - each corner given
+     - idd_max_ma
+     - 0-100, the whole range
+
+The gain and op benches step ictrl with ``alter`` on the control source and no reset, in place of
+``alterparam`` and a reset at each point, as benches/noise.sp does. Each analysis solves its own operating
+point, so the figures stay those of the bench's own form, which case predict-alter-1 runs beside them, and a
+gain run takes half the time. The pool starts the hd transients first, then the runs of noise, gain, op and bw,
+the longest first, so that the short ones fill the end.
+
+predicted.tsv and simulated.tsv hold one figure a line. The table reader refuses a control point that is
+neither a number nor 0-100 and a value that is neither a number nor '-'. The comparison refuses a figure that
+was not asked for and makes every figure asked for a row of report.tsv. A run that fails, an output without a
+figure and a figure the model cannot give (for instance a source voltage outside the table's range) are failed
+rows, which count against the share and are printed apart from the misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - error
+     - a sizing passes where
+   * - gain
+     - predicted less simulated, dB
+     - every control point at every corner is within 1 dB
+   * - bandwidth
+     - predicted over simulated less 1, %
+     - every corner is within 5 %
+   * - noise
+     - predicted over simulated less 1, %
+     - every corner is within 5 %
+   * - supply current
+     - predicted over simulated less 1, %
+     - no goal
+   * - HD3
+     - predicted less simulated, dB
+     - no goal
+
+The tolerances are inclusive. For each quantity the command prints the share of passing sizings, and the
+median and the worst error by absolute value, each with its sign, sizing, corner and control point. It then
+prints every sizing that misses a quantity with its rows, and every sizing with a failed row with its reasons.
+
+Guards
+^^^^^^
+
+Each binding row of ``luzag size`` takes its guard from one compared figure over every sizing and corner of the
+set. The sense of each row is that of the limits file (``-limits FILE``, by default signoff/vga.limits.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - unsafe error
+   * - max_gain_db
+     - gain at 100 uA
+     - predicted above simulated, dB
+   * - min_gain_db
+     - gain at 0 uA
+     - predicted below simulated, dB
+   * - bw_mhz
+     - bandwidth
+     - predicted above simulated, % of simulated
+   * - hd3_dbc
+     - HD3 at tt
+     - predicted below simulated, dB
+   * - vn_max_nv
+     - noise over the whole range
+     - predicted below simulated, % of simulated
+   * - idd_max_ma
+     - supply current
+     - predicted below simulated, % of simulated
+
+The guard is the greatest unsafe error, with its sign. Where every sizing errs on the safe side it is
+negative, a credit of the least safe error, and one sizing on the unsafe side removes the credit. A tie goes
+to the sizing and corner first in sort order. A row without a single figure has no guard and the command
+fails. The command prints each guard with its sizing and corner and writes them to
+``build/predict/guards.tsv``, whose first line names the generator, the seed, the count and the corners.
+
+.. list-table:: guards.tsv after its first line
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - row
+     - the quantity of the binding row
+   * - guard
+     - the guard, negative for a credit
+   * - unit
+     - dB or %
+   * - sizing, corner
+     - where the guard comes from
+   * - figures, missing
+     - the compared rows with an error and those without one
+
+``luzag size`` reads its guards from a committed copy, lib/luzag/guards.tsv (``-guards FILE``). A missing
+file, a first line without ``#``, another header, a line of other fields, a row named twice or unknown, a
+unit other than dB or %, a guard that is not a number, a guard in % of -100 or less, a guard whose unit does
+not match its row and a binding row without a guard are errors. Each gain end keeps at least 0.5 dB whatever
+the file says. The committed copy holds the guards of the second attempt (doc/vga.rst, Rows and guard bands)
+until the output of a run of ``luzag predict`` on the third attempt's model replaces it.
 
 Results
 ^^^^^^^
@@ -936,8 +1063,16 @@ draws the same 40 sizings. The share is again 39 of 40, the gain error has a med
 +1.02 dB, again s32 at ss_hot and 0 uA and now the only point past 1 dB, and the HD3 error has a median of
 +2.42 dB and a worst of -16.69 dB (s16), with 22 of the 31 figures between -30 and -70 dBc within 6 dB.
 
-The run on the earlier grid took 398 s, of which the 160 ngspice runs took 389 s on two workers. ``tests/predict.test`` holds the
-comparison on a stand-in pair of tables (0.99 dB passing and 1.01 dB missing on either side), the worst and the median in both
-orders of unequal errors, a garbled and a missing bench output as failed rows, the same draw from the same seed
-and another from another seed, the saturation rule just past 0 V, and the report's gain at one one-stage
+The run on the earlier grid took 398 s, of which the 160 ngspice runs took 389 s on two workers. Those runs
+were the gain and hd benches alone, before the bandwidth, noise and supply were compared.
+
+``tests/predict.test`` holds the comparison on stand-in pairs of tables (a gain 0.99 dB passing and 1.01 dB
+missing, a bandwidth and a noise 4.99 % passing and 5.01 % missing, each on either side, and a simulated
+figure of 0 as a failed row), the worst and the median in both orders of unequal errors, a garbled and a
+missing gain output, a bandwidth output without bw_mhz and a noise output without vn_max_nv as failed rows,
+the guards of a hand-worked set of two sizings at two corners in both orders of its rows, with errors on one
+side and on both and rows of either sense, a tie, a row without figures, and a guards file written and read
+back, the same draw from the same seed and another from another seed, the saturation rule just past 0 V, the
+gain and op figures of the stepped runs against the benches' own form, and the report's gain at one one-stage
 sizing at 50 uA against gm_in / (gm_load + the output conductances) from its operating point.
+``tests/guards.test`` holds the reader of the guards file in ``luzag size``.

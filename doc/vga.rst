@@ -798,9 +798,11 @@ Rows and guard bands
 ~~~~~~~~~~~~~~~~~~~~
 
 The binding rows, their limits and the corners come from a limits file, by default signoff/vga.limits.toml
-(``-limits FILE``, doc/luzag.rst, Limits files). Each predicted row is held inside its limit by the model's
-largest error in the unsafe sense on the reference and the top candidate of the previous run, commit 43cf6d2,
-and by at least 0.5 dB on each gain end.
+(``-limits FILE``, doc/luzag.rst, Limits files). Each predicted row is held inside its limit by its guard
+band, the model's largest error in the unsafe sense, and by at least 0.5 dB on each gain end. The guards come
+from lib/luzag/guards.tsv (``-guards FILE``), a copy of the file that ``luzag predict`` writes from its
+generated set (doc/luzag.rst, Guards). The copy committed now holds the guards of this attempt, taken on the
+reference and the top candidate of the previous run, commit 43cf6d2, below.
 
 .. list-table::
    :header-rows: 1

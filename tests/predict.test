@@ -50,9 +50,13 @@ proc table_rows {path} {
     }]
 }
 
-proc stand_in_rows {} {
-    return [luzag::predict::compare [luzag::predict::read_table [file join $::cases predict_predicted.tsv]] \
-        [luzag::predict::read_table [file join $::cases predict_simulated.tsv]] {inside past_low past_high} tt {0 100}]
+proc stand_in_rows {{order ""}} {
+    set tables {}
+    foreach side {predicted simulated} {
+        set rows [luzag::predict::read_table [file join $::cases predict_$side.tsv]]
+        lappend tables [expr {$order eq "reversed" ? [lreverse $rows] : $rows}]
+    }
+    return [luzag::predict::compare {*}$tables {inside past_low past_high} tt {0 100} {gain_db hd3_dbc}]
 }
 
 # a stored gain output in a run folder, or none for the case missing, read as a run that ended with the reason
@@ -72,11 +76,51 @@ proc stand_in_statuses {case {reason ""}} {
     set good {-3.35311 -0.524354 1.39666 2.9336 4.27881 5.53547 6.77605 8.06731 9.49045 11.1738 13.383}
     set predicted [lmap ictrl $::points value $good {list stand tt $ictrl gain_db $value -}]
     lappend predicted {stand tt 100 hd3_dbc -50.0 -}
-    set simulated [luzag::predict::simulated_rows stand [dict create tt [stand_in_outcome $case $reason]] {hd3_dbc -50.0}]
-    set rows [luzag::predict::compare $predicted $simulated stand tt]
+    set simulated [luzag::predict::simulated_rows stand [dict create {gain tt} [stand_in_outcome $case $reason] \
+        {hd tt} {hd3_dbc -50.0}]]
+    set rows [luzag::predict::compare $predicted $simulated stand tt "" {gain_db hd3_dbc}]
     set summary [luzag::predict::summary $rows]
     return [list [lsort -unique [lmap row $rows {if {[dict get $row quantity] ne "gain_db"} continue; dict get $row status}]] \
-        [dict get $summary passed]]
+        [dict get $summary gain_db passed]]
+}
+
+# a stored bandwidth and noise output each, good or short, against a prediction equal to the good figures,
+# as the statuses of their rows and the passes of each quantity
+proc bench_statuses {case} {
+    set outcomes {}
+    foreach bench {bw noise} {
+        set folder [file join $::scratch outputs $bench-$case]
+        file delete -force $folder
+        file mkdir $folder
+        file copy [file join $::cases predict_${bench}_$case.out] [file join $folder output.log]
+        lassign [luzag::predict::deck ihp-sg13g2 $bench tt [file join $::scratch deck.spice]] - names
+        dict set outcomes [list $bench tt] [luzag::predict::outcome [dict create [file normalize $folder] ""] $folder $names]
+    }
+    set predicted {{stand tt 100 bw_mhz 421.693 -} {stand tt 0-100 vn_max_nv 8.00888 -}}
+    set simulated [luzag::predict::simulated_rows stand $outcomes]
+    set rows [luzag::predict::compare $predicted $simulated stand tt "" {bw_mhz vn_max_nv}]
+    set summary [luzag::predict::summary $rows]
+    return [list [concat {*}[lmap row $rows {list [dict get $row quantity] [dict get $row status]}]] \
+        [list [dict get $summary bw_mhz passed] [dict get $summary vn_max_nv passed]]]
+}
+
+proc relative_rows {{order forward}} {
+    set tables {}
+    foreach side {predicted simulated} {
+        set rows [luzag::predict::read_table [file join $::cases predict_relative_$side.tsv]]
+        lappend tables [expr {$order eq "reversed" ? [lreverse $rows] : $rows}]
+    }
+    return [luzag::predict::compare {*}$tables {inside inside_other past_high past_low} tt "" {bw_mhz vn_max_nv}]
+}
+
+proc guard_rows {{order forward}} {
+    set tables {}
+    foreach side {predicted simulated} {
+        set rows [luzag::predict::read_table [file join $::cases predict_guard_$side.tsv]]
+        lappend tables [expr {$order eq "reversed" ? [lreverse $rows] : $rows}]
+    }
+    set rows [luzag::predict::compare {*}$tables {a b} {tt ss_hot} {0 100}]
+    return [expr {$order eq "reversed" ? [lreverse $rows] : $rows}]
 }
 
 test predict-compare-1 {a gain 0.99 dB from its bench passes on either side, and 1.01 or 1.02 dB past it misses} -body {
@@ -86,24 +130,21 @@ test predict-compare-1 {a gain 0.99 dB from its bench passes on either side, and
     {past_high 100 hd3_dbc -}}
 
 test predict-compare-2 {the tables' rows in reverse order compare the same} -body {
-    set forward [stand_in_rows]
-    set reversed [luzag::predict::compare [lreverse [luzag::predict::read_table [file join $cases predict_predicted.tsv]]] \
-        [lreverse [luzag::predict::read_table [file join $cases predict_simulated.tsv]]] {inside past_low past_high} tt {0 100}]
-    expr {$forward eq $reversed}
+    expr {[stand_in_rows] eq [stand_in_rows reversed]}
 } -result 1
 
 test predict-summary-1 {one sizing of three holds 1 dB everywhere, and the two that miss are listed with their rows} -body {
     set summary [luzag::predict::summary [stand_in_rows]]
-    list [dict get $summary passed] [dict get $summary count] [format %.4f [dict get $summary share]] \
-        [dict map {name rows} [dict get $summary misses] {lmap row $rows {dict get $row difference}}]
+    list [dict get $summary gain_db passed] [dict get $summary count] [format %.4f [dict get $summary gain_db share]] \
+        [dict map {name rows} [dict get $summary gain_db misses] {lmap row $rows {dict get $row difference}}]
 } -result {1 3 0.3333 {past_low -1.020 past_high +1.010}}
 
 test predict-summary-2 {the gain and HD3 errors' median and worst by absolute value keep their signs, in both orders of the rows} -body {
     set answer {}
     foreach rows [list [stand_in_rows] [lreverse [stand_in_rows]]] {
         set summary [luzag::predict::summary $rows]
-        lappend answer [list [dict get $summary gain median] [dict get $summary gain worst] \
-            [dict get $summary hd3 median] [dict get $summary hd3 worst]]
+        lappend answer [list [dict get $summary gain_db spread median] [dict get $summary gain_db spread worst] \
+            [dict get $summary hd3_dbc spread median] [dict get $summary hd3_dbc spread worst]]
     }
     set answer
 } -result [lrepeat 2 {{+0.990 {inside tt 100 uA}} {-1.020 {past_low tt 0 uA}} {+5.000 {inside tt 100 uA}}\
@@ -142,6 +183,107 @@ test predict-output-4 {an output that lacks one control point's gain is a failur
 test predict-output-5 {a run that ngspice failed is a failure row, even with a good output beside it} -body {
     stand_in_statuses good "ngspice exited with status 1"
 } -result {failed 0}
+
+test predict-output-6 {a bandwidth and a noise output with their figures are read and pass} -body {
+    bench_statuses good
+} -result {{bw_mhz pass vn_max_nv pass} {1 1}}
+
+test predict-output-7 {a bandwidth output lacking bw_mhz and a noise output lacking vn_max_nv are failure rows and no pass} -body {
+    bench_statuses short
+} -result {{bw_mhz failed vn_max_nv failed} {0 0}}
+
+test predict-relative-1 {a bandwidth or noise error 4.99 % from its bench passes on either side, and 5.01 % past it misses} -body {
+    lmap row [relative_rows] {list [dict get $row sizing] [dict get $row quantity] [dict get $row difference] [dict get $row status]}
+} -result {{inside bw_mhz +4.990 pass} {inside vn_max_nv -4.990 pass} {inside_other bw_mhz -4.990 pass}\
+    {inside_other vn_max_nv +4.990 pass} {past_high bw_mhz +5.010 miss} {past_high vn_max_nv +5.010 miss}\
+    {past_low bw_mhz -5.010 miss} {past_low vn_max_nv -5.010 miss}}
+
+test predict-relative-2 {two sizings of four hold the bandwidth and the noise within 5 %, in both orders of the rows, and the two that miss are listed} -body {
+    set answer {}
+    foreach order {forward reversed} {
+        set summary [luzag::predict::summary [relative_rows $order]]
+        foreach quantity {bw_mhz vn_max_nv} {
+            lappend answer [list $quantity [dict get $summary $quantity passed] [dict get $summary $quantity count] \
+                [lsort [dict keys [dict get $summary $quantity misses]]]]
+        }
+    }
+    set answer
+} -result [lrepeat 2 {bw_mhz 2 4 {past_high past_low}} {vn_max_nv 2 4 {past_high past_low}}]
+
+test predict-relative-3 {a simulated figure of 0 gives no error in % and is a failure row} -body {
+    set row [lindex [luzag::predict::compare {{z tt 100 bw_mhz 250.0 -}} {{z tt 100 bw_mhz 0.0 -}} z tt {} bw_mhz] 0]
+    list [dict get $row status] [dict get $row note]
+} -result {failed {the simulated figure is 0, of which no error in % is taken}}
+
+# The guards of a hand-worked set of two sizings at two corners (tests/cases/predict_guard_*.tsv), in %
+# of the simulated figure or in dB, by the sense of each row of signoff/vga.limits.toml:
+#   max_gain, min, gain at 100 uA less 12 dB: +0.3, -0.2, +0.1, -0.5, the greatest +0.3 (a tt)
+#   min_gain, max, -3 dB less gain at 0 uA: -0.2, -0.4, -0.1, -0.3, a credit of -0.1 (b tt)
+#   bandwidth, min, of 300 MHz: -2, -6, -1, -3 %, a credit of -1 % (b tt)
+#   HD3, max, -50 dBc less HD3: +1.5, -2.0, the greatest +1.5 (a tt)
+#   noise, max, 8 nV less noise over 8 nV: -2, +4, +1, -3 %, the greatest +4 % (a ss_hot)
+#   supply, max, 5 mA less supply over 5 mA: +1, +0.5, +2, +0.2 %, the greatest +2 % (b tt)
+test predict-guard-1 {the guards of a hand-worked set, from errors on one side and on both, of rows with a min and with a max, in both orders of the rows} -body {
+    set senses [dict map {quantity row} [luzag::limits::binding [luzag::limits::read [file join $root signoff vga.limits.toml]] \
+        $luzag::size::predicted] {dict get $row sense}]
+    set answer {}
+    foreach order {forward reversed} {
+        set guards [luzag::predict::guards [guard_rows $order] $senses]
+        lappend answer [dict map {row guard} $guards {list [format %+.3f [dict get $guard guard]] [dict get $guard unit] \
+            [dict get $guard sizing] [dict get $guard corner] [dict get $guard figures]}]
+    }
+    list $senses {*}$answer
+} -result [list {max_gain_db min min_gain_db max bw_mhz min hd3_dbc max vn_max_nv max idd_max_ma max} \
+    {*}[lrepeat 2 {max_gain_db {+0.300 dB a tt 4} min_gain_db {-0.100 dB b tt 4} bw_mhz {-1.000 % b tt 4}\
+    hd3_dbc {+1.500 dB a tt 2} vn_max_nv {+4.000 % a ss_hot 4} idd_max_ma {+2.000 % b tt 4}}]]
+
+test predict-guard-2 {one set's guard taken with the sense of a min row and of a max row} -body {
+    set rows [guard_rows]
+    lmap sense {min max} {
+        format %+.3f [dict get [luzag::predict::guards $rows [list bw_mhz $sense]] bw_mhz guard]
+    }
+} -result {-1.000 +6.000}
+
+test predict-guard-3 {of two equal unsafe errors the guard names the sizing first in sort order, in both orders} -body {
+    set rows {}
+    foreach name {b a c} error {-2.0 -2.0 1.0} {
+        lappend rows [dict create sizing $name corner tt ictrl_ua 0-100 quantity vn_max_nv error $error]
+    }
+    lmap order [list $rows [lreverse $rows]] {
+        dict get [luzag::predict::guards $order {vn_max_nv max}] vn_max_nv sizing
+    }
+} -result {a a}
+
+test predict-guard-4 {a row whose every figure is missing has no guard and is an error, never a zero} -body {
+    set rows [lmap row [guard_rows] {
+        if {[dict get $row quantity] eq "bw_mhz"} {
+            dict set row error -
+        }
+        set row
+    }]
+    luzag::predict::guards $rows {max_gain_db min bw_mhz min}
+} -returnCodes error -result {row bw_mhz has no figure to take its guard from (4 compared rows without one)}
+
+test predict-guard-5 {guards written by luzag predict read back in luzag size as written} -body {
+    set guards [luzag::predict::guards [guard_rows] {max_gain_db min min_gain_db max bw_mhz min hd3_dbc max vn_max_nv max idd_max_ma max}]
+    set path [file join $scratch guards.tsv]
+    luzag::predict::write_guards $path $guards "generated by tests/predict.test from its hand-worked set"
+    luzag::size::read_guards $path
+} -result {max_gain_db {0.3 dB} min_gain_db {-0.1 dB} bw_mhz {-1.0 %} hd3_dbc {1.5 dB} vn_max_nv {4.0 %} idd_max_ma {2.0 %}}
+
+test predict-table-3 {a table control point that is neither a number nor the whole range is refused, naming the line} -body {
+    luzag::predict::read_table [file join $cases predict_garbled_point.tsv]
+} -returnCodes error -match glob -result {table *predict_garbled_point.tsv line 2 has the control point 'all', which is neither a number nor '0-100'}
+
+test predict-deck-2 {the gain and op benches step ictrl by alter at each point, and a bench without the step is refused} -body {
+    set netlist [file join $scratch deck.spice]
+    set answer {}
+    foreach bench {gain op} {
+        lassign [luzag::predict::deck ihp-sg13g2 $bench tt $netlist] deck
+        lappend answer [regexp -all {alter Ictl dc = \$ic} $deck] [regexp -all {alterparam|reset} $deck]
+    }
+    lappend answer [catch {luzag::predict::altered [lindex [luzag::size::bench_deck ihp-sg13g2 bw tt 3.3 $netlist] 0] bw} message] $message
+} -result {1 0 1 0 1 {benches/bw.sp does not step ictrl with alterparam and reset}}
 
 test predict-table-1 {a table value that is neither a number nor '-' is refused, naming the line} -body {
     luzag::predict::read_table [file join $cases predict_garbled_value.tsv]
@@ -252,12 +394,40 @@ test predict-run-5 {a run whose every ngspice run fails exits non-zero, its repo
         [lsort -unique [lmap row [table_rows [file join $scratch failing report.tsv]] {dict get $row status}]]
 } -result {2 1 failed}
 
-test predict-run-2 {the report holds both sizings at every control point with a simulated figure, and HD3 of each} -body {
+test predict-run-2 {the report holds both sizings at every control point, the bandwidth, noise, supply and HD3 of each, every one with both figures} -body {
     set rows [table_rows [file join $run_folder report.tsv]]
     list [llength $rows] [lsort -unique [lmap row $rows {dict get $row sizing}]] \
         [lsort -unique [lmap row $rows {expr {[dict get $row simulated] ne "-" && [dict get $row predicted] ne "-"}}]] \
-        [lmap row $rows {if {[dict get $row quantity] ne "hd3_dbc"} continue; dict get $row ictrl_ua}]
-} -result {24 {s01 s02} 1 {100 100}}
+        [lmap row $rows {if {[dict get $row quantity] eq "gain_db"} continue; list [dict get $row quantity] [dict get $row ictrl_ua]}]
+} -result {30 {s01 s02} 1 {{bw_mhz 100} {vn_max_nv 0-100} {idd_max_ma 0-100} {hd3_dbc 100} {bw_mhz 100} {vn_max_nv 0-100} {idd_max_ma 0-100} {hd3_dbc 100}}}
+
+test predict-run-6 {the run writes a guard for each binding row under a first line naming its generator, seed, count and corners, and luzag size reads it} -body {
+    set path [file join $run_folder guards.tsv]
+    set first [lindex [split [fileutil::cat $path] \n] 0]
+    list $first [dict keys [luzag::size::read_guards $path]]
+} -result {{# generated by luzag predict (lib/luzag/predict.tcl) from seed 9, 2 sizings at tt; luzag size reads its copy lib/luzag/guards.tsv} {max_gain_db min_gain_db bw_mhz hd3_dbc vn_max_nv idd_max_ma}}
+
+# The gain and op benches step their control points by alter and no reset in the run, and their own form
+# with alterparam and a reset at each point is run beside them on the two-stage sizing at tt.
+test predict-alter-1 {the stepped gain and op runs of the report give the figures of the benches' own form} -body {
+    set netlist [file join $run_folder sim s02 vga.spice]
+    set answer {}
+    foreach bench {gain op} {
+        lassign [luzag::size::bench_deck ihp-sg13g2 $bench tt 3.3 $netlist] deck names
+        if {$bench eq "gain"} {
+            lassign [luzag::predict::gain_deck ihp-sg13g2 tt $netlist] deck names
+        }
+        set own [luzag::ngspice::run ihp-sg13g2 [file join $scratch own-$bench] $deck $names]
+        set stepped [luzag::ngspice::read_output [file join $run_folder sim s02 $bench-tt] $names]
+        foreach name $names {
+            set difference [expr {abs([dict get $stepped $name] - [dict get $own $name])}]
+            if {$difference > 1e-5 * max(1.0, abs([dict get $own $name]))} {
+                lappend answer "$name: stepped [dict get $stepped $name], own form [dict get $own $name]"
+            }
+        }
+    }
+    set answer
+} -result {}
 
 test predict-run-3 {the one-stage sizing is drawn in the first cut's form with its map at k and no m=} -body {
     set sizing [lindex [table_rows [file join $run_folder sizings.tsv]] 0]

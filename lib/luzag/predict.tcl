@@ -2,8 +2,31 @@ package require fileutil
 
 namespace eval luzag::predict {
     variable points {0 10 20 30 40 50 60 70 80 90 100}
-    variable tolerance 1.0
     variable goal 0.9
+
+    # the ictrl_ua field of a figure taken over the whole control range
+    variable whole_range 0-100
+
+    # Each compared quantity with the unit of its error, its tolerance, inclusive, and where it is held. An
+    # error in dB is predicted less simulated, one in % is predicted over simulated less 1. A quantity
+    # without a tolerance is compared and printed with no goal.
+    variable quantities {
+        gain_db {label gain unit dB tolerance 1.0 held "at every control point and corner"}
+        bw_mhz {label bandwidth unit % tolerance 5.0 held "at every corner"}
+        vn_max_nv {label noise unit % tolerance 5.0 held "at every corner"}
+        idd_max_ma {label supply unit % tolerance -}
+        hd3_dbc {label HD3 unit dB tolerance -}
+    }
+
+    # the figure that each bench run at every corner gives the tables, and its control point
+    variable corner_figures [list bw {bw_mhz 100} noise [list vn_max_nv $whole_range] op [list idd_max_ma $whole_range]]
+
+    # the compared figure of each binding row of luzag size, as quantity and control point
+    variable guard_figures [list max_gain_db {gain_db 100} min_gain_db {gain_db 0} bw_mhz {bw_mhz 100} \
+        hd3_dbc {hd3_dbc 100} vn_max_nv [list vn_max_nv $whole_range] idd_max_ma [list idd_max_ma $whole_range]]
+
+    # the order of the pool, the hd transients first and then the longer runs, so that short ones fill the end
+    variable run_order {hd noise gain op bw}
 
     # the draw gives up after this many draws for each sizing asked for
     variable draws_per_sizing 25
@@ -34,7 +57,7 @@ namespace eval luzag::predict {
     variable first_cut_balance 50e-6
 
     variable columns {sizing corner ictrl_ua quantity value note}
-    variable report_columns {sizing corner ictrl_ua quantity predicted simulated difference status note}
+    variable report_columns {sizing corner ictrl_ua quantity unit predicted simulated difference status note}
 }
 
 # Knuth's MMIX multiplier and increment on 64 bits. The seed is first scrambled by the finaliser of
@@ -347,31 +370,78 @@ proc luzag::predict::write_one_stage {candidate sizes path} {
     fileutil::writeFile $path [join $lines \n]\n
 }
 
-# The gain at each control point and corner and HD3 at the top of the range at tt, as table rows. A point
-# the model cannot place is a row without a value, with the reason.
+# one table row of a figure, or a row without a value where there is a reason or the figure is no number
+proc luzag::predict::figure_row {name corner ictrl quantity value {reason ""}} {
+    if {$reason ne ""} {
+        return [list $name $corner $ictrl $quantity - $reason]
+    }
+    if {![luzag::finite $value]} {
+        return [list $name $corner $ictrl $quantity - "the figure '$value' is not a number"]
+    }
+    return [list $name $corner $ictrl $quantity [format %.4f $value] -]
+}
+
+# the figures a bench gives the tables, each as quantity, the name the bench prints and control point
+proc luzag::predict::bench_figures {bench} {
+    variable points
+    variable corner_figures
+    switch -- $bench {
+        gain {
+            return [lmap ictrl $points {list gain_db gain_$ictrl $ictrl}]
+        }
+        hd {
+            return {{hd3_dbc hd3_dbc 100}}
+        }
+    }
+    if {![dict exists $corner_figures $bench]} {
+        error "bench $bench gives the tables no figure"
+    }
+    lassign [dict get $corner_figures $bench] quantity ictrl
+    return [list [list $quantity $quantity $ictrl]]
+}
+
+# The gain at each control point, the bandwidth, the noise over the control points and the supply at each
+# corner compared, and HD3 at the top of the range at tt, as table rows. A figure the model cannot give is
+# a row without a value, with the reason.
 proc luzag::predict::predicted_rows {candidate contexts corners} {
     variable points
+    variable corner_figures
     set name [dict get $candidate name]
     set rows {}
     foreach context $contexts {
         set corner [dict get $context corner]
-        if {$corner ni $corners} continue
-        foreach ictrl $points {
-            if {[catch {luzag::size::db [dict get [point $candidate $context $ictrl] gain]} gain]} {
-                lappend rows [list $name $corner $ictrl gain_db - "no prediction: $gain"]
-            } else {
-                lappend rows [list $name $corner $ictrl gain_db [format %.4f $gain] -]
+        set compared [expr {$corner in $corners}]
+        if {!$compared && $corner ne "tt"} continue
+        set reason ""
+        if {[catch {luzag::size::predict [at_corner $candidate $context] $context $points} prediction]} {
+            set reason "no prediction: $prediction"
+        }
+        if {$compared} {
+            foreach ictrl $points {
+                if {[catch {luzag::size::db [dict get [point $candidate $context $ictrl] gain]} gain]} {
+                    lappend rows [figure_row $name $corner $ictrl gain_db - "no prediction: $gain"]
+                } else {
+                    lappend rows [figure_row $name $corner $ictrl gain_db $gain]
+                }
+            }
+            foreach bench [dict keys $corner_figures] {
+                lappend rows [model_row $name $corner $bench $prediction $reason]
             }
         }
-    }
-    set tt [lindex $contexts 0]
-    if {[catch {dict get [luzag::size::predict [at_corner $candidate $tt] $tt {100}] hd3_dbc} hd3]
-        || ![luzag::finite $hd3]} {
-        lappend rows [list $name tt 100 hd3_dbc - "no prediction: $hd3"]
-    } else {
-        lappend rows [list $name tt 100 hd3_dbc [format %.4f $hd3] -]
+        if {$corner eq "tt"} {
+            lappend rows [model_row $name tt hd $prediction $reason]
+        }
     }
     return $rows
+}
+
+# the model's row of the figure a bench gives, from a prediction or with the reason there is none
+proc luzag::predict::model_row {name corner bench prediction reason} {
+    lassign [lindex [bench_figures $bench] 0] quantity - ictrl
+    if {$reason ne ""} {
+        return [figure_row $name $corner $ictrl $quantity - $reason]
+    }
+    return [figure_row $name $corner $ictrl $quantity [dict get $prediction $quantity]]
 }
 
 # The gain bench with the gain at each control point printed as gain_N, N in uA. The bench's own loop of
@@ -403,6 +473,30 @@ proc luzag::predict::gain_deck {kit corner netlist} {
     return [list $deck $names]
 }
 
+# A bench's control points stepped by alter on the control source with no reset, in place of alterparam
+# and a reset at each point. Each analysis solves its own operating point, so the figures stay the same
+# (case predict-alter-1) and a run takes about half the time. A bench without that step is an error.
+proc luzag::predict::altered {deck bench} {
+    set count [regsub -all {\n(\s*)alterparam ictl = \$ic\n\s*reset\n} $deck "\n\\1alter Ictl dc = \$ic\n" deck]
+    if {$count == 0} {
+        error "benches/$bench.sp does not step ictrl with alterparam and reset"
+    }
+    return $deck
+}
+
+# one bench's deck on a schematic at a corner and the names it prints, the gain and op benches altered
+proc luzag::predict::deck {kit bench corner netlist} {
+    if {$bench eq "gain"} {
+        lassign [gain_deck $kit $corner $netlist] deck names
+    } else {
+        lassign [luzag::size::bench_deck $kit $bench $corner 3.3 $netlist] deck names
+    }
+    if {$bench in {gain op}} {
+        set deck [altered $deck $bench]
+    }
+    return [list $deck $names]
+}
+
 proc luzag::predict::run_folder {out name bench corner} {
     return [file normalize [file join $out sim $name $bench-$corner]]
 }
@@ -422,23 +516,21 @@ proc luzag::predict::outcome {status folder names} {
     return $values
 }
 
-# the simulated rows of one sizing from the outcomes of its gain runs by corner and its hd run
-proc luzag::predict::simulated_rows {name gains hd} {
-    variable points
+# the simulated rows of one sizing from the outcomes of its runs, keyed by bench and corner
+proc luzag::predict::simulated_rows {name outcomes} {
     set rows {}
-    dict for {corner outcome} $gains {
-        foreach ictrl $points {
+    dict for {run outcome} $outcomes {
+        lassign $run bench corner
+        foreach figure [bench_figures $bench] {
+            lassign $figure quantity printed ictrl
             if {[dict exists $outcome failed]} {
-                lappend rows [list $name $corner $ictrl gain_db - [dict get $outcome failed]]
+                lappend rows [figure_row $name $corner $ictrl $quantity - [dict get $outcome failed]]
+            } elseif {![dict exists $outcome $printed]} {
+                lappend rows [figure_row $name $corner $ictrl $quantity - "benches/$bench.sp printed no $printed"]
             } else {
-                lappend rows [list $name $corner $ictrl gain_db [format %.4f [dict get $outcome gain_$ictrl]] -]
+                lappend rows [figure_row $name $corner $ictrl $quantity [dict get $outcome $printed]]
             }
         }
-    }
-    if {[dict exists $hd failed]} {
-        lappend rows [list $name tt 100 hd3_dbc - [dict get $hd failed]]
-    } else {
-        lappend rows [list $name tt 100 hd3_dbc [format %.4f [dict get $hd hd3_dbc]] -]
     }
     return $rows
 }
@@ -451,26 +543,18 @@ proc luzag::predict::write_table {path columns rows} {
     fileutil::writeFile $path [join $lines \n]\n
 }
 
-# A predicted or simulated table as rows of sizing, corner, ictrl_ua, quantity, value and note. A value is
-# a number or '-' where there is none, and anything else is an error naming the line.
+# A predicted or simulated table as rows of sizing, corner, ictrl_ua, quantity, value and note. A control
+# point is a number or the whole range, a value a number or '-' where there is none, and anything else is
+# an error naming the line.
 proc luzag::predict::read_table {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "table $path is missing"
-    }
-    set lines [split [string trimright [fileutil::cat $path] \n] \n]
-    if {[lindex $lines 0] ne [join $columns \t]} {
-        error "table $path does not start with the header '[join $columns { }]'"
-    }
+    variable whole_range
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
-            error "table $path line $number has [llength $fields] fields, not [llength $columns]"
+    foreach {number fields} [luzag::tsv_rows $path table $columns] {
+        lassign $fields - - ictrl - value
+        if {$ictrl ne $whole_range && ![luzag::finite $ictrl]} {
+            error "table $path line $number has the control point '$ictrl', which is neither a number nor '$whole_range'"
         }
-        set value [lindex $fields 4]
         if {$value ne "-" && ![luzag::finite $value]} {
             error "table $path line $number has the value '$value', which is neither a number nor '-'"
         }
@@ -479,18 +563,74 @@ proc luzag::predict::read_table {path} {
     return $rows
 }
 
-# Each predicted figure against its simulated one, for every sizing, corner and control point and HD3 at
-# tt. A figure that either side lacks is a failed row. A gain passes within the tolerance, inclusive.
-proc luzag::predict::compare {predicted simulated names corners {points ""}} {
-    variable tolerance
+# a figure's key in a comparison, its control point in %g unless it is the whole range
+proc luzag::predict::key {name corner ictrl quantity} {
+    variable whole_range
+    if {$ictrl ne $whole_range} {
+        set ictrl [format %g $ictrl]
+    }
+    return [list $name $corner $ictrl $quantity]
+}
+
+# the keys of the figures of the quantities given that a comparison asks for, in the order of its report
+proc luzag::predict::asked_keys {names corners points quantities} {
+    variable corner_figures
+    set keys {}
+    foreach name $names {
+        foreach corner $corners {
+            if {"gain_db" in $quantities} {
+                foreach ictrl $points {
+                    lappend keys [key $name $corner $ictrl gain_db]
+                }
+            }
+            foreach figure [dict values $corner_figures] {
+                lassign $figure quantity ictrl
+                if {$quantity in $quantities} {
+                    lappend keys [key $name $corner $ictrl $quantity]
+                }
+            }
+        }
+        if {"hd3_dbc" in $quantities} {
+            lappend keys [key $name tt 100 hd3_dbc]
+        }
+    }
+    return $keys
+}
+
+# A predicted figure's error on its simulated one, in dB the difference and otherwise in % of the
+# simulated figure, which must then not be 0.
+proc luzag::predict::error_of {quantity guess value} {
+    variable quantities
+    if {[dict get $quantities $quantity unit] eq "dB"} {
+        return [expr {$guess - $value}]
+    }
+    if {$value == 0} {
+        error "the simulated figure is 0, of which no error in % is taken"
+    }
+    return [expr {100.0 * ($guess / $value - 1)}]
+}
+
+# Each predicted figure against its simulated one, for every sizing, corner and control point of the
+# quantities given, by default all. A figure that either side lacks is a failed row. A quantity with a
+# tolerance passes within it, inclusive.
+proc luzag::predict::compare {predicted simulated names corners {points ""} {asked ""}} {
+    variable quantities
     if {$points eq ""} {
         set points $luzag::predict::points
+    }
+    if {$asked eq ""} {
+        set asked [dict keys $quantities]
+    }
+    foreach quantity $asked {
+        if {![dict exists $quantities $quantity]} {
+            error "unknown quantity '$quantity' (quantities are [join [dict keys $quantities] {, }])"
+        }
     }
     foreach side {predicted simulated} {
         set $side-index {}
         foreach row [set $side] {
             lassign $row name corner ictrl quantity value note
-            set key [list $name $corner [format %g $ictrl] $quantity]
+            set key [key $name $corner $ictrl $quantity]
             if {[dict exists [set $side-index] $key]} {
                 error "the $side table holds $key twice"
             }
@@ -498,13 +638,8 @@ proc luzag::predict::compare {predicted simulated names corners {points ""}} {
         }
     }
     set expected {}
-    foreach name $names {
-        foreach corner $corners {
-            foreach ictrl $points {
-                dict set expected [list $name $corner [format %g $ictrl] gain_db] {}
-            }
-        }
-        dict set expected [list $name tt 100 hd3_dbc] {}
+    foreach key [asked_keys $names $corners $points $asked] {
+        dict set expected $key {}
     }
     foreach side {predicted simulated} {
         foreach key [dict keys [set $side-index]] {
@@ -516,6 +651,7 @@ proc luzag::predict::compare {predicted simulated names corners {points ""}} {
     set rows {}
     foreach key [dict keys $expected] {
         lassign $key name corner ictrl quantity
+        set unit [dict get $quantities $quantity unit]
         set figures {}
         set note ""
         foreach side {predicted simulated} {
@@ -531,20 +667,19 @@ proc luzag::predict::compare {predicted simulated names corners {points ""}} {
             }
         }
         lassign $figures guess value
+        if {$note eq "" && [catch {error_of $quantity $guess $value} error]} {
+            set note $error
+        }
+        set row [dict create sizing $name corner $corner ictrl_ua $ictrl quantity $quantity unit $unit]
         if {$note ne ""} {
-            lappend rows [dict create sizing $name corner $corner ictrl_ua $ictrl quantity $quantity predicted $guess \
-                simulated $value difference - status failed note $note]
+            lappend rows [dict merge $row [dict create predicted $guess simulated $value difference - error - \
+                status failed note $note]]
             continue
         }
-        set difference [expr {$guess - $value}]
-        if {$quantity eq "gain_db"} {
-            set status [expr {abs($difference) <= $tolerance ? "pass" : "miss"}]
-        } else {
-            set status -
-        }
-        lappend rows [dict create sizing $name corner $corner ictrl_ua $ictrl quantity $quantity \
-            predicted [format %.3f $guess] simulated [format %.3f $value] difference [format %+.3f $difference] \
-            status $status note -]
+        set tolerance [dict get $quantities $quantity tolerance]
+        set status [expr {$tolerance eq "-" ? "-" : abs($error) <= $tolerance ? "pass" : "miss"}]
+        lappend rows [dict merge $row [dict create predicted [format %.3f $guess] simulated [format %.3f $value] \
+            difference [format %+.3f $error] error $error status $status note -]]
     }
     return $rows
 }
@@ -574,29 +709,52 @@ proc luzag::predict::by_size {a b} {
     return [expr {$x < $y ? -1 : $x > $y ? 1 : 0}]
 }
 
-# a share of passing sizings, the spread of each quantity's error and the rows of each sizing that did not pass
+proc luzag::predict::place {row} {
+    return "[dict get $row sizing] [dict get $row corner] [dict get $row ictrl_ua] uA"
+}
+
+# For each quantity the sizings compared, those whose every row passes and their share, the spread of its
+# errors, and by sizing its rows that miss and apart from them its rows without a figure. A sizing with a
+# failed row does not pass.
 proc luzag::predict::summary {rows} {
+    variable quantities
     set names {}
-    set failing {}
-    set errors [dict create gain_db {} hd3_dbc {}]
+    foreach quantity [dict keys $quantities] {
+        set sizings($quantity) {}
+        set errors($quantity) {}
+        set misses($quantity) {}
+        set failures($quantity) {}
+    }
     foreach row $rows {
         set name [dict get $row sizing]
+        set quantity [dict get $row quantity]
+        if {![dict exists $quantities $quantity]} {
+            error "row of $name compares '$quantity', which is no quantity of the comparison"
+        }
         if {$name ni $names} {
             lappend names $name
         }
-        if {[dict get $row status] in {miss failed}} {
-            dict lappend failing $name $row
+        if {$name ni $sizings($quantity)} {
+            lappend sizings($quantity) $name
+        }
+        switch -- [dict get $row status] {
+            miss { dict lappend misses($quantity) $name $row }
+            failed { dict lappend failures($quantity) $name $row }
         }
         if {[dict get $row difference] ne "-"} {
-            dict lappend errors [dict get $row quantity] [list [dict get $row difference] \
-                "[dict get $row sizing] [dict get $row corner] [dict get $row ictrl_ua] uA"]
+            lappend errors($quantity) [list [dict get $row difference] [place $row]]
         }
     }
-    set passed [expr {[llength $names] - [dict size $failing]}]
-    return [dict create count [llength $names] passed $passed \
-        share [expr {[llength $names] ? double($passed) / [llength $names] : 0.0}] \
-        gain [spread [dict get $errors gain_db]] hd3 [spread [dict get $errors hd3_dbc]] \
-        gain_count [llength [dict get $errors gain_db]] hd3_count [llength [dict get $errors hd3_dbc]] misses $failing]
+    set answer [dict create count [llength $names]]
+    foreach quantity [dict keys $quantities] {
+        set count [llength $sizings($quantity)]
+        set failing [lsort -unique [concat [dict keys $misses($quantity)] [dict keys $failures($quantity)]]]
+        set passed [expr {$count - [llength $failing]}]
+        dict set answer $quantity [dict create count $count passed $passed \
+            share [expr {$count ? double($passed) / $count : 0.0}] spread [spread $errors($quantity)] \
+            misses $misses($quantity) failures $failures($quantity)]
+    }
+    return $answer
 }
 
 # the model's least headroom at each corner and, on drawn bias, the range of each loop's trims against
@@ -630,43 +788,140 @@ proc luzag::predict::parameters_text {drawn} {
     return [join [lmap {name value} [dict get $drawn parameters] {format "%s %s" $name $value}] {, }]
 }
 
-proc luzag::predict::lines {summary rows} {
-    variable tolerance
+
+proc luzag::predict::row_line {row} {
+    lassign [list [dict get $row sizing] [dict get $row corner] [dict get $row ictrl_ua] [dict get $row quantity]] \
+        name corner ictrl quantity
+    if {[dict get $row status] eq "failed"} {
+        return [format "  %s %s %s uA %s failed: %s" $name $corner $ictrl $quantity [dict get $row note]]
+    }
+    return [format "  %s %-7s %3s uA %s predicted %8s simulated %8s difference %s %s" $name $corner $ictrl $quantity \
+        [dict get $row predicted] [dict get $row simulated] [dict get $row difference] [dict get $row unit]]
+}
+
+# the share of each quantity with a goal, the spread of each, every sizing that misses a quantity with its
+# rows, and apart from them every sizing with a figure that one side could not give
+proc luzag::predict::lines {summary} {
+    variable quantities
     variable goal
-    set lines [list [format "share of sizings with the gain within %g dB at every control point and corner: %d of %d,\
-        %.1f %% (goal %.0f %%)" $tolerance [dict get $summary passed] [dict get $summary count] \
-        [expr {100 * [dict get $summary share]}] [expr {100 * $goal}]]]
-    foreach {quantity label unit} {gain "gain error" dB hd3 "HD3 error" dB} {
-        set spread [dict get $summary $quantity]
+    set lines {}
+    dict for {quantity properties} $quantities {
+        if {[dict get $properties tolerance] eq "-"} continue
+        set entry [dict get $summary $quantity]
+        lappend lines [format "share of sizings with the %s within %g %s %s: %d of %d, %.1f %% (goal %.0f %%)" \
+            [dict get $properties label] [dict get $properties tolerance] [dict get $properties unit] \
+            [dict get $properties held] [dict get $entry passed] [dict get $entry count] \
+            [expr {100 * [dict get $entry share]}] [expr {100 * $goal}]]
+    }
+    dict for {quantity properties} $quantities {
+        set unit [dict get $properties unit]
+        set label "[dict get $properties label] error, predicted [expr {$unit eq "dB" ? "less simulated" : "over simulated less 1"}]"
+        set spread [dict get $summary $quantity spread]
         if {$spread eq {}} {
-            lappend lines "$label, predicted less simulated: no figures to compare"
+            lappend lines "$label: no figures to compare"
             continue
         }
         lassign [dict get $spread median] median median_at
         lassign [dict get $spread worst] worst worst_at
-        lappend lines [format "%s, predicted less simulated, over %d figures: median %+.2f %s (%s), worst %+.2f %s (%s)" \
-            $label [dict get $spread count] $median $unit $median_at $worst $unit $worst_at]
+        lappend lines [format "%s, over %d figures: median %+.2f %s (%s), worst %+.2f %s (%s)" $label \
+            [dict get $spread count] $median $unit $median_at $worst $unit $worst_at]
     }
-    set misses [dict get $summary misses]
-    lappend lines "sizings that miss: [dict size $misses]"
-    dict for {name failing} $misses {
-        set hd3 {- -}
-        foreach row $rows {
-            if {[dict get $row sizing] eq $name && [dict get $row quantity] eq "hd3_dbc"} {
-                set hd3 [list [dict get $row predicted] [dict get $row simulated]]
-            }
+
+    set missing {}
+    set failing {}
+    dict for {quantity properties} $quantities {
+        lappend missing {*}[dict keys [dict get $summary $quantity misses]]
+        lappend failing {*}[dict keys [dict get $summary $quantity failures]]
+    }
+    lappend lines "sizings that miss: [llength [lsort -unique $missing]]"
+    dict for {quantity properties} $quantities {
+        if {[dict get $properties tolerance] eq "-"} continue
+        set label [dict get $properties label]
+        set misses [dict get $summary $quantity misses]
+        lappend lines "sizings that miss the $label: [dict size $misses]"
+        dict for {name rows} $misses {
+            lappend lines "$name misses the $label at [llength $rows] figures"
+            lappend lines {*}[lmap row $rows {row_line $row}]
         }
-        lappend lines "$name misses at [llength $failing] figures, HD3 predicted [lindex $hd3 0] simulated [lindex $hd3 1] dBc"
-        foreach row $failing {
-            if {[dict get $row status] eq "failed"} {
-                lappend lines [format "  %s %s %3s uA %s failed: %s" $name [dict get $row corner] [dict get $row ictrl_ua] \
-                    [dict get $row quantity] [dict get $row note]]
+    }
+    lappend lines "sizings with a figure that could not be compared: [llength [lsort -unique $failing]]"
+    dict for {quantity properties} $quantities {
+        dict for {name rows} [dict get $summary $quantity failures] {
+            lappend lines "$name has no [dict get $properties label] to compare at [llength $rows] figures"
+            lappend lines {*}[lmap row $rows {row_line $row}]
+        }
+    }
+    return $lines
+}
+
+# For each binding row of luzag size, given with its sense, the model's greatest error in the unsafe
+# sense over the compared rows: predicted above simulated for a row with a min, below it for a row with a
+# max, in dB or in % of the simulated figure as its quantity is compared. Where every figure errs on the
+# safe side the guard is negative, a credit of the least safe error. A tie goes to the sizing and corner
+# first in sort order. A row without a single figure has no guard, which is an error.
+proc luzag::predict::guards {rows senses} {
+    variable guard_figures
+    variable quantities
+    set answer {}
+    dict for {row sense} $senses {
+        if {![dict exists $guard_figures $row]} {
+            error "row $row has no figure in the comparison to take its guard from"
+        }
+        switch -- $sense {
+            min { set sign 1.0 }
+            max { set sign -1.0 }
+            default { error "row $row has the sense '$sense', neither min nor max" }
+        }
+        lassign [dict get $guard_figures $row] quantity ictrl
+        set errors {}
+        set missing 0
+        foreach compared $rows {
+            if {[dict get $compared quantity] ne $quantity || [dict get $compared ictrl_ua] ne $ictrl} continue
+            if {[dict get $compared error] eq "-"} {
+                incr missing
                 continue
             }
-            lappend lines [format "  %s %-7s %3s uA %s predicted %8s simulated %8s difference %s" $name [dict get $row corner] \
-                [dict get $row ictrl_ua] [dict get $row quantity] [dict get $row predicted] [dict get $row simulated] \
-                [dict get $row difference]]
+            lappend errors [list [expr {$sign * [dict get $compared error]}] [dict get $compared sizing] \
+                [dict get $compared corner]]
         }
+        if {[llength $errors] == 0} {
+            error "row $row has no figure to take its guard from ($missing compared rows without one)"
+        }
+        set sorted [lsort -index 2 $errors]
+        set sorted [lsort -index 1 $sorted]
+        set sorted [lsort -real -decreasing -index 0 $sorted]
+        lassign [lindex $sorted 0] guard sizing corner
+        dict set answer $row [dict create guard $guard unit [dict get $quantities $quantity unit] sizing $sizing \
+            corner $corner figures [llength $errors] missing $missing]
+    }
+    return $answer
+}
+
+# the guards as luzag::size::read_guards reads them, under a first line that says where they come from
+proc luzag::predict::write_guards {path guards source} {
+    set columns $luzag::size::guard_columns
+    set lines [list "# $source" [join $columns \t]]
+    dict for {row guard} $guards {
+        dict set guard row $row
+        dict set guard guard [format %.4f [dict get $guard guard]]
+        lappend lines [join [lmap column $columns {dict get $guard $column}] \t]
+    }
+    fileutil::writeFile $path [join $lines \n]\n
+}
+
+proc luzag::predict::guard_lines {guards} {
+    set lines {}
+    dict for {row guard} $guards {
+        set line [format "guard %-11s %+.3f %s" $row [dict get $guard guard] [dict get $guard unit]]
+        if {[dict get $guard guard] < 0} {
+            append line ", a credit,"
+        }
+        append line [format " from %s at %s over %d figures" [dict get $guard sizing] [dict get $guard corner] \
+            [dict get $guard figures]]
+        if {[dict get $guard missing] > 0} {
+            append line ", [dict get $guard missing] compared rows without a figure"
+        }
+        lappend lines $line
     }
     return $lines
 }
@@ -677,9 +932,12 @@ proc luzag::predict::main {arguments} {
     variable points
     variable report_columns
     variable columns
+    variable run_order
+    variable corner_figures
     set options [luzag::options [dict create -count 40 -seed 1 -corners {tt ss_hot ff_cold} \
         -out [luzag::ngspice::folder predict] -tables [luzag::ngspice::folder characterise] \
         -choice [luzag::ngspice::folder [file join kernels choice.tsv]] \
+        -limits [file join $luzag::ngspice::root signoff vga.limits.toml] \
         -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] -workers "" -kit ihp-sg13g2] $arguments]
     set count [dict get $options -count]
     if {![string is integer -strict $count] || $count < 1} {
@@ -708,6 +966,10 @@ proc luzag::predict::main {arguments} {
         error "the worker count must be a whole number of at least 1, not '$workers'"
     }
 
+    # the sense of each binding row, which its guard is taken in
+    set binding [luzag::limits::binding [luzag::limits::read [dict get $options -limits]] $luzag::size::predicted]
+    set senses [dict map {quantity row} $binding {dict get $row sense}]
+
     # tables, tt first since the draw is judged there and HD3 is compared there
     set names [concat tt [lsearch -all -inline -not -exact $corners tt]]
     set contexts [lmap corner $names {luzag::size::context [dict get $options -tables] $corner}]
@@ -717,7 +979,7 @@ proc luzag::predict::main {arguments} {
     # nothing of an earlier run is left to be read as this one's
     set out [file normalize [dict get $options -out]]
     file delete -force [file join $out sim] {*}[glob -nocomplain -directory $out s*.sizes.tcl] \
-        {*}[lmap name {sizings predicted simulated report} {file join $out $name.tsv}]
+        {*}[lmap name {sizings predicted simulated report guards} {file join $out $name.tsv}]
     file mkdir $out
     set drawn [sizings $seed $count $contexts]
     set kept [dict get $drawn kept]
@@ -739,8 +1001,11 @@ proc luzag::predict::main {arguments} {
     # sizing files, predictions and runs
     set tt [lindex $contexts 0]
     set predicted {}
-    set hd_jobs {}
-    set gain_jobs {}
+    set jobs [dict create]
+    foreach bench $run_order {
+        dict set jobs $bench {}
+    }
+    set plans {}
     set expected {}
     set sizing_rows {}
     foreach candidate $kept {
@@ -757,15 +1022,19 @@ proc luzag::predict::main {arguments} {
         luzag::netlist::write_vga $sizes $netlist
         lappend predicted {*}[predicted_rows $candidate $contexts $corners]
 
-        set run [run_folder $out $name hd tt]
-        lassign [luzag::size::bench_deck $kit hd tt 3.3 $netlist] deck figures
-        lappend hd_jobs $run $deck
-        dict set expected $run $figures
+        set runs [list {hd tt}]
         foreach corner $corners {
-            set run [run_folder $out $name gain $corner]
-            lassign [gain_deck $kit $corner $netlist] deck figures
-            lappend gain_jobs $run $deck
-            dict set expected $run $figures
+            foreach bench [list gain {*}[dict keys $corner_figures]] {
+                lappend runs [list $bench $corner]
+            }
+        }
+        dict set plans $name $runs
+        foreach run $runs {
+            lassign $run bench corner
+            set folder [run_folder $out $name $bench $corner]
+            lassign [deck $kit $bench $corner $netlist] text figures
+            dict lappend jobs $bench $folder $text
+            dict set expected $folder $figures
         }
 
         set drawn_parameters [dict get $candidate drawn]
@@ -777,24 +1046,21 @@ proc luzag::predict::main {arguments} {
     write_table [file join $out sizings.tsv] {sizing draw family max_gain_target_db min_gain_target_db parameters \
         x_min x_max least_headroom_v trim_authority} $sizing_rows
     write_table [file join $out predicted.tsv] $columns $predicted
-    puts "[llength $kept] sizings predicted and written, [expr {([llength $hd_jobs] + [llength $gain_jobs]) / 2}] runs\
-        on $workers workers [luzag::size::elapsed]"
+    set queue [concat {*}[dict values $jobs]]
+    puts "[llength $kept] sizings predicted and written, [expr {[llength $queue] / 2}] runs on $workers workers\
+        [luzag::size::elapsed]"
     flush stdout
 
-    # the hd transients first, so that the short gain runs fill the end
-    set status [luzag::pool::run $kit [concat $hd_jobs $gain_jobs] $workers]
+    set status [luzag::pool::run $kit $queue $workers]
     set simulated {}
     set figures 0
-    foreach candidate $kept {
-        set name [dict get $candidate name]
-        set gains {}
-        foreach corner $corners {
-            set run [run_folder $out $name gain $corner]
-            dict set gains $corner [outcome $status $run [dict get $expected $run]]
+    dict for {name runs} $plans {
+        set outcomes {}
+        foreach run $runs {
+            set folder [run_folder $out $name {*}$run]
+            dict set outcomes $run [outcome $status $folder [dict get $expected $folder]]
         }
-        set run [run_folder $out $name hd tt]
-        set hd [outcome $status $run [dict get $expected $run]]
-        foreach row [simulated_rows $name $gains $hd] {
+        foreach row [simulated_rows $name $outcomes] {
             lappend simulated $row
             if {[lindex $row 4] ne "-"} {
                 incr figures
@@ -806,15 +1072,25 @@ proc luzag::predict::main {arguments} {
 
     # comparison
     set rows [compare [read_table [file join $out predicted.tsv]] [read_table [file join $out simulated.tsv]] \
-        [lmap candidate $kept {dict get $candidate name}] $corners]
+        [dict keys $plans] $corners]
     write_table [file join $out report.tsv] $report_columns \
         [lmap row $rows {lmap column $report_columns {dict get $row $column}}]
     set summary [summary $rows]
-    foreach line [lines $summary $rows] {
+    foreach line [lines $summary] {
         puts $line
     }
     if {$figures == 0} {
         error "no run gave a figure, see the runs under [file join $out sim]"
     }
-    return $summary
+
+    # guards
+    set guards [guards $rows $senses]
+    set path [file join $out guards.tsv]
+    write_guards $path $guards "generated by luzag predict (lib/luzag/predict.tcl) from seed $seed, [llength $kept]\
+        sizings at [join $corners {, }]; luzag size reads its copy lib/luzag/guards.tsv"
+    puts "guards of the binding rows over the [llength $kept] sizings, written to $path"
+    foreach line [guard_lines $guards] {
+        puts $line
+    }
+    return [dict merge $summary [dict create guards $guards]]
 }

@@ -11,18 +11,10 @@ namespace eval luzag::size {
         op.idd_max_ma idd_max_ma
     }
 
-    # Guard bands: the model's largest error in the unsafe sense on the reference and the top candidate of
-    # the previous run (luzag size on commit 43cf6d2, doc/vga.rst), and at least 0.5 dB on each gain end.
-    # The maximum gain was predicted up to 1.02 dB high, the reference's HD3 2.37 dB low and the top
-    # candidate's noise 3.7 % low. The bandwidth and supply were predicted on the safe side only.
-    variable guards {
-        max_gain_db {1.02 dB}
-        min_gain_db {0.5 dB}
-        bw_mhz {0 %}
-        hd3_dbc {2.37 dB}
-        vn_max_nv {3.7 %}
-        idd_max_ma {0 %}
-    }
+    # guard bands and the least guard of a gain end
+    variable guards_file [file join [file dirname [file normalize [info script]]] guards.tsv]
+    variable guard_columns {row guard unit sizing corner figures missing}
+    variable least_gain_guard 0.5
 
     # binding rows of the limits file in use, each with its sense, limit, unit and guard
     variable rows {}
@@ -84,20 +76,68 @@ namespace eval luzag::size {
     variable samples 30
 }
 
-# The binding rows of a limits file with their guards, and its corners, kept for the run
-proc luzag::size::use_limits {path} {
+# The guard of each row of a guards file, as guard and unit. The file starts with a line that says where
+# its guards come from, then the header of guard_columns, then one row a line. A missing file, a row named
+# twice or not predicted, a line of other fields, a unit other than dB or % and a guard that is not a
+# number are errors naming the file, and a guard of -100 % or less is one too.
+proc luzag::size::read_guards {path} {
+    variable guard_columns
+    variable predicted
+    if {[file isfile $path] && ![string match "#*" [lindex [split [fileutil::cat $path] \n] 0]]} {
+        error "guards file $path does not start with a line '# ...' that says where its guards come from"
+    }
+    set rows [luzag::tsv_rows $path "guards file" $guard_columns 1]
+    set known [dict values $predicted]
+    set answer {}
+    foreach {number fields} $rows {
+        lassign $fields row guard unit
+        if {$row ni $known} {
+            error "guards file $path line $number names the row '$row', which is none of [join $known {, }]"
+        }
+        if {[dict exists $answer $row]} {
+            error "guards file $path line $number names the row $row a second time"
+        }
+        if {![luzag::finite $guard]} {
+            error "guards file $path line $number has the guard '$guard', which is not a number"
+        }
+        if {$unit ni {dB %}} {
+            error "guards file $path line $number has the unit '$unit', neither dB nor %"
+        }
+        if {$unit eq "%" && $guard <= -100} {
+            error "guards file $path line $number has a guard of $guard %, which leaves no limit"
+        }
+        dict set answer $row [list [expr {double($guard)}] $unit]
+    }
+    return $answer
+}
+
+# The binding rows of a limits file with their guards from a guards file, and its corners, kept for the
+# run. A guard is in dB on a row in dB and in % on any other, and each gain end keeps at least 0.5 dB.
+proc luzag::size::use_limits {path {guards_path ""}} {
     variable rows
     variable corners
-    variable guards
+    variable guards_file
+    variable least_gain_guard
     variable predicted
+    if {$guards_path eq ""} {
+        set guards_path $guards_file
+    }
     set limits [luzag::limits::read $path]
     set names [luzag::limits::check_corners $limits]
+    set guards [read_guards $guards_path]
     set answer {}
     dict for {quantity row} [luzag::limits::binding $limits $predicted] {
         if {![dict exists $guards $quantity]} {
-            error "row [dict get $row row] names $quantity, which has no guard band"
+            error "row [dict get $row row] names $quantity, which has no row in the guards file $guards_path"
         }
         lassign [dict get $guards $quantity] guard unit
+        set decibels [string match dB* [dict get $row unit]]
+        if {$decibels != ($unit eq "dB")} {
+            error "the guard of $quantity in $guards_path is in $unit, but row [dict get $row row] is in [dict get $row unit]"
+        }
+        if {$quantity in {max_gain_db min_gain_db}} {
+            set guard [expr {max($guard, $least_gain_guard)}]
+        }
         set figure [lindex [dict keys [dict filter $predicted value $quantity]] 0]
         dict set row figure $figure
         dict set row bench [lindex [split $figure .] 0]
@@ -652,11 +692,12 @@ proc luzag::size::main {arguments} {
     variable refine_count
     variable passes
     variable samples
+    variable guards_file
     set options [luzag::options [dict create -limits [file join $luzag::ngspice::root signoff vga.limits.toml] \
         -tables [luzag::ngspice::folder characterise] -simulate 1 -workers "" -benches $benches \
         -choice [luzag::ngspice::folder [file join kernels choice.tsv]] -families all -points $control_points \
         -sizes [file join $luzag::ngspice::root cells vga.sizes.tcl] -passes $passes -samples $samples -largest 1 \
-        -kit ihp-sg13g2 -out [luzag::ngspice::folder size]] $arguments]
+        -guards $guards_file -kit ihp-sg13g2 -out [luzag::ngspice::folder size]] $arguments]
     luzag::ngspice::kit_root [dict get $options -kit]
     foreach bench [dict get $options -benches] {
         if {$bench ni $benches} {
@@ -669,7 +710,8 @@ proc luzag::size::main {arguments} {
     if {![string is integer -strict [dict get $options -passes]] || [dict get $options -passes] < 0} {
         error "the correction passes must be a count, not '[dict get $options -passes]'"
     }
-    use_limits [dict get $options -limits]
+    use_limits [dict get $options -limits] [dict get $options -guards]
+    puts "guards of [dict get $options -guards]"
     foreach line [row_lines] {
         puts $line
     }

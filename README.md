@@ -44,11 +44,11 @@ bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kerne
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 408 s on a clean clone of commit e5a4bcf (`taskset -c 0,1 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. `luzag predict` (40 sizings, 160 ngspice runs) must end within 10 minutes on 2 cores, and took 398 s
-on a clean clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`). The whole CI
-run must end within 60 minutes on 2 cores. It took 39 min 20 s on a clean clone of commit 2ffba63 pinned to 2
-cores (`taskset -c 2,3 env CI=true bash .ci/run`, with another CI run on two other cores for most of it), of
-which sign-off took 13 min and `luzag predict` about 7.
+two workers. `luzag predict` (40 sizings) must end within 10 minutes on 2 cores. It took 398 s on a clean
+clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`), when it ran the gain
+and hd benches alone, 160 ngspice runs. The whole CI run must end within 60 minutes on 2 cores. It took 39 min
+20 s on a clean clone of commit 2ffba63 pinned to 2 cores (`taskset -c 2,3 env CI=true bash .ci/run`, with
+another CI run on two other cores for most of it), of which sign-off took 13 min and `luzag predict` about 7.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
