@@ -844,9 +844,9 @@ Prediction
 ``luzag predict ?-count N? ?-seed S? ?-corners LIST? ?-out FOLDER?`` measures how well the sizing model
 predicts ngspice on sizings that nobody chose. It draws N sizings (default 40, seed 1) across the design space
 of ``luzag size``, predicts each from the tables, simulates each schematic and compares the two. From the same
-comparison it takes the guard band of each binding row of ``luzag size``. The specification's goal is the gain
-within 1 dB of simulation on 90 % of the sizings, and the project's own goals are the bandwidth and the noise
-within 5 % on as many. The shares are scores and gate nothing. The command fails only when it cannot run, for
+comparison it takes the guard band of each binding row of ``luzag size``. The specification's goal on the gain
+and the project's own goals on the bandwidth and the noise are that at least 90 % of the sizings pass
+(Comparison). The shares are scores and gate nothing. The command fails only when it cannot run, for
 instance without tables, with a bench that prints no control points, or with a binding row that no sizing gave
 a figure for.
 
@@ -952,8 +952,9 @@ rows, which count against the share and are printed apart from the misses.
      - predicted less simulated, dB
      - no goal
 
-The tolerances are inclusive. For each quantity the command prints the share of passing sizings, and the
-median and the worst error by absolute value, each with its sign, sizing, corner and control point. It then
+The tolerances are inclusive. The command prints the share of passing sizings of each quantity with a goal,
+and for every quantity the median and the worst error by absolute value, each with its sign, sizing, corner and
+control point. It then
 prints every sizing that misses a quantity with its rows, and every sizing with a failed row with its reasons.
 
 Guards
