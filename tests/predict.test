@@ -327,7 +327,7 @@ test predict-draw-4 {a sizing once kept stays as the count grows, and draws out 
     set three [luzag::predict::sizings 7 3 [list $tt]]
     set kept [lmap candidate [dict get $two kept] {list [dict get $candidate draw] [dict get $candidate drawn]}]
     set grown [lmap candidate [lrange [dict get $three kept] 0 1] {list [dict get $candidate draw] [dict get $candidate drawn]}]
-    set rejected [concat [dict get $two unsaturated] [dict get $two unbuilt]]
+    set rejected [concat [dict get $two unsaturated] [dict get $two unheld] [dict get $two unbuilt]]
     list [expr {$kept eq $grown}] [dict get $two drawn] [expr {[llength $rejected] + 2 == [dict get $two drawn]}] \
         [lsort -unique [lmap entry [dict get $two unsaturated] {regexp {V out of saturation at tt$} [lindex $entry 1]}]]
 } -result {1 5 1 1}
@@ -352,6 +352,27 @@ test predict-saturation-2 {a device just past its saturation edge is refused, na
 test predict-saturation-3 {a headroom that is not a number is refused} -body {
     luzag::predict::unsaturated {bottom:stage1:source NaN} tt
 } -returnCodes error -result {headroom of bottom:stage1:source is 'NaN', not a number}
+
+test predict-hold-1 {trims at either end of their allowed share are kept} -body {
+    luzag::predict::unheld {bottom:stage1 0.25 top:stage2 1.75 top:stage1 1.0} tt
+} -result {}
+
+test predict-hold-2 {trims just outside their share are refused, the loop furthest out named, in both orders} -body {
+    set authority {bottom:stage1 0.249 top:stage2 1.76 bottom:stage2 1.0}
+    set reversed [concat {*}[lreverse [lmap {place value} $authority {list $place $value}]]]
+    list [luzag::predict::unheld $authority tt] [luzag::predict::unheld $reversed tt]
+} -result [lrepeat 2 {the loop at top:stage2 asks its trims for 1.76 of their balance current at tt, outside 0.25 to 1.75}]
+
+test predict-hold-3 {a trim share below nothing is refused, and one that is not a number is an error} -body {
+    list [luzag::predict::unheld {bottom:stage2 -0.4} tt] [catch {luzag::predict::unheld {top:stage1 NaN} tt} message] $message
+} -result {{the loop at bottom:stage2 asks its trims for -0.40 of their balance current at tt, outside 0.25 to 1.75} 1 {trim share of top:stage1 is 'NaN', not a number}}
+
+test predict-hold-4 {every kept sizing of drawn bias holds its loops at tt} -body {
+    set kept [dict get [luzag::predict::sizings 7 3 [list $tt]] kept]
+    lmap candidate $kept {
+        expr {[luzag::size::drawn_bias $candidate] ? [luzag::predict::unheld [luzag::predict::authority $candidate $tt] tt] eq "" : "one stage"}
+    }
+} -result {1 1 1}
 
 test predict-input-1 {missing tables stop the command with a non-zero exit} -body {
     lassign [luzag_command predict -count 1 -corners tt -tables [file join $scratch absent] \
@@ -428,6 +449,30 @@ test predict-alter-1 {the stepped gain and op runs of the report give the figure
     }
     set answer
 } -result {}
+
+test predict-noise-1 {the noise run of the report at both ends of the range gives the full bench's figures there} -body {
+    set netlist [file join $run_folder sim s02 vga.spice]
+    lassign [luzag::size::bench_deck ihp-sg13g2 noise tt 3.3 $netlist] deck names
+    set own [luzag::ngspice::run ihp-sg13g2 [file join $scratch own-noise] $deck $names]
+    set ends [luzag::ngspice::read_output [file join $run_folder sim s02 noise-tt] $names]
+    set answer {}
+    foreach name {vn_mingain_nv vn_maxgain_nv} {
+        if {abs([dict get $ends $name] / [dict get $own $name] - 1) > 1e-6} {
+            lappend answer "$name: ends [dict get $ends $name], all eleven points [dict get $own $name]"
+        }
+    }
+    list $answer [expr {[dict get $ends vn_max_nv] == max([dict get $own vn_mingain_nv], [dict get $own vn_maxgain_nv])}]
+} -result {{} 1}
+
+test predict-noise-2 {the noise run steps ictrl at 0 and 100 uA alone and keeps the worst of the two} -body {
+    lassign [luzag::predict::deck ihp-sg13g2 noise tt [file join $run_folder sim s02 vga.spice]] deck
+    list [regexp -all -inline -line {^foreach ic .*$} $deck] [regexp -all -line {^let top = density\[1\]$} $deck] \
+        [regexp -all -line {^let density = vector\(2\)$} $deck]
+} -result {{{foreach ic 0 0.0001}} 1 1}
+
+test predict-noise-3 {a noise bench that steps other control points is refused} -body {
+    luzag::predict::noise_ends "foreach ic 0 50e-6 100e-6\nlet density = vector(3)\n"
+} -returnCodes error -result {benches/noise.sp does not step ictrl over the control points 0 10 20 30 40 50 60 70 80 90 100 uA}
 
 test predict-run-3 {the one-stage sizing is drawn in the first cut's form with its map at k and no m=} -body {
     set sizing [lindex [table_rows [file join $run_folder sizings.tsv]] 0]

@@ -70,7 +70,16 @@ proc luzag::size::sense_device {context stage output} {
     } else {
         lassign [list 10 1.0 [expr {$bias_unit / 4}]] finger length current
     }
-    return [tailed $context $finger $length $finger $current $output $output 1]
+
+    # A sense finger's source sits 0.9 to 1.1 V below its gate, which leaves the table's VSB range where an
+    # output lies above about 2.2 V. Its cgg moves by 0.3 % from VSB 0.8 to 1.2 V at 12.5 uA at ss_hot, so
+    # it is then read at the top of the range with its drain a volt above its source.
+    if {[catch {tailed $context $finger $length $finger $current $output $output 1} device]} {
+        set top [lindex [lindex $luzag::tables::grids([luzag::tables::base [dict get $context tables] nmos $finger \
+            $length]) 1] end]
+        set device [table_device $context nmos $finger $length $finger $current 1.0 $top]
+    }
+    return $device
 }
 
 # The capacitance that a stage's input pair puts on the node that drives its gates, its cgd multiplied
@@ -236,10 +245,12 @@ proc luzag::size::bias {candidate context ictrl nominal} {
 
 # The first cut's bias at one end of the range, each branch from vdd through the mirrors as drawn there.
 # MNA copies iref into the diode MPA, MPL doubles that into nl, MCS takes ictrl out of it, and the load
-# tail MTL is 11 times what is left in MDL, so an error of the MNA copy comes back 11 times in the supply.
-# The loop's tail MNT is taken at its ratio, since its drain is not modelled.
+# tail MTL is k times what is left in MDL, so an error of the MNA copy comes back k times in the supply.
+# k is the candidate's ratio where it has one and the first cut's 11 otherwise. The loop's tail MNT is
+# taken at its ratio, since its drain is not modelled.
 proc luzag::size::first_cut_branches {candidate context ictrl result} {
     variable bias_unit
+    set ratio [expr {[dict exists $candidate ratio] ? [dict get $candidate ratio] : 11}]
     set vdd [dict get $context vdd]
     set reference [reference_vgs $context]
     set input_tail [dict get $result input tail]
@@ -255,11 +266,11 @@ proc luzag::size::first_cut_branches {candidate context ictrl result} {
     if {$ictrl > 0} {
         set diode [diode_vgs $context nmos 10 1.0 [expr {$ictrl / 2}]]
         set copy [expr {$ictrl * [mirror $context nmos 10 1.0 [expr {$ictrl / 2}] $nl $diode]}]
-        set control [expr {11 * $ictrl * [mirror $context nmos 10 1.0 [expr {$ictrl / 2}] $input_tail $diode]}]
+        set control [expr {$ratio * $ictrl * [mirror $context nmos 10 1.0 [expr {$ictrl / 2}] $input_tail $diode]}]
     }
     set remainder [expr {max($steered - $copy, 1e-6)}]
     set diode [diode_vgs $context nmos 10 1.0 [expr {$remainder / 4}]]
-    set load [expr {11 * $remainder * [mirror $context nmos 10 1.0 [expr {$remainder / 4}] $load_tail $diode]}]
+    set load [expr {$ratio * $remainder * [mirror $context nmos 10 1.0 [expr {$remainder / 4}] $load_tail $diode]}]
     set offset [expr {[dict get $candidate offset] * [mirror $context nmos 10 1.0 $bias_unit $input_tail $reference]}]
     return [dict create iref 100e-6 ictrl $ictrl pa $pa steered_reference $steered pb $pb common_mode_reference $pb \
         loop [expr {2 * $bias_unit}] \

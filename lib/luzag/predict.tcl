@@ -25,6 +25,11 @@ namespace eval luzag::predict {
     variable guard_figures [list max_gain_db {gain_db 100} min_gain_db {gain_db 0} bw_mhz {bw_mhz 100} \
         hd3_dbc {hd3_dbc 100} vn_max_nv [list vn_max_nv $whole_range] idd_max_ma [list idd_max_ma $whole_range]]
 
+    # The noise is compared at both ends of the control range, where the model puts the worst point of the
+    # noise row, and benches/noise.sp runs at those two of its eleven points, since at all eleven the noise
+    # runs alone took more than the whole budget of luzag predict.
+    variable noise_points {0 100}
+
     # the order of the pool, the hd transients first and then the longer runs, so that short ones fill the end
     variable run_order {hd noise gain op bw}
 
@@ -201,7 +206,7 @@ proc luzag::predict::one_stage {drawn contexts} {
     dict set stage trim_fingers [luzag::size::fingers [dict get $split trim_current] $first_cut_balance]
     set candidate [dict create name "" family one stages [list $stage] x_min [expr {$offset / $sum}] \
         x_max [expr {($offset + $ratio * 100e-6) / $sum}] map [dict create feed 0.0 reference 200e-6 sum $sum] \
-        offset $offset ratio $ratio sources [dict get $split count]]
+        offset $offset ratio $ratio sources [dict get $split count] first_cut 1]
     return [luzag::size::with_tails $candidate]
 }
 
@@ -293,6 +298,43 @@ proc luzag::predict::unsaturated {headroom corner} {
     return ""
 }
 
+# The trims of each common-mode loop at both ends of the range, by end and stage, on a sizing with drawn bias
+proc luzag::predict::authority {candidate context} {
+    set answer {}
+    foreach end {bottom top} ictrl {0 100} {
+        set number 0
+        foreach result [dict get [point $candidate $context $ictrl 0] results] {
+            dict set answer $end:stage[incr number] [dict get $result authority]
+        }
+    }
+    return $answer
+}
+
+# Why a sizing's loops cannot hold their outputs, the loop furthest outside the share of its balance current
+# that luzag size allows its trims, or nothing where every loop is inside. The model reads a trim that
+# would carry less than nothing at a microampere, so such a sizing is outside what it describes. Ties go to
+# the name first in sort order.
+proc luzag::predict::unheld {authority corner} {
+    lassign $luzag::size::authority_range low high
+    set worst {}
+    foreach place [lsort [dict keys $authority]] {
+        set value [dict get $authority $place]
+        if {![luzag::finite $value]} {
+            error "trim share of $place is '$value', not a number"
+        }
+        set outside [expr {max($low - $value, $value - $high)}]
+        if {$outside > 0 && ($worst eq "" || $outside > [lindex $worst 1])} {
+            set worst [list $place $outside $value]
+        }
+    }
+    if {$worst eq ""} {
+        return ""
+    }
+    lassign $worst place - value
+    return [format "the loop at %s asks its trims for %.2f of their balance current at %s, outside %g to %g" \
+        $place $value $corner $low $high]
+}
+
 # Sizings from a seed until count are kept, each drawn sizing built and judged at tt alone, so that the
 # corners compared do not move it. A draw that cannot be built or is out of saturation is counted and
 # passed over, and the next draw takes its place.
@@ -304,6 +346,7 @@ proc luzag::predict::sizings {seed count contexts} {
     set drawn 0
     set unbuilt {}
     set unsaturated {}
+    set unheld {}
     while {[llength $kept] < $count && $drawn < $draws_per_sizing * $count} {
         set parameters [draw state]
         incr drawn
@@ -319,13 +362,20 @@ proc luzag::predict::sizings {seed count contexts} {
             lappend unsaturated [list $drawn $reason]
             continue
         }
+        if {[luzag::size::drawn_bias $candidate]} {
+            set reason [unheld [authority $candidate $tt] tt]
+            if {$reason ne ""} {
+                lappend unheld [list $drawn $reason]
+                continue
+            }
+        }
         set name [format s%02d [expr {[llength $kept] + 1}]]
         dict set candidate name $name
         dict set candidate drawn $parameters
         dict set candidate draw $drawn
         lappend kept $candidate
     }
-    return [dict create kept $kept drawn $drawn unbuilt $unbuilt unsaturated $unsaturated]
+    return [dict create kept $kept drawn $drawn unbuilt $unbuilt unsaturated $unsaturated unheld $unheld]
 }
 
 # The first cut's sizing file redrawn for a one-stage sizing: the input and load pairs, the map's control
@@ -406,6 +456,7 @@ proc luzag::predict::bench_figures {bench} {
 proc luzag::predict::predicted_rows {candidate contexts corners} {
     variable points
     variable corner_figures
+    variable noise_points
     set name [dict get $candidate name]
     set rows {}
     foreach context $contexts {
@@ -413,7 +464,7 @@ proc luzag::predict::predicted_rows {candidate contexts corners} {
         set compared [expr {$corner in $corners}]
         if {!$compared && $corner ne "tt"} continue
         set reason ""
-        if {[catch {luzag::size::predict [at_corner $candidate $context] $context $points} prediction]} {
+        if {[catch {luzag::size::predict [at_corner $candidate $context] $context $noise_points} prediction]} {
             set reason "no prediction: $prediction"
         }
         if {$compared} {
@@ -484,6 +535,28 @@ proc luzag::predict::altered {deck bench} {
     return $deck
 }
 
+# The noise bench at the control points of noise_points alone, its worst taken over them. A bench whose
+# loop, vector or top point reads otherwise is an error.
+proc luzag::predict::noise_ends {deck} {
+    variable points
+    variable noise_points
+    if {![regexp -line {^\s*foreach\s+ic\s+(.*)$} $deck line values]
+        || [lmap value $values {format %g [expr {$value * 1e6}]}] ne $points} {
+        error "benches/noise.sp does not step ictrl over the control points [join $points] uA"
+    }
+    set count [llength $points]
+    set last [expr {[llength $noise_points] - 1}]
+    set kept "foreach ic [join [lmap ictrl $noise_points {format %g [expr {$ictrl * 1e-6}]}]]"
+    foreach {from to} [list $line $kept "vector($count)" "vector([llength $noise_points])" \
+        "density\[[expr {$count - 1}]\]" "density\[$last\]"] {
+        if {[string first $from $deck] < 0} {
+            error "benches/noise.sp has no '$from' to run at the control points [join $noise_points] uA"
+        }
+        set deck [string map [list $from $to] $deck]
+    }
+    return $deck
+}
+
 # one bench's deck on a schematic at a corner and the names it prints, the gain and op benches altered
 proc luzag::predict::deck {kit bench corner netlist} {
     if {$bench eq "gain"} {
@@ -493,6 +566,9 @@ proc luzag::predict::deck {kit bench corner netlist} {
     }
     if {$bench in {gain op}} {
         set deck [altered $deck $bench]
+    }
+    if {$bench eq "noise"} {
+        set deck [noise_ends $deck]
     }
     return [list $deck $names]
 }
@@ -770,12 +846,7 @@ proc luzag::predict::notes {candidate contexts} {
         }
         lappend headroom [format "%s %.3f" $corner [tcl::mathfunc::min {*}[dict values $margins]]]
         if {![luzag::size::drawn_bias $candidate]} continue
-        set values {}
-        foreach ictrl {0 100} {
-            foreach result [dict get [point $candidate $context $ictrl 0] results] {
-                lappend values [dict get $result authority]
-            }
-        }
+        set values [dict values [authority $candidate $context]]
         lappend authority [format "%s %.2f to %.2f" $corner [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
     return [list [join $headroom {, }] [expr {[llength $authority] ? [join $authority {, }] : "-"}]]
@@ -983,10 +1054,10 @@ proc luzag::predict::main {arguments} {
     file mkdir $out
     set drawn [sizings $seed $count $contexts]
     set kept [dict get $drawn kept]
-    puts [format "drew %d sizings from seed %s for %d kept: %d out of saturation at tt, %d not built %s" \
-        [dict get $drawn drawn] $seed [llength $kept] [llength [dict get $drawn unsaturated]] \
-        [llength [dict get $drawn unbuilt]] [luzag::size::elapsed]]
-    foreach {kind label} {unsaturated "out of saturation" unbuilt "not built"} {
+    puts [format "drew %d sizings from seed %s for %d kept: %d out of saturation at tt, %d with a loop out of\
+        hold at tt, %d not built %s" [dict get $drawn drawn] $seed [llength $kept] [llength [dict get $drawn unsaturated]] \
+        [llength [dict get $drawn unheld]] [llength [dict get $drawn unbuilt]] [luzag::size::elapsed]]
+    foreach {kind label} {unsaturated "out of saturation" unheld "loop out of hold" unbuilt "not built"} {
         foreach entry [dict get $drawn $kind] {
             puts "draw [lindex $entry 0] $label: [lindex $entry 1]"
         }
