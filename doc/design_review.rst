@@ -285,3 +285,35 @@ on the schematic at every corner the output common mode is 2 to 4 uV off in the 
 settled in the third. benches/cmfb.sp keeps both ends of the range on a 0.95 us transient. tests/shortform.test
 holds each short form against its long form in tests/cases on the schematic at tt and ss_hot, HD3 and HD2
 within 0.5 dB and the common-mode figures within 10 % (doc/vga.rst, Sign-off budget).
+
+Review of the third sizing attempt and the second cut
+-----------------------------------------------------
+
+A review of the plan's third sizing attempt found that the bandwidth and HD3 models of the sizing step err in
+both senses from one family to the next, so a guard borrowed from one candidate is wrong for the next. The
+findings of that review that the sizing attempt itself meets are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 12 30
+
+   * - #
+     - finding
+     - what the project does
+     - state
+     - test or run
+   * - 31
+     - The bandwidth and HD3 models err in both senses by family
+     - The tables hold cgg with both overlaps, cgd, cdg and the drain-bulk capacitance of every bias point,
+       and each stage's pole counts every capacitance on its output at each device's own bias, the next
+       input pair at its Miller factor (doc/luzag.rst, Node capacitance). ``luzag predict`` compares the
+       bandwidth, the noise and the supply current as well as the gain and HD3 on its generated set, and every
+       guard of ``luzag size`` is the model's largest unsafe error over that set, a credit only where every
+       sizing errs on the safe side. The HD3 model is not mended yet.
+     - built for the bandwidth, noise and guards, open for HD3
+     - tests/bandwidth.test holds the node against hand sums and m1p of the kept candidate within 5 % of its
+       schematic (4.1 % low), and tests/characterise_second.test each capacitance against an ac run. The run
+       of ``luzag predict`` on commit b759828 reads the two-stage bandwidths 3.1 to 9.6 % high (median
+       4.7 %) and the one-stage ones within 3.9 %, where the old model read -22.7 to +24.4 % on commit
+       fdc3a6f. Its guards are in lib/luzag/guards.tsv, 9.6 % on the bandwidth and 16.7 dB on HD3
+       (doc/vga.rst, Rows and guard bands).

@@ -959,15 +959,18 @@ and the rest two-stage sizings built by ``luzag size``'s own ``two_stage``. Ever
 Finger widths follow the rules of ``luzag size`` (input pairs in 10 um fingers, loads in 2 um fingers below
 10 um of width and in 5 um fingers above), so they are not drawn on their own. Each sizing's map is solved
 for its drawn gain ends at the worst of the corners compared. A sizing is kept only if every modelled device
-has VDS at least VDSAT at both ends of the range at tt. A draw that cannot be built or is out of saturation is
+has VDS at least VDSAT at both ends of the range at tt, and, where its bias is drawn, only if each loop asks its
+trims for 0.25 to 1.75 times their balance current at both ends at tt, the share that ``luzag size`` allows.
+The model reads a trim that would carry less than nothing at a microampere, so a sizing outside that share
+is one it does not describe. A draw that cannot be built, is out of saturation or has a loop out of hold is
 counted and printed, and the next draw takes its place. A kept sizing is never dropped or redrawn.
 
 Comparison
 ^^^^^^^^^^
 
 For each sizing and each corner the tool takes the gain at the eleven control points from the cascade at each
-point, and the bandwidth at maximum gain, the worst input noise density at 10 MHz over the eleven points and
-the supply current, the greater of both ends, from ``luzag::size::predict``, the model of ``luzag size``. HD3 at
+point, and the bandwidth at maximum gain, the worse input noise density at 10 MHz of the two ends of the range
+and the supply current, the greater of both ends, from ``luzag::size::predict``, the model of ``luzag size``. HD3 at
 maximum gain at 0.5 Vpp of output comes from the same call at tt. It writes the schematic and runs the benches
 through ``luzag::size::bench_deck`` in the worker pool.
 
@@ -990,9 +993,9 @@ through ``luzag::size::bench_deck`` in the worker pool.
      - each corner given
      - bw_mhz
      - 100
-   * - noise
+   * - noise, at 0 and 100 uA
      - each corner given
-     - vn_max_nv
+     - vn_max_nv, the worse of the two
      - 0-100, the whole range
    * - op
      - each corner given
@@ -1002,7 +1005,11 @@ through ``luzag::size::bench_deck`` in the worker pool.
 The gain and op benches step ictrl with ``alter`` on the control source and no reset, in place of
 ``alterparam`` and a reset at each point, as benches/noise.sp does. Each analysis solves its own operating
 point, so the figures stay those of the bench's own form, which case predict-alter-1 runs beside them, and a
-gain run takes half the time. The pool starts the hd transients first, then the runs of noise, gain, op and bw,
+gain run takes half the time. The noise bench runs at both ends of the range alone, since at its eleven
+points the noise runs took 1055 s of the 1951 s that all runs took in a run of commit fdc3a6f on two cores,
+more than the whole budget.
+The model puts the worst point of the noise row at 0 uA, where the gain is least (case predict-noise-4), and
+case predict-noise-1 holds both ends of the shortened run to the full bench's figures there. The pool starts the hd transients first, then the runs of noise, gain, op and bw,
 the longest first, so that the short ones fill the end.
 
 predicted.tsv and simulated.tsv hold one figure a line. The table reader refuses a control point that is
@@ -1095,58 +1102,103 @@ fails. The command prints each guard with its sizing and corner and writes them 
 file, a first line without ``#``, another header, a line of other fields, a row named twice or unknown, a
 unit other than dB or %, a guard that is not a number, a guard in % of -100 or less, a guard whose unit does
 not match its row and a binding row without a guard are errors. Each gain end keeps at least 0.5 dB whatever
-the file says. The committed copy holds the guards of the second attempt (doc/vga.rst, Rows and guard bands)
-until the output of a run of ``luzag predict`` on the third attempt's model replaces it.
+the file says. The committed copy holds the guards of the run under Results. tests/size.test holds its cases
+to the second attempt's constant guards, a case file of its own, so that a new set moves none of them.
 
 Results
 ^^^^^^^
 
-Figures from ``tclsh bin/luzag predict`` on a clean clone of commit b3019f9 pinned to two cores
-(``taskset -c 0,1``, after ``make kernels``), seed 1, 40 sizings at tt, ss_hot and ff_cold. 48 draws gave the
-40 sizings, 32 of two stages and 8 of one. Six draws were out of saturation at tt, each with a load tail at the
-bottom of the range, and two could not be built because they read outside the tables.
+Figures from ``tclsh bin/luzag predict`` on commit b759828 (``taskset -c 0-5``, six workers, after
+``make characterise`` with the capacitance columns), seed 1, 40 sizings at tt, ss_hot and ff_cold. 52 draws gave
+the 40 sizings, 32 of two stages and 8 of one. Seven draws were out of saturation at tt, three had a loop out of
+hold at tt and two could not be built because they read outside the tables.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - this run
-     - the thesis (section 8.5.2 and the conclusions of chapter 8)
-   * - share of sizings with the gain within 1 dB
-     - 39 of 40, 97.5 % (goal 90 %)
-     -
-   * - gain error, predicted less simulated, 1320 figures
-     - median +0.05 dB, worst +1.06 dB, 1260 of them within 0.5 dB
+     - goal, or the thesis (section 8.5.2 and the conclusions of chapter 8)
+   * - gain within 1 dB
+     - 38 of 40 sizings, 95.0 %
+     - 90 %
+   * - gain error, 1316 figures
+     - median +0.03 dB, worst +1.01 dB (s39 ff_cold 100 uA), 1258 within 0.5 dB
      - within 1 to 2 dB for gain and noise
+   * - bandwidth within 5 %
+     - 20 of 40 sizings, 50.0 %
+     - 90 %
+   * - bandwidth error, 118 figures
+     - median +4.17 %, worst +9.63 % (s25 ss_hot), two stages +3.06 to +9.63 %, one stage -3.93 to +2.69 %
+     -
+   * - noise within 5 %
+     - 34 of 40 sizings, 85.0 %
+     - 90 %
+   * - noise error, 118 figures
+     - median -1.85 %, worst -7.64 % (s39 ff_cold)
+     - within 1 to 2 dB for gain and noise
+   * - supply error, 118 figures
+     - median +0.40 %, worst +1.16 % (s19 ss_hot)
+     -
    * - HD3 error at maximum gain, 40 figures
-     - median -2.46 dB, worst -17.68 dB
+     - median +2.42 dB, worst -16.69 dB (s16 tt)
      - usually within 6 dB for HD3 between -30 and -70 dBc
    * - HD3 error where the simulated HD3 lies between -30 and -70 dBc
-     - 22 of 31 within 6 dB
+     - 23 of 33 within 6 dB
      -
 
-The one sizing that misses the gain is s32, two stages with G1 3.50, plain sources and loads of L 0.45 and
-1 um, predicted 1.06, 1.04 and 1.01 dB high at ss_hot at 0, 10 and 20 uA and within 1 dB elsewhere. Its model
-headroom is the least of the run, 0.030 to 0.047 V, and its common-mode loops ask their trims for a negative
-current at one end, which the trim rule of ``luzag size`` would refuse. s18 has such trims too and passes, so
-the report does not settle the cause.
+Both own goals of this run are missed, and the luzag:predict row of signoff/pending holds them. Every two-stage
+bandwidth is read high, by 4.7 % at the median, and no one-stage bandwidth is read more than 3.9 % off. The hand
+sum of m1p under Node capacitance lies 4.1 % under its schematic, the second simulations of doc/characterise.rst
+read a diode of 2 um fingers 7.5 % low and an input pair's drain current at 10 um fingers up to 20 % low, and
+the two poles of a cascade are coupled through the second input pair's cgd, which one pole a stage leaves out.
+The two largest errors, s25 (+9.63 %) and s06 (+8.58 %), both at ss_hot, have devices the model puts out of
+saturation there (s25 by 0.033 V), which the draw judges at tt alone. The one-stage sizings hold their noise
+within 7.6 % and the two-stage ones within 5.1 %, every error on the low side.
 
-Nine HD3 figures lie more than 6 dB from simulation. Seven of them belong to the eight one-stage sizings
-(s08, s12, s13, s15, s16, s28 and s38), and eight of the nine are predicted too low, at -57 to -72 dBc, where the
-model expects the square-law terms of near-equal tails to cancel (s25: -70.82 predicted against -53.14 dBc
-simulated). The output conductances and the common-mode loop, which the HD3 prediction leaves out, then set
-HD3, as for the gain cell under Distortion and noise of two-VCCS circuits. Below about -55 dBc the model's HD3
-is therefore no safe bound, and the guard of 2.37 dB that ``luzag size`` holds on its HD3 row does not cover
-it. Its kept candidate read 6.8 to 7.4 dB low in the run of commit 7283318 (doc/vga.rst, Model error) and
-3.9 to 4.5 dB low on the refined grid in the run of commit e5a4bcf.
+Two sizings have rows that could not be compared, counted apart from the misses. s36 asks a 2 um load for
+1.2 mA in four fingers at ss_hot, past the table's top row at VSB 1.2 V, and s39's one-stage load at ss_hot and
+90 uA needs a source voltage above the table's VSB range. The VSB grid stops at 1.2 V because a drain at 2.0 V
+above it then reaches the 3.3 V rating between drain and bulk. A grid point past it would hold only the lower
+VDS points, and it would not fit the characterisation's budget, which this run's tables already use to within
+15 s (README, Budget).
 
-On the tables of the refined VDS grid (doc/characterise.rst), in the CI run of commit 2ffba63, the same seed
-draws the same 40 sizings. The share is again 39 of 40, the gain error has a median of -0.03 dB and a worst of
-+1.02 dB, again s32 at ss_hot and 0 uA and now the only point past 1 dB, and the HD3 error has a median of
-+2.42 dB and a worst of -16.69 dB (s16), with 22 of the 31 figures between -30 and -70 dBc within 6 dB.
+The HD3 model is unchanged, and its median and worst error are those of the run of commit 2ffba63, on a set
+that differs from it only where the trims rule drew other sizings. Ten figures lie more than 6 dB from simulation, most of them one-stage sizings predicted at -57 to
+-72 dBc where the model expects the square-law terms of near-equal tails to cancel, and the output
+conductances and the common-mode loop, which the HD3 prediction leaves out, set HD3 there. The HD3 guard of
+this run, 16.69 dB, is the model's error on s16.
 
-The run on the earlier grid took 398 s, of which the 160 ngspice runs took 389 s on two workers. Those runs
-were the gain and hd benches alone, before the bandwidth, noise and supply were compared.
+The guards of this run, which lib/luzag/guards.tsv holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - guard
+     - from
+   * - max_gain_db
+     - +1.013 dB
+     - s39 at ff_cold
+   * - min_gain_db
+     - -0.002 dB, a credit, which the least gain guard of 0.5 dB overrides
+     - s05 at ff_cold
+   * - bw_mhz
+     - +9.626 %
+     - s25 at ss_hot
+   * - hd3_dbc
+     - +16.691 dB
+     - s16 at tt
+   * - vn_max_nv
+     - +7.642 %
+     - s39 at ff_cold
+   * - idd_max_ma
+     - +0.497 %
+     - s05 at ff_cold
+
+The first run of ``luzag predict``, on commit b3019f9 before the bandwidth, noise and supply were compared,
+held the gain within 1 dB on 39 of 40 sizings with a median error of +0.05 dB and a worst of +1.06 dB, and
+took 398 s on two cores.
 
 ``tests/predict.test`` holds the comparison on stand-in pairs of tables (a gain 0.99 dB passing and 1.01 dB
 missing, a bandwidth and a noise 4.99 % passing and 5.01 % missing, each on either side, and a simulated

@@ -803,43 +803,59 @@ The binding rows, their limits and the corners come from a limits file, by defau
 (``-limits FILE``, doc/luzag.rst, Limits files). Each predicted row is held inside its limit by its guard
 band, the model's largest error in the unsafe sense, and by at least 0.5 dB on each gain end. The guards come
 from lib/luzag/guards.tsv (``-guards FILE``), a copy of the file that ``luzag predict`` writes from its
-generated set (doc/luzag.rst, Guards). The copy committed now holds the guards of this attempt, taken on the
-reference and the top candidate of the previous run, commit 43cf6d2, below.
+generated set (doc/luzag.rst, Guards). The copy now holds the guards of the run of ``luzag predict`` on commit
+b759828, each the model's largest error in its unsafe sense over the 40 sizings and three corners of that run
+(doc/luzag.rst, Prediction, Results). The second attempt below ran with constant guards taken on the reference
+and the top candidate of the run of commit 43cf6d2.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - guard
+     - guard from the set of b759828
+     - held at
+     - guard of the second attempt
      - held at
    * - max_gain
      - at least 12 dB
+     - 1.013 dB, s39 at ff_cold
+     - 13.013 dB
      - 1.02 dB
      - 13.02 dB
    * - min_gain
      - at most -3 dB
+     - 0.5 dB, the least a gain end keeps, over a credit of 0.002 dB
+     - -3.5 dB
      - 0.5 dB
      - -3.5 dB
    * - bandwidth
      - at least 250 MHz
+     - 9.626 %, s25 at ss_hot
+     - 274.1 MHz
      - 0 %
      - 250 MHz
    * - hd3
      - at most -40 dBc
+     - 16.691 dB, s16 at tt
+     - -56.69 dBc
      - 2.37 dB
      - -42.37 dBc
    * - noise
      - at most 8 nV/rtHz
+     - 7.642 %, s39 at ff_cold
+     - 7.432 nV/rtHz
      - 3.7 %
      - 7.715 nV/rtHz
    * - supply_current
      - at most 5 mA
+     - 0.497 %, s05 at ff_cold
+     - 4.975 mA
      - 0 %
      - 5 mA
 
 The control map is solved so that the worst corner reaches the guarded gain ends, 13.02 dB at the top of the
-range and -3.5 dB at the bottom.
+range and -3.5 dB at the bottom in the second attempt.
 
 Search
 ~~~~~~

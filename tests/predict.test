@@ -464,6 +464,13 @@ test predict-noise-1 {the noise run of the report at both ends of the range give
     list $answer [expr {[dict get $ends vn_max_nv] == max([dict get $own vn_mingain_nv], [dict get $own vn_maxgain_nv])}]
 } -result {{} 1}
 
+test predict-noise-4 {the model puts the worst noise of every kept sizing of a draw at 0 uA, an end that the shortened run keeps} -body {
+    lmap candidate [dict get [luzag::predict::sizings 7 3 [list $tt]] kept] {
+        set noise [dict get [luzag::size::predict [luzag::predict::at_corner $candidate $tt] $tt $points] vn_points]
+        lsearch -exact $noise [tcl::mathfunc::max {*}$noise]
+    }
+} -result {0 0 0}
+
 test predict-noise-2 {the noise run steps ictrl at 0 and 100 uA alone and keeps the worst of the two} -body {
     lassign [luzag::predict::deck ihp-sg13g2 noise tt [file join $run_folder sim s02 vga.spice]] deck
     list [regexp -all -inline -line {^foreach ic .*$} $deck] [regexp -all -line {^let top = density\[1\]$} $deck] \

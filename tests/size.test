@@ -11,6 +11,9 @@ set scratch [file join $root build tests size]
 file delete -force $scratch
 set tables [file join $scratch tables]
 
+# the cases hold their figures to the second attempt's guards, whatever lib/luzag/guards.tsv holds
+set luzag::size::guards_file [file join $cases guards_second_attempt.tsv]
+
 # both devices at the lengths of the candidate family and the map's PMOS mirror over the five corners,
 # then the kernel pick
 set grid $luzag::characterise::grid
@@ -24,7 +27,8 @@ luzag::kernels::main [list -tables $tables -second 0 -out [file join $scratch ke
 # run, with one correction pass and no mismatch samples, since the cases compare gain ends, supply current,
 # per-device noise and the device check, and the other benches' transients would double the file's time.
 set run [luzag::size::main [list -tables $tables -choice [file join $scratch kernels choice.tsv] \
-    -families {{3 1 1.0 2.0}} -points {0 100} -benches {gain op} -passes 1 -samples 0 -largest 0 -out [file join $scratch run]]]
+    -families {{3 1 1.0 2.0}} -points {0 100} -benches {gain op} -passes 1 -samples 0 -largest 0 \
+    -guards $luzag::size::guards_file -out [file join $scratch run]]]
 set top [dict get [lindex [dict get $run ranked] 0] name]
 
 # made-up candidates of a case file, each judged by the rules of the pick

@@ -12,7 +12,7 @@ in doc/design_review.rst.
 
 | command | what it does |
 |---|---|
-| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, searches the sizing candidates and closes the top one on its schematic in `luzag size`, compares the model with ngspice on 40 drawn sizings in `luzag predict`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
+| `make` | writes the device tables with `luzag characterise`, compares the distortion and noise predictions with ngspice in `luzag cancel`, compares and picks the V-I kernels in `luzag kernels`, searches the sizing candidates and closes the top one on its schematic in `luzag size`, compares the model with ngspice on 40 drawn sizings and writes the guards of each row in `luzag predict`, proves the graph parameters with `luzag graphs` and `luzag prove`, builds the schematic and the layout from source and runs `signoff run signoff/vga.toml` |
 | `make test` | runs the project's own tests (`tests/all.tcl`), which end with a line "N passed, N failed" |
 
 Both need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -35,8 +35,9 @@ view, study and fault with its reason and figure.
 ## Budget
 
 The full characterisation (`make characterise`, 120 ngspice runs of one finger each) must end within 5 minutes on
-2 cores. It took 175 s on a clean clone of commit e5a4bcf pinned to 2 cores (`taskset -c 0,1 make characterise`, a
-pool of two workers). The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on
+2 cores. With the capacitance sweeps of each run it took 285 s with the code of commit 6ac6798 pinned to 2 cores
+(`taskset -c 0,1 make characterise`, a pool of one worker, each run read while the next one ran), and the code
+of commit 1e7a9a6 took 290 s the same way beside a CI run and other sizing runs on the other cores. The proof of the appendix rows (`make prove`, 134 ngspice runs) must end within 2 minutes on
 2 cores. It took 2.48 s on a clean clone of commit c4003c8 pinned to 2 cores (`taskset -c 4,5 make prove`, a pool
 of one worker). `luzag cancel` (6 transients, 3 noise runs, an operating point and the hd bench) must end within 2
 minutes on 2 cores. It took 3.57 s on a clean clone of commit e0525b7 pinned to 2 cores (`taskset -c 4,5 tclsh
@@ -44,11 +45,12 @@ bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kerne
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 408 s on a clean clone of commit e5a4bcf (`taskset -c 0,1 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. `luzag predict` (40 sizings) must end within 10 minutes on 2 cores. It took 398 s on a clean
-clone of commit b3019f9 (`taskset -c 0,1 tclsh bin/luzag predict` after `make kernels`), when it ran the gain
-and hd benches alone, 160 ngspice runs. The whole CI run must end within 60 minutes on 2 cores. It took 39 min
-20 s on a clean clone of commit 2ffba63 pinned to 2 cores (`taskset -c 2,3 env CI=true bash .ci/run`, with
-another CI run on two other cores for most of it), of which sign-off took 13 min and `luzag predict` about 7.
+two workers. `luzag predict` (40 sizings, 520 ngspice runs of the gain, bw, noise, op and hd benches) must end
+within 10 minutes on 2 cores. It took 523 s in a worktree of commit b759828 (`taskset -c 4,5 tclsh bin/luzag
+predict`, a pool of two workers, with the project's tests on four other cores). The whole CI run must end
+within 60 minutes on 2 cores. It took 58 min 30 s on a clean clone of commit 6525c4d pinned to 2 cores
+(`taskset -c 6,7 env CI=true bash .ci/run`), with characterisation and sizing runs on the other six cores for
+most of it, where the same run of commit 2ffba63 took 39 min 20 s beside one other CI run.
 
 `make bench-size` compares the sizing model's serial CPU time for two candidates at five corners and eleven
 control points with one ngspice process running their gain bench in a fixed reference form (doc/luzag.rst, The
