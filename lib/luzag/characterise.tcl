@@ -217,16 +217,7 @@ proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} 
 
     # device quantities are saved only now, since a save list would also drop the noise vectors
     set probes [list i(vd) [probe $name gds]]
-    lappend control "save $probes"
-    set index 0
-    foreach {alters vsb} $biases {
-        set stop [format %.6g [expr {$sign * [points $vsb] * $step}]]
-        lappend control {*}$alters \
-            "dc vg 0 $stop [expr {$sign * $step}]" \
-            "wrdata sweep-$index.txt $probes" \
-            "destroy all"
-        incr index
-    }
+    lappend control "save $probes" {*}[sweeps $biases $sign 1 sweep $probes]
 
     # The twin is a circuit of its own, written out by echo and sourced, so that it costs nothing in the
     # noise runs. circbyline would do it in place, but it lowers the case of the kit's file names.
@@ -238,16 +229,7 @@ proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} 
         lappend control "echo $line >> twin.cir"
     }
     set twin [capacitance_probes $name]
-    lappend control "source twin.cir" "save $twin"
-    set index 0
-    foreach {alters vsb} $biases {
-        set stop [format %.6g [expr {$sign * [twin_points $vsb] * $step}]]
-        lappend control {*}$alters \
-            "dc vg 0 $stop [expr {$sign * $rows_every * $step}]" \
-            "wrdata caps-$index.txt $twin" \
-            "destroy all"
-        incr index
-    }
+    lappend control "source twin.cir" "save $twin" {*}[sweeps $biases $sign $rows_every caps $twin]
     return [luzag::ngspice::deck $kit $corner \
         "characterisation of $name at $corner, L $length um, one finger of [format %g $width] um" \
         $netlist $control]
@@ -257,6 +239,21 @@ proc luzag::characterise::deck {kit name corner length width vds_list vsb_list} 
 proc luzag::characterise::twin_points {vsb} {
     variable rows_every
     return [expr {[points $vsb] / $rows_every * $rows_every}]
+}
+
+# a DC sweep of the gate at each drain and bulk bias in steps of every sweep steps, each written to
+# NAME-INDEX.txt
+proc luzag::characterise::sweeps {biases sign every name probes} {
+    variable step
+    set lines {}
+    set index 0
+    foreach {alters vsb} $biases {
+        set stop [format %.6g [expr {$sign * ([points $vsb] / $every * $every) * $step}]]
+        lappend lines {*}$alters "dc vg 0 $stop [expr {$sign * $every * $step}]" "wrdata $name-$index.txt $probes" \
+            "destroy all"
+        incr index
+    }
+    return $lines
 }
 
 proc luzag::characterise::read_numbers {path columns count} {
