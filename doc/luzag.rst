@@ -553,7 +553,7 @@ node, and its own capacitance to vss, about 1 fF, loads only that terminal, whos
 load or the next input pair. tests/bandwidth.test holds both against hand sums of devices whose every
 capacitance differs, with the next stage's gain at both ends of the control range.
 
-tests/bandwidth.test works one node through by hand, the first stage's output m1p of the kept candidate of
+tests/bandwidth.test sums one node device by device, the first stage's output m1p of the kept candidate of
 ``luzag size`` (g3.00_rppd_l1.0-2.0_t600_i218.8_s2.90_i45_w115_v1.9-1.97, its sizing file in tests/cases) at
 maximum gain and tt. Each device's capacitances are the op's at the schematic's own bias, summed over its
 instances with the overlaps added as the tables add them, and counted by the rules above. The schematic's
