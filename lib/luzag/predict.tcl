@@ -450,8 +450,8 @@ proc luzag::predict::bench_figures {bench} {
     return [list [list $quantity $quantity $ictrl]]
 }
 
-# The gain at each control point, the bandwidth, the noise over the control points and the supply at each
-# corner compared, and HD3 at the top of the range at tt, as table rows. A figure the model cannot give is
+# The gain at each control point, the bandwidth, the worse noise of both ends of the range and the supply at
+# each corner compared, and HD3 at the top of the range at tt, as table rows. A figure the model cannot give is
 # a row without a value, with the reason.
 proc luzag::predict::predicted_rows {candidate contexts corners} {
     variable points
