@@ -21,7 +21,8 @@ finger at L = 1 um and VDS = 1 V), and the schematic draws every device as insta
 finger's sweeps the control script writes the twin as a circuit of its own (``twin.cir``), sources it and
 sweeps it at the same drain and bulk biases in steps of 25 mV, one point a table row, saving its cgg, cgsol,
 cgdol, cgd, cdg, cjd and cbd. The tool writes them per finger. Held apart from the finger, the twin adds
-nothing to the noise runs, and one run takes about 20 % longer than without it.
+nothing to the noise runs. The tool reads each run as it ends while the next one runs, which wins back the
+time of the twin's sweeps on two cores (README, Budget).
 
 .. list-table:: Grid
    :header-rows: 1
