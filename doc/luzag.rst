@@ -1150,7 +1150,7 @@ hold at tt and two could not be built because they read outside the tables.
 Both own goals of this run are missed, and the luzag:predict row of signoff/pending holds them. Every two-stage
 bandwidth is read high, by 4.7 % at the median, and no one-stage bandwidth is read more than 3.9 % off. The hand
 sum of m1p under Node capacitance lies 4.1 % under its schematic, the second simulations of doc/characterise.rst
-read a diode of 2 um fingers 7.5 % low and an input pair's drain current at 10 um fingers up to 20 % low, and
+read a diode of 2 um fingers 7.5 % low and cdg of 10 um fingers up to 20 % low against an ac run, and
 the two poles of a cascade are coupled through the second input pair's cgd, which one pole a stage leaves out.
 The two largest errors, s25 (+9.63 %) and s06 (+8.58 %), both at ss_hot, have devices the model puts out of
 saturation there (s25 by 0.033 V), which the draw judges at tt alone. The one-stage sizings hold their noise
