@@ -125,9 +125,32 @@ proc guard_rows {{order forward}} {
 
 test predict-compare-1 {a gain 0.99 dB from its bench passes on either side, and 1.01 or 1.02 dB past it misses} -body {
     lmap row [stand_in_rows] {list [dict get $row sizing] [dict get $row ictrl_ua] [dict get $row quantity] [dict get $row status]}
-} -result {{inside 0 gain_db pass} {inside 100 gain_db pass} {inside 100 hd3_dbc -} {past_low 0 gain_db miss}\
-    {past_low 100 gain_db pass} {past_low 100 hd3_dbc -} {past_high 0 gain_db pass} {past_high 100 gain_db miss}\
-    {past_high 100 hd3_dbc -}}
+} -result {{inside 0 gain_db pass} {inside 100 gain_db pass} {inside 100 hd3_dbc miss} {past_low 0 gain_db miss}\
+    {past_low 100 gain_db pass} {past_low 100 hd3_dbc miss} {past_high 0 gain_db pass} {past_high 100 gain_db miss}\
+    {past_high 100 hd3_dbc miss}}
+
+# HD3 errors of 2.99 and 3.01 dB on either side with the simulated figure inside -70 to -30 dBc, and figures
+# at both ends of that range, just outside it and far outside it (tests/cases/predict_hd3_*.tsv)
+proc hd3_rows {{order {}}} {
+    set tables [lmap side {predicted simulated} {luzag::predict::read_table [file join $::cases predict_hd3_$side.tsv]}]
+    if {$order eq "reverse"} {
+        set tables [lmap table $tables {lreverse $table}]
+    }
+    set names {high_in low_in high_out low_out top_end bottom_end above below far}
+    return [luzag::predict::compare {*}$tables $names tt {} hd3_dbc]
+}
+
+test predict-hd3-1 {HD3 within 3 dB passes and past it misses on either side, and a figure outside -70 to -30 dBc has no goal} -body {
+    lmap row [hd3_rows] {list [dict get $row sizing] [dict get $row difference] [dict get $row status]}
+} -result {{high_in +2.990 pass} {low_in -2.990 pass} {high_out +3.010 miss} {low_out -3.010 miss} {top_end +3.500 miss}\
+    {bottom_end -3.500 miss} {above +1.000 -} {below -5.000 -} {far +20.000 -}}
+
+test predict-hd3-2 {the HD3 share counts the sizings inside the range alone, in both orders of the rows} -body {
+    lmap order {{} reverse} {
+        set entry [dict get [luzag::predict::summary [hd3_rows $order]] hd3_dbc]
+        list [dict get $entry passed] [dict get $entry count] [lsort [dict keys [dict get $entry misses]]]
+    }
+} -result [lrepeat 2 {2 6 {bottom_end high_out low_out top_end}}]
 
 test predict-compare-2 {the tables' rows in reverse order compare the same} -body {
     expr {[stand_in_rows] eq [stand_in_rows reversed]}
@@ -401,8 +424,10 @@ test predict-run-4 {a run whose every sizing misses still exits 0, with the shar
         lassign [luzag_command predict -count 2 -seed 9 -corners tt -tables $tables \
             -choice [file join $cases predict_choice.tsv] -out [file join $scratch standin]] status output
     }
-    list $status [regexp {corner: 0 of 2, 0.0 %} $output] [regexp {sizings that miss: 2\n} $output]
-} -result {0 1 1}
+    list $status [regexp {corner: 0 of 2, 0.0 %} $output] [regexp {sizings that miss: 2\n} $output] \
+        [regexp {stage check of s02 gave no figures and stages.tsv is not written: the signed third harmonic '0(\.0)?'} $output] \
+        [file exists [file join $scratch standin stages.tsv]]
+} -result {0 1 1 1 0}
 
 test predict-run-5 {a run whose every ngspice run fails exits non-zero, its report holding only failure rows} -body {
     with_env LUZAG_STANDIN failing {
@@ -480,6 +505,57 @@ test predict-noise-2 {the noise run steps ictrl at 0 and 100 uA alone and keeps 
 test predict-noise-3 {a noise bench that steps other control points is refused} -body {
     luzag::predict::noise_ends "foreach ic 0 50e-6 100e-6\nlet density = vector(3)\n"
 } -returnCodes error -result {benches/noise.sp does not step ictrl over the control points 0 10 20 30 40 50 60 70 80 90 100 uA}
+
+test predict-stages-1 {the run checks its two-stage sizing of the worst HD3 error stage by stage, the cascade's signed figure within 0.2 dB of the bench's own HD3} -body {
+    set rows [table_rows [file join $run_folder stages.tsv]]
+    set hd3 [lindex [lmap row [table_rows [file join $run_folder report.tsv]] {
+        if {[dict get $row sizing] ne "s02" || [dict get $row quantity] ne "hd3_dbc"} continue
+        dict get $row simulated
+    }] 0]
+    set cascade [lindex [lmap row $rows {if {[dict get $row part] ne "cascade"} continue; dict get $row simulated}] 0]
+    list [lmap row $rows {list [dict get $row sizing] [dict get $row part]}] \
+        [expr {abs(20 * log10(abs($cascade)) - $hd3) < 0.2}] [regexp -all -line {^stages of s02, } $run_output]
+} -result {{{s02 first} {s02 second} {s02 cascade}} 1 3}
+
+test predict-stages-2 {the composed figure is the sum of the stages' signed figures on both sides} -body {
+    set rows [table_rows [file join $run_folder stages.tsv]]
+    set sums {}
+    foreach side {predicted simulated} {
+        lassign [lmap row $rows {dict get $row $side}] first second cascade
+        lappend sums [expr {abs($first + $second - $cascade) <= 1e-5 * abs($cascade)}]
+    }
+    set sums
+} -result {1 1}
+
+test predict-stages-3 {a signed HD3 reads as dBc with its sense, and none is refused} -body {
+    list [luzag::predict::signed_dbc 0.01] [luzag::predict::signed_dbc -0.001] \
+        [catch {luzag::predict::signed_dbc 0} message] $message [catch {luzag::predict::signed_dbc nan}]
+} -result {{-40.00 dBc expanding} {-60.00 dBc compressing} 1 {the signed third harmonic '0' is no figure in dBc} 1}
+
+test predict-stages-4 {the worst HD3 error among two-stage sizings is picked by size whatever the row order, one-stage sizings passed over} -body {
+    set kept [list [dict create name one drawn {family one}] [dict create name a drawn {family two}] \
+        [dict create name b drawn {family two}]]
+    set rows [list [dict create sizing one quantity hd3_dbc difference +9.000 error 9.0] \
+        [dict create sizing a quantity hd3_dbc difference -4.000 error -4.0] \
+        [dict create sizing b quantity hd3_dbc difference +3.000 error 3.0] \
+        [dict create sizing b quantity gain_db difference +8.000 error 8.0]]
+    list [luzag::predict::worst_hd3 $rows $kept] [luzag::predict::worst_hd3 [lreverse $rows] $kept] \
+        [luzag::predict::worst_hd3 [lrange $rows 0 0] $kept]
+} -result {a a {}}
+
+test predict-stages-5 {a stage series without a first term, or a sizing of one stage, is refused} -setup {
+    rename luzag::predict::point saved_point
+    proc luzag::predict::point {candidate context ictrl light} {
+        return [dict create results [dict get $candidate results]]
+    }
+} -body {
+    set values {input_peak 0.04 first_peak 0.12 first_signed -0.001 output_signed 0.003}
+    list [catch {luzag::predict::stage_check [dict create results [list {series {0 0 1}} {series {2 0 1}}]] {} $values} a] $a \
+        [catch {luzag::predict::stage_check [dict create results [list {series {2 0 1}}]] {} $values} b] $b
+} -cleanup {
+    rename luzag::predict::point {}
+    rename saved_point luzag::predict::point
+} -result {1 {a stage's series '0 0 1' has no first and third term to compare} 1 {the stage check takes a sizing of two stages, not 1}}
 
 test predict-run-3 {the one-stage sizing is drawn in the first cut's form with its map at k and no m=} -body {
     set sizing [lindex [table_rows [file join $run_folder sizings.tsv]] 0]

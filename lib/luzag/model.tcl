@@ -545,8 +545,28 @@ proc luzag::size::reference_voltage {context fingers} {
 }
 
 # The binding rows of one candidate at one corner, with noise over the given control points.
-proc luzag::size::predict {candidate context points} {
+# HD3 of a cascade at the output peak of the hd row. The input is the peak over the cascade's gain, which
+# holds every output conductance, and not over the first term of its series, which holds the loads alone
+# and so reads the gain high and drives the cascade too gently.
+proc luzag::size::output_hd3 {point} {
     variable output_peak
+    set series [dict get $point series]
+    set gain [dict get $point gain]
+    if {[llength $series] != 3} {
+        error "the cascade's series '$series' is not three coefficients"
+    }
+    foreach value [list {*}$series $gain] {
+        if {![luzag::finite $value]} {
+            error "the cascade's series '$series' or gain '$gain' holds '$value', which is not a number"
+        }
+    }
+    if {$gain == 0} {
+        error "a cascade of no gain has no input for the hd row"
+    }
+    return [lindex [luzag::cancel::harmonics $series [expr {$output_peak / abs($gain)}]] 1]
+}
+
+proc luzag::size::predict {candidate context points} {
     set top [cascade $candidate $context [dict get $candidate x_max]]
     set bottom [cascade $candidate $context [dict get $candidate x_min]]
     set supply [expr {max([supply $candidate $top 100e-6], [supply $candidate $bottom 0.0])}]
@@ -560,9 +580,7 @@ proc luzag::size::predict {candidate context points} {
         lassign [drawn_cascade $candidate $context 0.0] bottom bottom_supply
         set supply [expr {max($supply, $bottom_supply)}]
     }
-    lassign [dict get $top series] c1 c2 c3
-    set amplitude [expr {$output_peak / abs($c1)}]
-    set hd3 [lindex [luzag::cancel::harmonics [dict get $top series] $amplitude] 1]
+    set hd3 [output_hd3 $top]
     set noise {}
     foreach ictrl $points {
         if {$ictrl == 0} {

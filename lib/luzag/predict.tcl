@@ -9,13 +9,14 @@ namespace eval luzag::predict {
 
     # Each compared quantity with the unit of its error, its tolerance, inclusive, and where it is held. An
     # error in dB is predicted less simulated, one in % is predicted over simulated less 1. A quantity
-    # without a tolerance is compared and printed with no goal.
+    # without a tolerance is compared and printed with no goal, and one with a range within is held only
+    # where the simulated figure lies inside it, the range of the thesis's comparison for HD3.
     variable quantities {
         gain_db {label gain unit dB tolerance 1.0 held "at every control point and corner"}
         bw_mhz {label bandwidth unit % tolerance 5.0 held "at every corner"}
         vn_max_nv {label noise unit % tolerance 5.0 held "at every corner"}
         idd_max_ma {label supply unit % tolerance -}
-        hd3_dbc {label HD3 unit dB tolerance -}
+        hd3_dbc {label HD3 unit dB tolerance 3.0 held "at maximum gain at tt" within {-70 -30}}
     }
 
     # the figure that each bench run at every corner gives the tables, and its control point
@@ -754,6 +755,12 @@ proc luzag::predict::compare {predicted simulated names corners {points ""} {ask
         }
         set tolerance [dict get $quantities $quantity tolerance]
         set status [expr {$tolerance eq "-" ? "-" : abs($error) <= $tolerance ? "pass" : "miss"}]
+        if {[dict exists $quantities $quantity within]} {
+            lassign [dict get $quantities $quantity within] low high
+            if {$value < $low || $value > $high} {
+                set status -
+            }
+        }
         lappend rows [dict merge $row [dict create predicted [format %.3f $guess] simulated [format %.3f $value] \
             difference [format %+.3f $error] error $error status $status note -]]
     }
@@ -810,7 +817,9 @@ proc luzag::predict::summary {rows} {
         if {$name ni $names} {
             lappend names $name
         }
-        if {$name ni $sizings($quantity)} {
+        # a figure outside the range of its goal counts in no share
+        set held [expr {[dict get $row status] ne "-" || [dict get $quantities $quantity tolerance] eq "-"}]
+        if {$held && $name ni $sizings($quantity)} {
             lappend sizings($quantity) $name
         }
         switch -- [dict get $row status] {
@@ -879,9 +888,14 @@ proc luzag::predict::lines {summary} {
     dict for {quantity properties} $quantities {
         if {[dict get $properties tolerance] eq "-"} continue
         set entry [dict get $summary $quantity]
+        set held [dict get $properties held]
+        if {[dict exists $properties within]} {
+            append held [format " where the simulated figure lies between %g and %g %s" \
+                {*}[dict get $properties within] [dict get $properties unit]]
+        }
         lappend lines [format "share of sizings with the %s within %g %s %s: %d of %d, %.1f %% (goal %.0f %%)" \
             [dict get $properties label] [dict get $properties tolerance] [dict get $properties unit] \
-            [dict get $properties held] [dict get $entry passed] [dict get $entry count] \
+            $held [dict get $entry passed] [dict get $entry count] \
             [expr {100 * [dict get $entry share]}] [expr {100 * $goal}]]
     }
     dict for {quantity properties} $quantities {
@@ -923,6 +937,107 @@ proc luzag::predict::lines {summary} {
         }
     }
     return $lines
+}
+
+# The hd bench on a two-stage schematic with the first stage's output m1p, m1n and the input read from the
+# same transient. Each signal's third harmonic is taken with its sign against its fundamental, -s3 / s1 of
+# the sine bins, which for y = c1 x + c3 x^3 and a sine x of peak A is c3 A^2 / (4 c1): positive where a
+# stage expands and negative where it compresses. The input stays a pure sine, so the signed figure at m1 is
+# the first stage's own, and the output's less it is the second stage's driven by the first stage's swing.
+proc luzag::predict::stage_deck {kit netlist} {
+    lassign [luzag::size::bench_deck $kit hd tt 3.3 $netlist] deck names
+    foreach {from to} [list "save v(outp) v(outn)" "save v(outp) v(outn) v(xdut.m1p) v(xdut.m1n) v(vd)" \
+        "let transient_out = v(outp) - v(outn)" \
+        "let transient_out = v(outp) - v(outn)\nlet transient_first = v(xdut.m1p) - v(xdut.m1n)\nlet transient_in = v(vd)"] {
+        if {[string first $from $deck] < 0} {
+            error "benches/hd.sp has no '$from' to read the first stage beside"
+        }
+        set deck [string map [list $from $to] $deck]
+    }
+    set lines [list \
+        {let first_grid = interpolate({$transient}.transient_first)} \
+        {let input_grid = interpolate({$transient}.transient_in)} \
+        {let first = first_grid[0,127]} \
+        {let input = input_grid[0,127]} \
+        {let first_peak = 2 * sqrt(mean(first * cos(phase))^2 + mean(first * sin(phase))^2)} \
+        {let input_peak = 2 * sqrt(mean(input * cos(phase))^2 + mean(input * sin(phase))^2)} \
+        {let first_signed = -mean(first * sin(3 * phase)) / mean(first * sin(phase))} \
+        {let output_signed = -mean(samples * sin(3 * phase)) / mean(samples * sin(phase))}]
+    set printed {first_peak input_peak first_signed output_signed}
+    foreach name $printed {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    set at [string last "\n.endc" $deck]
+    if {$at < 0} {
+        error "benches/hd.sp has no .endc to read the first stage before"
+    }
+    set deck [string range $deck 0 $at][join $lines \n][string range $deck $at end]
+    return [list $deck [list {*}$names {*}$printed]]
+}
+
+# A signed HD3 as dBc with its sense, or the reason there is none
+proc luzag::predict::signed_dbc {value} {
+    if {![luzag::finite $value] || $value == 0} {
+        error "the signed third harmonic '$value' is no figure in dBc"
+    }
+    return [format "%.2f dBc %s" [expr {20 * log10(abs($value))}] [expr {$value > 0 ? "expanding" : "compressing"}]]
+}
+
+# Each stage's signed HD3 from the model's series at the peaks the schematic gives it, beside the schematic's,
+# and the cascade composed from both, at the top of the range at tt.
+proc luzag::predict::stage_check {candidate context values} {
+    set point [point $candidate $context 100 0]
+    set results [dict get $point results]
+    if {[llength $results] != 2} {
+        error "the stage check takes a sizing of two stages, not [llength $results]"
+    }
+    set input [dict get $values input_peak]
+    set first [dict get $values first_peak]
+    set model {}
+    foreach result $results peak [list $input $first] {
+        lassign [dict get $result series] a1 a2 a3
+        if {![luzag::finite $a1] || ![luzag::finite $a3] || $a1 == 0} {
+            error "a stage's series '[dict get $result series]' has no first and third term to compare"
+        }
+        lappend model [expr {$a3 / $a1 * $peak ** 2 / 4}]
+    }
+    set first_signed [dict get $values first_signed]
+    set output_signed [dict get $values output_signed]
+    set simulated [list $first_signed [expr {$output_signed - $first_signed}]]
+    lappend model [expr {[lindex $model 0] + [lindex $model 1]}]
+    lappend simulated $output_signed
+    set rows {}
+    foreach part {first second cascade} predicted $model value $simulated {
+        lappend rows [dict create part $part predicted $predicted simulated $value \
+            difference [expr {20 * log10(abs($predicted) / abs($value))}]]
+    }
+    return $rows
+}
+
+proc luzag::predict::stage_lines {name rows} {
+    return [lmap row $rows {
+        format "stages of %s, %-7s predicted %s, simulated %s, difference %+.2f dB" $name [dict get $row part] \
+            [signed_dbc [dict get $row predicted]] [signed_dbc [dict get $row simulated]] [dict get $row difference]
+    }]
+}
+
+# The two-stage sizing of the worst HD3 error, or nothing where the set holds none with an HD3 figure
+proc luzag::predict::worst_hd3 {rows kept} {
+    set two [lmap candidate $kept {
+        if {[dict get $candidate drawn family] ne "two"} continue
+        dict get $candidate name
+    }]
+    set errors {}
+    foreach row $rows {
+        if {[dict get $row quantity] ne "hd3_dbc" || [dict get $row difference] eq "-"} continue
+        if {[dict get $row sizing] ni $two} continue
+        lappend errors [list [dict get $row error] [dict get $row sizing]]
+    }
+    set spread [spread $errors]
+    if {$spread eq {}} {
+        return ""
+    }
+    return [lindex [dict get $spread worst] 1]
 }
 
 # For each binding row of luzag size, given with its sense, the model's greatest error in the unsafe
@@ -1050,7 +1165,7 @@ proc luzag::predict::main {arguments} {
     # nothing of an earlier run is left to be read as this one's
     set out [file normalize [dict get $options -out]]
     file delete -force [file join $out sim] {*}[glob -nocomplain -directory $out s*.sizes.tcl] \
-        {*}[lmap name {sizings predicted simulated report guards} {file join $out $name.tsv}]
+        [file join $out stages] {*}[lmap name {sizings predicted simulated report guards stages} {file join $out $name.tsv}]
     file mkdir $out
     set drawn [sizings $seed $count $contexts]
     set kept [dict get $drawn kept]
@@ -1152,6 +1267,28 @@ proc luzag::predict::main {arguments} {
     }
     if {$figures == 0} {
         error "no run gave a figure, see the runs under [file join $out sim]"
+    }
+
+    # the stage check on the two-stage sizing of the worst HD3 error
+    set worst [worst_hd3 $rows $kept]
+    if {$worst ne ""} {
+        set candidate [lindex $kept [lsearch -exact [lmap each $kept {dict get $each name}] $worst]]
+        set folder [file join $out stages $worst]
+        lassign [stage_deck $kit [file join $out sim $worst vga.spice]] deck names
+        if {[catch {
+            set stages [stage_check $candidate $tt [luzag::ngspice::run $kit $folder $deck $names]]
+            set lines [stage_lines $worst $stages]
+        } reason]} {
+            puts "stage check of $worst gave no figures and stages.tsv is not written: $reason"
+        } else {
+            write_table [file join $out stages.tsv] {sizing part predicted simulated difference} [lmap row $stages {
+                list $worst [dict get $row part] [format %.6g [dict get $row predicted]] \
+                    [format %.6g [dict get $row simulated]] [format %+.2f [dict get $row difference]]
+            }]
+            foreach line $lines {
+                puts $line
+            }
+        }
     }
 
     # guards
