@@ -309,11 +309,15 @@ findings of that review that the sizing attempt itself meets are not built yet.
        input pair at its Miller factor (doc/luzag.rst, Node capacitance). ``luzag predict`` compares the
        bandwidth, the noise and the supply current as well as the gain and HD3 on its generated set, and every
        guard of ``luzag size`` is the model's largest unsafe error over that set, a credit only where every
-       sizing errs on the safe side. The HD3 model is not mended yet.
-     - built for the bandwidth, noise and guards, open for HD3
+       sizing errs on the safe side. HD3 is driven from the cascade's gain, and ``luzag predict`` checks the
+       two-stage sizing of its worst HD3 error stage by stage. The stages' series themselves are not mended
+       yet.
+     - built for the bandwidth, noise and guards, open for the HD3 series
      - tests/bandwidth.test holds the node against hand sums and m1p of the kept candidate within 5 % of its
        schematic (4.1 % low), and tests/characterise_second.test each capacitance against an ac run. The run
        of ``luzag predict`` on commit b759828 reads the two-stage bandwidths 3.1 to 9.6 % high (median
        4.7 %) and the one-stage ones within 3.9 %, where the old model read -22.7 to +24.4 % on commit
-       fdc3a6f. Its guards are in lib/luzag/guards.tsv, 9.6 % on the bandwidth and 16.7 dB on HD3
-       (doc/vga.rst, Rows and guard bands).
+       fdc3a6f. The run of commit a7da600 holds HD3 within 3 dB on 20 of the 33 sizings whose simulated
+       HD3 lies between -70 and -30 dBc, and its stage check reads the second stage of s24 6 dB short of
+       its schematic (doc/luzag.rst, Prediction). Its guards are in lib/luzag/guards.tsv, 9.6 % on the
+       bandwidth and 14.7 dB on HD3 (doc/vga.rst, Rows and guard bands).

@@ -926,7 +926,7 @@ Prediction
 predicts ngspice on sizings that nobody chose. It draws N sizings (default 40, seed 1) across the design space
 of ``luzag size``, predicts each from the tables, simulates each schematic and compares the two. From the same
 comparison it takes the guard band of each binding row of ``luzag size``. The specification's goal on the gain
-and the project's own goals on the bandwidth and the noise are that at least 90 % of the sizings pass
+and the project's own goals on the bandwidth, the noise and HD3 are that at least 90 % of the sizings pass
 (Comparison). The shares are scores and gate nothing. The command fails only when it cannot run, for
 instance without tables, with a bench that prints no control points, or with a binding row that no sizing gave
 a figure for.
@@ -971,7 +971,8 @@ Comparison
 For each sizing and each corner the tool takes the gain at the eleven control points from the cascade at each
 point, and the bandwidth at maximum gain, the worse input noise density at 10 MHz of the two ends of the range
 and the supply current, the greater of both ends, from ``luzag::size::predict``, the model of ``luzag size``. HD3 at
-maximum gain at 0.5 Vpp of output comes from the same call at tt. It writes the schematic and runs the benches
+maximum gain at 0.5 Vpp of output comes from the same call at tt, its input the output peak over the
+cascade's gain (``luzag::size::output_hd3``). It writes the schematic and runs the benches
 through ``luzag::size::bench_deck`` in the worker pool.
 
 .. list-table::
@@ -1038,12 +1039,30 @@ rows, which count against the share and are printed apart from the misses.
      - no goal
    * - HD3
      - predicted less simulated, dB
-     - no goal
+     - within 3 dB, held only where the simulated HD3 lies between -70 and -30 dBc, the range of the thesis's
+       comparison; a sizing outside it counts in no share
 
 The tolerances are inclusive. The command prints the share of passing sizings of each quantity with a goal,
 and for every quantity the median and the worst error by absolute value, each with its sign, sizing, corner and
 control point. It then
 prints every sizing that misses a quantity with its rows, and every sizing with a failed row with its reasons.
+
+Stage check
+^^^^^^^^^^^
+
+After the comparison the tool runs the hd bench once more on the two-stage sizing of the worst HD3 error at
+tt, reading the first stage's output m1p, m1n and the input from the same transient
+(``luzag::predict::stage_deck``). Each signal's third harmonic is taken with its sign against its fundamental,
+-s3 / s1 of the sine bins, which for y = c1 x + c3 x^3 and a sine x of peak A is c3 A^2 / (4 c1), positive for
+a stage that expands and negative for one that compresses. The input is a pure sine, so the figure at m1 is
+the first stage's own, driven from the source, and the output's figure less it is the second stage's, driven
+by the first stage's own swing. The model's figure of each stage is its series' c3 / c1 at the peak that the
+schematic gives that stage, and the cascade's is their sum (``luzag::predict::stage_check``). The command
+prints the three and writes them to ``build/predict/stages.tsv``. A run that gives no figure is printed with
+its reason and writes no file, and the comparison stands.
+
+Case predict-stages-1 holds the signed figure of the cascade within 0.2 dB of the hd bench's own HD3, which
+takes both sine and cosine bins, and predict-stages-2 holds the cascade to the sum of its stages.
 
 Guards
 ^^^^^^
@@ -1108,8 +1127,10 @@ to the second attempt's constant guards, a case file of its own, so that a new s
 Results
 ^^^^^^^
 
-Figures from ``tclsh bin/luzag predict`` on commit b759828 (``taskset -c 0-5``, six workers, after
-``make characterise`` with the capacitance columns), seed 1, 40 sizings at tt, ss_hot and ff_cold. 52 draws gave
+Figures from ``tclsh bin/luzag predict`` on commit a7da600 (``taskset -c 0-4``, five workers, after
+``make characterise`` with the capacitance columns), seed 1, 40 sizings at tt, ss_hot and ff_cold. The run of
+commit b759828 drew the same sizings and gave the same figures but HD3, before the model drove its HD3 from
+the cascade's gain. 52 draws gave
 the 40 sizings, 32 of two stages and 8 of one. Seven draws were out of saturation at tt, three had a loop out of
 hold at tt and two could not be built because they read outside the tables.
 
@@ -1140,14 +1161,19 @@ hold at tt and two could not be built because they read outside the tables.
    * - supply error, 118 figures
      - median +0.40 %, worst +1.16 % (s19 ss_hot)
      -
+   * - HD3 within 3 dB where the simulated HD3 lies between -70 and -30 dBc
+     - 20 of 33 sizings, 60.6 %, two stages 19 of 24, one stage 1 of 9
+     - 90 %
    * - HD3 error at maximum gain, 40 figures
-     - median +2.42 dB, worst -16.69 dB (s16 tt)
+     - median +1.80 dB, worst +17.52 dB (s39 tt), before the gain drove it median +2.42 dB and worst
+       -16.69 dB (s16 tt)
      - usually within 6 dB for HD3 between -30 and -70 dBc
-   * - HD3 error where the simulated HD3 lies between -30 and -70 dBc
-     - 23 of 33 within 6 dB
+   * - HD3 error where the simulated HD3 lies between -70 and -30 dBc
+     - 26 of 33 within 6 dB, before the gain drove it 23 of 33
      -
 
-Both own goals of this run are missed, and the luzag:predict row of signoff/pending holds them. Every two-stage
+The own goals of the bandwidth, the noise and HD3 are missed, and the luzag:predict row of signoff/pending
+holds them. Every two-stage
 bandwidth is read high, by 4.7 % at the median, and no one-stage bandwidth is read more than 3.9 % off. The hand
 sum of m1p under Node capacitance lies 4.1 % under its schematic, the second simulations of doc/characterise.rst
 read a diode of 2 um fingers 7.5 % low and cdg of 10 um fingers up to 20 % low against an ac run, and
@@ -1163,11 +1189,40 @@ above it then reaches the 3.3 V rating between drain and bulk. A grid point past
 VDS points, and it would not fit the characterisation's budget, which this run's tables already use to within
 15 s (README, Budget).
 
-The HD3 model is unchanged, and its median and worst error are those of the run of commit 2ffba63, on a set
-that differs from it only where the trims rule drew other sizings. Ten figures lie more than 6 dB from simulation, most of them one-stage sizings predicted at -57 to
--72 dBc where the model expects the square-law terms of near-equal tails to cancel, and the output
-conductances and the common-mode loop, which the HD3 prediction leaves out, set HD3 there. The HD3 guard of
-this run, 16.69 dB, is the model's error on s16.
+The series of a stage holds its input pair and its load pair alone, so its first term reads the gain above
+the cascade's, which holds the output conductances as well, and the input it set for 0.25 V of output peak
+was too small. Driving HD3 from the cascade's gain moved the median error from -1.73 to +0.81 dB and the
+two-stage sizings within 3 dB to 19 of 24. Eight of the nine one-stage sizings still miss, predicted 3.9 dB
+low at the median and out to -14.7 and +17.5 dB, where the square-law terms of near-equal tails cancel and
+the terms the model leaves out set HD3.
+
+The stage check of this run is on s24, two stages with G1 2.36, rppd sources and loads of L 2 and 0.45 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - predicted
+     - simulated
+     - difference
+   * - first, driven from the source
+     - -56.36 dBc, compressing
+     - -57.67 dBc, compressing
+     - +1.32 dB
+   * - second, driven by the first stage's swing
+     - -55.34 dBc, expanding
+     - -49.39 dBc, expanding
+     - -5.95 dB
+   * - cascade
+     - -74.52 dBc, expanding
+     - -53.62 dBc, expanding
+     - -20.90 dB
+
+The two stages are of opposite sense, so their HD3 cancel in part, and in the model they cancel almost
+whole. The first stage is read within 1.3 dB. The second stage, a variable stage at maximum gain with its
+load tail carrying less than its input tail, expands 6 dB more on the schematic than its series says, and
+that error alone sets the cascade's. The nonlinearity the second stage lacks is not found yet, and the next
+step of the HD3 model starts there.
 
 The guards of this run, which lib/luzag/guards.tsv holds:
 
@@ -1187,7 +1242,7 @@ The guards of this run, which lib/luzag/guards.tsv holds:
      - +9.626 %
      - s25 at ss_hot
    * - hd3_dbc
-     - +16.691 dB
+     - +14.701 dB
      - s16 at tt
    * - vn_max_nv
      - +7.642 %

@@ -804,7 +804,7 @@ The binding rows, their limits and the corners come from a limits file, by defau
 band, the model's largest error in the unsafe sense, and by at least 0.5 dB on each gain end. The guards come
 from lib/luzag/guards.tsv (``-guards FILE``), a copy of the file that ``luzag predict`` writes from its
 generated set (doc/luzag.rst, Guards). The copy now holds the guards of the run of ``luzag predict`` on commit
-b759828, each the model's largest error in its unsafe sense over the 40 sizings and three corners of that run
+a7da600, each the model's largest error in its unsafe sense over the 40 sizings and three corners of that run
 (doc/luzag.rst, Prediction, Results). The second attempt below ran with constant guards taken on the reference
 and the top candidate of the run of commit 43cf6d2.
 
@@ -813,7 +813,7 @@ and the top candidate of the run of commit 43cf6d2.
 
    * - row
      - limit
-     - guard from the set of b759828
+     - guard from the set of a7da600
      - held at
      - guard of the second attempt
      - held at
@@ -837,8 +837,8 @@ and the top candidate of the run of commit 43cf6d2.
      - 250 MHz
    * - hd3
      - at most -40 dBc
-     - 16.691 dB, s16 at tt
-     - -56.69 dBc
+     - 14.701 dB, s16 at tt
+     - -54.70 dBc
      - 2.37 dB
      - -42.37 dBc
    * - noise

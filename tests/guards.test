@@ -18,7 +18,7 @@ proc held {guards} {
 
 test guards-committed-1 {the committed guards file holds six guards from luzag predict, each row held inside its limit by it and the minimum gain by no less than 0.5 dB} -body {
     held [file join $root lib luzag guards.tsv]
-} -result {max_gain_db {1.0134 dB 13.0134} min_gain_db {0.5 dB -3.5000} bw_mhz {9.6258 % 274.0645} hd3_dbc {16.6912 dB -56.6912}\
+} -result {max_gain_db {1.0134 dB 13.0134} min_gain_db {0.5 dB -3.5000} bw_mhz {9.6258 % 274.0645} hd3_dbc {14.7012 dB -54.7012}\
     vn_max_nv {7.6423 % 7.4320} idd_max_ma {0.4972 % 4.9753}}
 
 test guards-committed-2 {the second attempt's guards, which tests/size.test holds its cases to, read as before} -body {

@@ -45,9 +45,10 @@ bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kerne
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 408 s on a clean clone of commit e5a4bcf (`taskset -c 0,1 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. `luzag predict` (40 sizings, 520 ngspice runs of the gain, bw, noise, op and hd benches) must end
-within 10 minutes on 2 cores. It took 523 s in a worktree of commit b759828 (`taskset -c 4,5 tclsh bin/luzag
-predict`, a pool of two workers, with the project's tests on four other cores). The whole CI run must end
+two workers. `luzag predict` (40 sizings, 520 ngspice runs of the gain, bw, noise, op and hd benches and the
+hd run of the stage check) must end within 10 minutes on 2 cores. It took 523 s in a worktree of commit
+b759828, before the stage check (`taskset -c 4,5 tclsh bin/luzag predict`, a pool of two workers, with the
+project's tests on four other cores). The whole CI run must end
 within 60 minutes on 2 cores. It took 58 min 30 s on a clean clone of commit 6525c4d pinned to 2 cores
 (`taskset -c 6,7 env CI=true bash .ci/run`), with characterisation and sizing runs on the other six cores for
 most of it, where the same run of commit 2ffba63 took 39 min 20 s beside one other CI run.
