@@ -45,7 +45,9 @@ bin/luzag cancel` after `make characterise`, a pool of one worker). `luzag kerne
 minutes on 2 cores, and took 2.08 s on a clean clone of commit 12e7fb4 the same way. `luzag size` must end within
 10 minutes on 2 cores, and took 408 s on a clean clone of commit e5a4bcf (`taskset -c 0,1 tclsh bin/luzag size`
 after `make kernels`), the search on one core while the reference's benches ran on the other and then a pool of
-two workers. `luzag predict` (40 sizings, 520 ngspice runs of the gain, bw, noise, op and hd benches and the
+two workers. With the guards from the generated set it kept another candidate and made two correction passes,
+and in the CI run of commit 3334c6e pinned to 2 cores beside other runs it took more than 723 s, past the
+budget, which signoff/pending records. `luzag predict` (40 sizings, 520 ngspice runs of the gain, bw, noise, op and hd benches and the
 hd run of the stage check) must end within 10 minutes on 2 cores. It took 523 s in a worktree of commit
 b759828, before the stage check (`taskset -c 4,5 tclsh bin/luzag predict`, a pool of two workers, with the
 project's tests on four other cores). The whole CI run must end
