@@ -858,7 +858,7 @@ The control map is solved so that the worst corner reaches the guarded gain ends
 range and -3.5 dB at the bottom in the second attempt. Under the guards of the set of commit b759828, HD3
 16.69 dB, the CI run of commit 3334c6e kept g3.25_rppd_l2.0-2.0_t600_i175_s2.90_i45_w100_v1.95-1.97, which
 after two correction passes holds five binding rows on its schematic and misses the bandwidth, 242.1 MHz at
-ss, 85 C and 3.0 V. That run is no recorded attempt of the noise row, and signoff/pending (luzag:size) holds it.
+ss, 85 C and 3.0 V, which signoff/pending holds under luzag:size.
 
 Search
 ~~~~~~
