@@ -110,6 +110,19 @@ test tables-gds-1 {gds a quarter of the way between two rows and at the top row,
 } -result [list [format %.4g [expr {2e-7 * 0.02 * 4 ** 0.25}]] [format %.4g [expr {2e-7 * 0.08 / 4 ** 0.25}]] \
     [format %.4g [expr {1.6e-6 * 0.08}]] [format %.4g [expr {1.6e-6 * 0.02}]]]
 
+# The capacitance columns are per finger and constant along a group in tables_gds.tsv (cgd 2e-15, cdg 7e-15,
+# cjd 1e-15 F), so a device of three fingers reads three times each at the top row.
+test tables-capacitance-1 {cgd, cdg and cjd read at the top row's current, just inside the table, times the finger count} -body {
+    set tables [indexed tables_gds.tsv]
+    lassign [lrange [luzag::tables::device $tables nmos 2 0.45 3 [expr {3 * 1.6e-6}] 0.5 0] 10 12] cgd cdg cjd
+    lmap value [list $cgd $cdg $cjd] expected {6e-15 21e-15 3e-15} {expr {abs($value / $expected - 1) < 1e-9}}
+} -result {1 1 1}
+
+test tables-capacitance-2 {a current a part in ten thousand past the top row is refused, not read off the capacitance columns} -body {
+    set tables [indexed tables_gds.tsv]
+    luzag::tables::device $tables nmos 2 0.45 3 [expr {3 * 1.6e-6 * 1.0001}] 0.5 0
+} -returnCodes error -match glob -result {a drain current of 4.8e-06 A in 3 fingers lies outside the table's range of nmos in 2 um fingers at L 0.45 um*}
+
 test tables-input-1 {a missing table is an error} -body {
     indexed tables_absent.tsv
 } -returnCodes error -match glob -result {table *tables_absent.tsv is missing}
