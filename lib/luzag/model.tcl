@@ -75,8 +75,7 @@ proc luzag::size::sense_device {context stage output} {
     # output lies above about 2.2 V. Its cgg moves by 0.3 % from VSB 0.8 to 1.2 V at 12.5 uA at ss_hot, so
     # it is then read at the top of the range with its drain a volt above its source.
     if {[catch {tailed $context $finger $length $finger $current $output $output 1} device]} {
-        set top [lindex [lindex $luzag::tables::grids([luzag::tables::base [dict get $context tables] nmos $finger \
-            $length]) 1] end]
+        set top [lindex [luzag::tables::vsb_range [dict get $context tables] nmos $finger $length] 1]
         set device [table_device $context nmos $finger $length $finger $current 1.0 $top]
     }
     return $device

@@ -330,7 +330,17 @@ proc luzag::tables::tailed {tables kind finger length fingers current gate drain
 
 # the ends of the VDS grid of one device, finger width and length
 proc luzag::tables::vds_range {tables kind finger length} {
+    return [grid_range $tables $kind $finger $length 0]
+}
+
+# the ends of the VSB grid of one device, finger width and length
+proc luzag::tables::vsb_range {tables kind finger length} {
+    return [grid_range $tables $kind $finger $length 1]
+}
+
+# the ends of one of the two grids, 0 for VDS and 1 for VSB
+proc luzag::tables::grid_range {tables kind finger length axis} {
     variable grids
-    set vds_grid [lindex $grids([base $tables $kind $finger $length]) 0]
-    return [list [lindex $vds_grid 0] [lindex $vds_grid end]]
+    set grid [lindex $grids([base $tables $kind $finger $length]) $axis]
+    return [list [lindex $grid 0] [lindex $grid end]]
 }
