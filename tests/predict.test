@@ -504,7 +504,7 @@ test predict-noise-2 {the noise run steps ictrl at 0 and 100 uA alone and keeps 
 
 test predict-noise-3 {a noise bench that steps other control points is refused} -body {
     luzag::predict::noise_ends "foreach ic 0 50e-6 100e-6\nlet density = vector(3)\n"
-} -returnCodes error -result {benches/noise.sp does not step ictrl over the control points 0 10 20 30 40 50 60 70 80 90 100 uA}
+} -returnCodes error -result {benches/noise.sp steps ictrl over '0 50 100' uA, not the control points 0 10 20 30 40 50 60 70 80 90 100 uA}
 
 test predict-stages-1 {the run checks its two-stage sizing of the worst HD3 error stage by stage, the cascade's signed figure within 0.2 dB of the bench's own HD3} -body {
     set rows [table_rows [file join $run_folder stages.tsv]]

@@ -501,15 +501,7 @@ proc luzag::predict::model_row {name corner bench prediction reason} {
 proc luzag::predict::gain_deck {kit corner netlist} {
     variable points
     lassign [luzag::size::bench_deck $kit gain $corner 3.3 $netlist] deck names
-    set stepped {}
-    foreach line [split $deck \n] {
-        if {[regexp {^\s*foreach\s+ic\s+(.*)$} $line -> values]} {
-            set stepped [lmap value $values {format %g [expr {$value * 1e6}]}]
-        }
-    }
-    if {$stepped ne $points} {
-        error "benches/gain.sp steps ictrl over '[join $stepped]' uA, not the control points [join $points] uA"
-    }
+    stepped_line $deck gain
     set printed {}
     set index 0
     foreach ictrl $points {
@@ -536,15 +528,26 @@ proc luzag::predict::altered {deck bench} {
     return $deck
 }
 
+# A bench's loop over the control points, which must step ictrl over the eleven that are predicted
+proc luzag::predict::stepped_line {deck bench} {
+    variable points
+    set line ""
+    set stepped {}
+    if {[regexp -line {^\s*foreach\s+ic\s+(.*)$} $deck line values]} {
+        set stepped [lmap value $values {format %g [expr {$value * 1e6}]}]
+    }
+    if {$stepped ne $points} {
+        error "benches/$bench.sp steps ictrl over '[join $stepped]' uA, not the control points [join $points] uA"
+    }
+    return $line
+}
+
 # The noise bench at the control points of noise_points alone, its worst taken over them. A bench whose
 # loop, vector or top point reads otherwise is an error.
 proc luzag::predict::noise_ends {deck} {
     variable points
     variable noise_points
-    if {![regexp -line {^\s*foreach\s+ic\s+(.*)$} $deck line values]
-        || [lmap value $values {format %g [expr {$value * 1e6}]}] ne $points} {
-        error "benches/noise.sp does not step ictrl over the control points [join $points] uA"
-    }
+    set line [stepped_line $deck noise]
     set count [llength $points]
     set last [expr {[llength $noise_points] - 1}]
     set kept "foreach ic [join [lmap ictrl $noise_points {format %g [expr {$ictrl * 1e-6}]}]]"
