@@ -20,7 +20,7 @@ Ports
      - function
    * - inp, inn
      - input
-     - differential input, DC coupled, common mode 1.65 V
+     - differential input, DC coupled, common mode 1.65 V, specified from a source of 25 ohm per side
    * - outp, outn
      - output
      - differential output, 0.3 pF load on each
@@ -282,8 +282,9 @@ Results
 
 Figures after R+C extraction come from ``bash .ci/run`` on a clean clone of commit abd33ef, whose
 ``signoff run signoff/vga.toml`` ended SIGNOFF OPEN (build/signoff/vga/spec/values.csv, and the run logs
-beside it for figures without a row). DRC, LVS, PEX and all four faults pass. The noise row misses at minimum
-gain, and every other binding row is met at all five corners.
+beside it for figures without a row). Every bench drives the inputs from 25 ohm per side, and a source of
+higher impedance lowers the bandwidth through the gate capacitance of the input pair. DRC, LVS, PEX and all
+four faults pass. The noise row misses at minimum gain, and every other binding row is met at all five corners.
 
 .. list-table::
    :header-rows: 1
